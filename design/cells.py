@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Device tables of the four HOOP leaf cells; `python3 design/cells.py` types out design/CELL.sch."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from schematic import cmim, nmos, pmos, rppd, rsil, wire, write  # noqa: E402
+
+u = 1e-6
+
+
+def lna():
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("ENB", "in"), ("VBL", "in"), ("RFI", "in"), ("S1", "inout"),
+             ("D1", "inout"), ("L2", "inout"), ("S2", "inout"), ("OUT", "out")]
+    devices = [
+        # rail header
+        pmos("MH", "VDDL", "ENB", "VDD", w=160 * u, ng=32, why="header, 25 mV drop at the 5.5 mA that Rd1 and Rd2 draw"),
+        cmim("CDL", "VDDL", "VSS", 4e-12, why="LNA rail decoupling"),
+
+        # stage 1
+        cmim("CIN", "RFI", "G1", 5e-12, why="input DC block, 8 ohm at 4 GHz"),
+        nmos("M1", "D1", "G1", "S1", w=240 * u, ng=48, why="gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3"),
+        rppd("RF1", "D1", "G1", 280, w=4 * u, why="sets Rin near 50 ohm at low frequency, and the self-bias"),
+        rppd("RD1", "VDDL", "D1", 210, w=4 * u, why="half of the stage current"),
+        pmos("MA1", "D1", "VBL", "VDD", w=100 * u, ng=50, l=0.26 * u, why="assist, 50 x the VBL diode, 2.5 mA"),
+
+        # stage 2
+        cmim("CDC2", "L2", "G2", 2e-12, why="inter-stage DC block, each stage self-biases"),
+        nmos("M2", "OUT", "G2", "S2", w=140 * u, ng=28, why="3 mA stage, sized for flat gain with Lg2"),
+        rppd("RF2", "OUT", "G2", 600, w=2 * u, why="shunt feedback, sets the self-bias and the gain flatness"),
+        rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="half of the stage current"),
+        pmos("MA2", "OUT", "VBL", "VDD", w=60 * u, ng=30, l=0.26 * u, why="assist, 30 x the VBL diode, 1.5 mA"),
+
+        # wire loads
+        wire("CW1", "RFI", 15e-15),
+        wire("CW2", "G1", 20e-15),
+        wire("CW3", "D1", 25e-15),
+        wire("CW4", "G2", 10e-15),
+        wire("CW5", "OUT", 25e-15),
+    ]
+    return ports, devices
+
+
+def mixer():
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("RF", "in"), ("LOP", "in"), ("LON", "in"), ("VBM", "in"),
+             ("VBP", "in"), ("VBPC", "in"), ("VBLO", "in"), ("IFP", "out"), ("IFN", "out")]
+    devices = [
+        # transconductor
+        cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB"),
+        rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
+        nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
+        rsil("RS", "S3", "VSS", 20, w=8 * u, why="degeneration, 40 mV at 2 mA"),
+
+        # switching pair
+        nmos("M4", "IFN", "LOP", "X", w=20 * u, ng=10, why="0.5 mA each at the LO crossing, 10 x the VBLO replica"),
+        nmos("M5", "IFP", "LON", "X", w=20 * u, ng=10, why="matched to M4"),
+        rppd("RLOP", "LOP", "VBLO", 2000, w=1 * u, why="LO pin self-bias, 20 ns with a 10 pF coupling capacitor"),
+        rppd("RLON", "LON", "VBLO", 2000, w=1 * u, why="LO pin self-bias"),
+
+        # cascoded bleed
+        pmos("M6", "Y", "VBP", "VDD", w=40 * u, ng=10, l=0.5 * u, why="1 mA bleed, half of M3, 20 x the VBP diode"),
+        pmos("M6C", "X", "VBPC", "Y", w=20 * u, ng=10, why="cascode, keeps node X small and the bleed stiff"),
+        cmim("CBP", "VBP", "VDD", 1e-12, why="holds VSG of M6 against supply ripple"),
+        cmim("CBPC", "VBPC", "VDD", 1e-12, why="holds the cascode gate to VDD"),
+
+        # loads
+        rppd("RL1", "VDD", "IFP", 350, w=2 * u, why="0.35 V held-LO imbalance at 1 mA"),
+        rppd("RL2", "VDD", "IFN", 350, w=2 * u, why="matched to RL1"),
+        cmim("CIF", "IFP", "IFN", 0.38e-12, why="differential pole near 600 MHz, LO rejection"),
+
+        # wire loads
+        wire("CW1", "G3", 10e-15),
+        wire("CW2", "X", 15e-15),
+        wire("CW3", "LOP", 10e-15),
+        wire("CW4", "LON", 10e-15),
+    ]
+    return ports, devices
+
+
+def bbamp():
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("VBN", "in"), ("OUTP", "out"),
+             ("OUTN", "out")]
+    devices = [
+        nmos("M7", "OUTN", "INP", "SP", w=20 * u, ng=4, l=0.26 * u, why="input pair, 0.5 mA each"),
+        nmos("M8", "OUTP", "INN", "SN", w=20 * u, ng=4, l=0.26 * u, why="matched to M7"),
+        rppd("RDEG", "SP", "SN", 800, w=2 * u, why="degeneration, linear for the 0.35 V held-LO imbalance"),
+        nmos("M9", "SP", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
+        nmos("M10", "SN", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
+        rppd("RB1", "VDD", "OUTN", 800, w=2 * u, why="output common mode near 0.8 V"),
+        rppd("RB2", "VDD", "OUTP", 800, w=2 * u, why="matched to RB1"),
+    ]
+    return ports, devices
+
+
+def bias():
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("IREF", "in"), ("EN", "in"), ("ENB", "out"), ("VBL", "out"),
+             ("VBM", "out"), ("VBN", "out"), ("VBP", "out"), ("VBPC", "out"), ("VBLO", "out")]
+    devices = [
+        # enable
+        nmos("MIN", "ENB", "EN", "VSS", w=1 * u, ng=1, why="enable inverter"),
+        pmos("MIP", "ENB", "EN", "VDD", w=2 * u, ng=1, why="enable inverter"),
+
+        # reference
+        nmos("MREF", "IREF", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="IREF diode, 50 uA, also the bbamp tail reference"),
+        nmos("MSH", "IREF", "ENB", "VSS", w=2 * u, ng=1, why="sinks IREF when EN is low"),
+        rppd("RBN", "IREF", "VBN", 2000, w=1 * u, why="VBN filter with CBN"),
+        cmim("CBN", "VBN", "VSS", 2e-12, why="VBN decoupling"),
+
+        # PMOS diodes
+        nmos("MNP", "VBP", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBP diode"),
+        pmos("MDP", "VBP", "VBP", "VDD", w=2 * u, ng=1, l=0.5 * u, why="VBP diode, bleed and replica reference"),
+        pmos("MUP", "VBP", "EN", "VDD", w=1 * u, ng=1, why="pulls VBP to VDD when EN is low"),
+        nmos("MNL", "VBL", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBL diode"),
+        pmos("MDL", "VBL", "VBL", "VDD", w=2 * u, ng=1, l=0.26 * u, why="VBL diode, one assist unit"),
+        pmos("MUL", "VBL", "EN", "VDD", w=1 * u, ng=1, why="pulls VBL to VDD when EN is low"),
+        cmim("CBL", "VBL", "VDD", 2e-12, why="VBL decoupling to VDD"),
+
+        # cascode gate
+        rppd("RC", "VDD", "VC", 5000, w=1 * u, why="0.25 V across M6 at 50 uA"),
+        pmos("MDC", "VBPC", "VBPC", "VC", w=1 * u, ng=1, why="VBPC diode, one cascode unit"),
+        nmos("MNC", "VBPC", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBPC diode"),
+        pmos("MUC", "VBPC", "EN", "VDD", w=1 * u, ng=1, why="pulls VBPC to VDD when EN is low"),
+
+        # VBM replica
+        pmos("MPM", "VBM", "VBP", "VDD", w=4 * u, ng=2, l=0.5 * u, why="100 uA into the M3 replica"),
+        nmos("M3D", "VBM", "VBM", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
+        rsil("RSD", "SM", "VSS", 400, w=1 * u, why="RS replica, 20 x RS"),
+        nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
+        cmim("CBM", "VBM", "VSS", 2e-12, why="VBM decoupling"),
+
+        # VBLO replica
+        pmos("MPX", "VBLO", "VBP", "VDD", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the switch replica"),
+        nmos("M4R", "VBLO", "VBLO", "XR", w=2 * u, ng=1, why="switch replica, one of the 10 fingers of M4"),
+        nmos("M3X", "XR", "XR", "SX", w=12 * u, ng=4, why="node X replica, low density so that M3 keeps its margin"),
+        rsil("RSX", "SX", "VSS", 400, w=1 * u, why="RS replica"),
+        nmos("MDX", "VBLO", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBLO to VSS when EN is low"),
+        cmim("CBLO", "VBLO", "VSS", 2e-12, why="VBLO decoupling, holds the LO common mode"),
+    ]
+    return ports, devices
+
+
+CELLS = {"lna": lna, "mixer": mixer, "bbamp": bbamp, "bias": bias}
+
+if __name__ == "__main__":
+    folder = Path(__file__).resolve().parent
+    for name in sys.argv[1:] or CELLS:
+        ports, devices = CELLS[name]()
+        write(folder / f"{name}.sch", ports, devices)

@@ -1,0 +1,32 @@
+* HOOP receiver front end, top level
+
+* lumped inductor, Q = 10 at 4 GHz
+.subckt hoop_inductor a b l=1n
+L1 a mid {l}
+R1 mid b {2 * 3.14159265 * 4e9 * l / 10}
+.ends hoop_inductor
+
+* bond pad, 150 fF that follows the capacitor corner
+.subckt hoop_pad pad vss
+XC1 pad vss cparasitic C=150f
+.ends hoop_pad
+
+.subckt hoop_rx VDD VSS RFIN LOP LON BBP BBN IREF EN
+
+* pads
+XPRF RFIN VSS hoop_pad
+XPLOP LOP VSS hoop_pad
+XPLON LON VSS hoop_pad
+
+* inductors
+XLG1 RFIN RFI hoop_inductor l=1.0n
+XLS1 S1 VSS hoop_inductor l=0.4n
+XLG2 D1 L2 hoop_inductor l=1.2n
+XLS2 S2 VSS hoop_inductor l=0.3n
+
+* blocks
+XLNA VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT lna
+XMIX VDD VSS OUT LOP LON VBM VBP VBPC VBLO IFP IFN mixer
+XBB VDD VSS IFP IFN VBN BBP BBN bbamp
+XBIAS VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO bias
+.ends hoop_rx
