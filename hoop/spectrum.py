@@ -1,0 +1,61 @@
+"""Coherent tone amplitudes and conversion gain from transient records."""
+
+import math
+
+import numpy as np
+
+from hoop import MeasurementError
+
+PERIOD_TOLERANCE = 1e-6
+MIN_POINTS_PER_PERIOD = 8
+
+
+def _check_whole_periods(window, frequency):
+    if frequency <= 0:
+        raise MeasurementError(f"tone frequency {frequency:g} Hz is not positive")
+    periods = window * frequency
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > PERIOD_TOLERANCE * periods:
+        raise MeasurementError(
+            f"window {window:g} s holds {periods:.9g} periods of {frequency:g} Hz, "
+            "not a whole number")
+
+
+def resample(time, values, window, highest, points_per_period=32):
+    """Uniform samples over the last window seconds, end point excluded."""
+    if points_per_period < MIN_POINTS_PER_PERIOD:
+        raise MeasurementError(
+            f"{points_per_period} points per period is below {MIN_POINTS_PER_PERIOD}")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if window <= 0:
+        raise MeasurementError(f"window {window:g} s is not positive")
+    if time.size < 2 or time[-1] - time[0] < window * (1 - 1e-9):
+        span = time[-1] - time[0] if time.size else 0.0
+        raise MeasurementError(f"record of {span:g} s is shorter than the {window:g} s window")
+
+    count = math.ceil(points_per_period * highest * window)
+    grid = time[-1] - window + np.arange(count) * (window / count)
+    return grid, np.interp(grid, time, values)
+
+
+def tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
+    """Peak amplitude of one tone; highest sets the sampling when other tones are present."""
+    _check_whole_periods(window, frequency)
+    top = max(frequency, highest or frequency)
+    grid, samples = resample(time, values, window, top, points_per_period)
+    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
+    return 2 * abs(phasor) / samples.size
+
+
+def conversion_gain_db(time, rf, bbp, bbn, f_rf, f_if, window):
+    """20 log10 of the differential baseband tone at f_if over the RF tone at f_rf."""
+    highest = max(f_rf, f_if)
+    baseband = np.asarray(bbp, dtype=float) - np.asarray(bbn, dtype=float)
+    a_if = tone_amplitude(time, baseband, f_if, window, highest)
+    a_rf = tone_amplitude(time, rf, f_rf, window, highest)
+    if a_rf == 0:
+        raise MeasurementError(f"no RF tone at {f_rf:g} Hz")
+    if a_if == 0:
+        raise MeasurementError(f"no baseband tone at {f_if:g} Hz")
+    return 20 * math.log10(a_if / a_rf)

@@ -1,0 +1,82 @@
+import math
+
+import numpy as np
+import pytest
+
+from hoop import MeasurementError, spectrum
+
+F_LO = 4.0e9
+F_IF = 50e6
+F_RF = F_LO + F_IF
+WINDOW = 20e-9
+
+
+def ragged_time(stop, step, seed=1):
+    """Non-uniform time steps between half and one and a half of step."""
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(stop / step * 1.2))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def test_single_tone_amplitude():
+    time = ragged_time(60e-9, 2e-12)
+    wave = 0.3 + 0.02 * np.sin(2 * np.pi * F_RF * time + 0.4)
+    assert spectrum.tone_amplitude(time, wave, F_RF, WINDOW) == pytest.approx(0.02, rel=2e-3)
+
+
+def test_amplitude_is_taken_at_the_end():
+    time = ragged_time(60e-9, 20e-12)
+    envelope = np.where(time < 35e-9, 0.5, 1.0)
+    wave = envelope * np.cos(2 * np.pi * F_IF * time)
+    assert spectrum.tone_amplitude(time, wave, F_IF, WINDOW) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_conversion_gain_two_tones():
+    time = ragged_time(60e-9, 2e-12)
+    rf = 0.01 * np.cos(2 * np.pi * F_RF * time)
+    lo_leak = 0.05 * np.cos(2 * np.pi * F_LO * time)
+    baseband = 0.2 * np.sin(2 * np.pi * F_IF * time + 1.0)
+    bbp = 0.6 + baseband / 2 + lo_leak
+    bbn = 0.6 - baseband / 2 + lo_leak
+    gain = spectrum.conversion_gain_db(time, rf, bbp, bbn, F_RF, F_IF, WINDOW)
+    assert gain == pytest.approx(20 * math.log10(0.2 / 0.01), abs=0.05)
+
+    # a half-amplitude baseband tone reads 6 dB lower
+    half = spectrum.conversion_gain_db(time, rf, 0.6 + baseband / 4, 0.6 - baseband / 4,
+                                       F_RF, F_IF, WINDOW)
+    assert gain - half == pytest.approx(6.02, abs=0.05)
+
+
+def test_window_must_hold_whole_periods():
+    time = ragged_time(60e-9, 10e-12)
+    wave = np.sin(2 * np.pi * F_IF * time)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spectrum.tone_amplitude(time, wave, F_IF, 15e-9)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spectrum.tone_amplitude(time, wave, 4.07e9, WINDOW)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spectrum.tone_amplitude(time, wave, F_IF, WINDOW * (1 + 1e-5))
+    assert spectrum.tone_amplitude(time, wave, F_IF, WINDOW * (1 + 1e-8)) == pytest.approx(1, rel=1e-3)
+
+
+def test_record_shorter_than_window():
+    time = ragged_time(15e-9, 10e-12)
+    with pytest.raises(MeasurementError, match="shorter"):
+        spectrum.tone_amplitude(time, np.sin(2 * np.pi * F_IF * time), F_IF, WINDOW)
+
+
+def test_too_few_points_per_period():
+    time = ragged_time(30e-9, 10e-12)
+    with pytest.raises(MeasurementError, match="points per period"):
+        spectrum.tone_amplitude(time, np.sin(2 * np.pi * F_IF * time), F_IF, WINDOW,
+                                points_per_period=4)
+
+
+def test_missing_tone_raises():
+    time = ragged_time(30e-9, 2e-12)
+    rf = np.zeros_like(time)
+    bb = np.sin(2 * np.pi * F_IF * time)
+    with pytest.raises(MeasurementError, match="no RF tone"):
+        spectrum.conversion_gain_db(time, rf, bb, -bb, F_RF, F_IF, WINDOW)
