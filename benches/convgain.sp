@@ -32,7 +32,22 @@ CBBN bbn 0 1p
 set wr_singlescale
 set wr_vecnames
 op
-print v(xdut.d1) v(xdut.out) v(xdut.xmix.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
+
+* operating point, LO pins at their bias
+let i_stage1_ma = 1e3 * l.xdut.xls1.l1#branch
+let i_stage2_ma = 1e3 * l.xdut.xls2.l1#branch
+let i_m3_ma = 1e3 * abs(@n.xdut.xmix.xm3.nsg13_lv_nmos[ids])
+let i_bleed_ma = 1e3 * abs(@n.xdut.xmix.xm6.nsg13_lv_pmos[ids])
+let i_switch_ma = i_m3_ma - i_bleed_ma
+let v_d1 = v(xdut.d1)
+let v_out = v(xdut.out)
+let v_x = v(xdut.xmix.x)
+let v_blo = v(xdut.vblo)
+let v_bm = v(xdut.vbm)
+let v_if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2
+let v_bb_cm = (v(bbp) + v(bbn)) / 2
+let i_vdd_ma = -1e3 * i(vdd)
+print i_stage1_ma i_stage2_ma i_m3_ma i_bleed_ma i_switch_ma v_d1 v_out v_x v_blo v_bm v_if_cm v_bb_cm i_vdd_ma
 tran 4p 40n 0 4p
 wrdata convgain_tran.txt v(rfin) v(bbp) v(bbn)
 .endc

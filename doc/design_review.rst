@@ -1,0 +1,151 @@
+HOOP design review
+==================
+
+The plan of the HOOP front end was reviewed before any circuit was drawn, by
+working concrete cases through it at the worst corner with real loads. Each
+finding below was fixed in the plan, and no limit of the specification was
+eased. The last column names what in this repository covers the finding
+today, or the part of the plan that will once it is built. Figures quoted
+here come from the schematic and name their run.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A bleed carrying three quarters of M3's current starves the switches.
+       The pole at node X (about 210 fF, mostly the long bleed device) then
+       costs over 2 dB at 4.5 GHz and the switches cut off for part of each
+       LO period.
+     - blocks gain
+     - Bleed at most half of M3, cascoded so that the device touching node X
+       is small. The thesis's peaking inductor between M3 and the switches
+       is the fallback.
+     - gain row at ss_hot and flo 4.5 GHz (15.3 dB, schematic). The node-X
+       loss alone has no bench yet. It belongs to the model's block runs.
+   * - R2
+     - A switch current made as the small difference of two mirrors at
+       different drain voltages moves by a third with 5 % mirror error.
+     - costs margin
+     - Half split between bleed and switches, with VBM and VBLO taken from
+       one replica of M3, RS and a switch.
+     - convgain prints M3, bleed and switch currents at every corner
+       (``i_m3_ma``, ``i_bleed_ma``, ``i_switch_ma``).
+   * - R3
+     - A fixed LO common mode at ss_cold pushes M3 out of saturation for
+       part of each LO period and costs 2 dB.
+     - blocks gain
+     - LO pins self-biased to the replica VBLO through RLO. Benches couple
+       their LO source through a capacitor and hold the LO at VBLO plus and
+       minus 0.3 V.
+     - gain row at ss_cold. The crossings run of the specification's ranges
+       is not done yet.
+   * - R4
+     - With the LO held, the on switch ties node X to a ground-referred
+       level, so VDD ripple lands across the bleed. A plain bleed gives 24
+       to 27 dB of rejection.
+     - blocks psr
+     - Cascoded bleed, both gates referred and decoupled to VDD.
+     - psr row, both held LO states, 50 draws at every corner.
+   * - R5
+     - A self-biased stage draws (VDD - VGS)/RD, which falls by a quarter at
+       ss_hot and 1.08 V and takes 4 dB from the LNA.
+     - blocks gain
+     - PMOS current assist from VBL beside each RD.
+     - gain row at every corner. convgain prints both LNA stage currents
+       (``i_stage1_ma``, ``i_stage2_ma``).
+   * - R6
+     - A first stage sized for 4 dB at typical reaches 5.6 to 6 dB at ss_hot.
+     - blocks nf
+     - gm1 times 50 ohm at least 3, with the current held by the assist.
+     - nf row at every corner.
+   * - R7
+     - The mixer clips where the RF current swings below the switch current.
+       With 0.5 mA of switch current its IIP3 alone is -18 dBm.
+     - blocks iip3
+     - Switch current near 1 mA, bbamp linear for the held-LO imbalance,
+       and the clipping term in the model.
+     - iip3 row, once the model bench is built (listed in
+       ``signoff/pending``). The supply bench prints the held-LO imbalance.
+   * - R8
+     - A noise bench whose 50 ohm source sits at the corner temperature
+       reads a true 5.5 dB LNA as 4.7 dB at 105 C.
+     - blocks nf (false pass)
+     - Noiseless source resistor. F is referred to 290 K from the same run.
+     - ``tests/test_pad_noise.py``: a matched 3.01 dB pad at 290 K reads
+       3.01 dB with the simulator at -40, 27 and 105 C, and a pad at 105 C
+       reads 3.62 dB.
+   * - R9
+     - A 50 ohm port on OUT has a DC path, so OUT falls, M2 leaves strong
+       inversion and K passes whatever the LNA does.
+     - blocks stability (false pass)
+     - Port 2 through a bench DC block. The post script compares OUT and
+       M2's current with the top level's operating point.
+     - stability bench. ``hoop.post stability`` fails a run whose OUT moves
+       by more than 20 mV or whose M2 current moves by more than 3 %
+       (``tests/test_post.py``).
+   * - R10
+     - With the LO running, node X and the supply current move by about 6 %
+       at 2 fLO, so nothing settles within 2 %.
+     - blocks startup
+     - No LO drive during start-up and values averaged over 2 ns windows.
+       A supply ramp with EN high is run as well.
+     - startup row. See also cases S1 and S3 below.
+   * - R11
+     - The supply row is 600 runs. At 6 to 30 s a run it would take 8 to 80
+       minutes.
+     - costs margin
+     - One supply run takes 8 s or less. Faults aim at short benches.
+     - ``tools/bench_times.py`` prints each bench's run times after every CI
+       run. The README keeps the figures.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With EN low, VBLO is at VSS, so RLO discharges the AC-coupled LO
+       pins. After EN rises, each pin and the user's coupling capacitor
+       charge back through RLO. A start-up bench that begins with the pins
+       at their bias never sees this.
+     - blocks startup (false pass)
+     - The start-up run begins from the EN-low operating point with the LO
+       sources undriven behind 50 ohm and the largest coupling capacitor
+       allowed. Both LO pins are among the settled nodes. RLO and that
+       capacitor are stated in the README's pin table.
+     - startup row.
+   * - S2
+     - Every row can pass on schematics while the drawn LNA and mixer miss
+       S11 or fail LVS, and the wire from the LNA output to the mixer would
+       lie in neither of two separately extracted cells.
+     - blocks s11, gain, nf, psr (false pass later)
+     - One drawn core cell holding the LNA, the mixer and the wire between
+       them, with a configuration of kind analog, whose extracted netlist
+       the benches use.
+     - Not built yet. Listed in ``signoff/pending`` (``core_analog``).
+   * - S3
+     - An .ac run linearises about the DC point, so K can exceed 1 while a
+       loop inside the LNA oscillates. A 5 GHz oscillation also vanishes in
+       a 2 ns average.
+     - blocks stability (false pass)
+     - The start-up run, with RF and LO undriven, takes the raw peak to peak
+       at D1 and OUT over its last windows and fails above the numerical
+       floor.
+     - startup bench (``pp_d1_mv``, ``pp_out_mv``). ``tests/test_post.py``
+       has a ringing case that must fail.
