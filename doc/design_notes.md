@@ -1,0 +1,11 @@
+# Design notes
+
+Each entry is a failure met while building the first whole circuit, with its cause and the fix. Figures come from the schematic and name the run that showed them.
+
+## The kit's bond pad has no capacitance
+
+The kit's bondpad subcircuit is empty, so a pad placed from it loads RFIN, LOP and LON with nothing. S11 looked better than any drawn pad would allow. We model each pad as a 150 fF `cparasitic` in `hoop_pad` (design/hoop_rx.spice), which follows the capacitor corner.
+
+## Mixer currents below the plan
+
+The plan splits M3's 2.0 mA into 1.0 mA of bleed and 1.0 mA of switch current. The first cut reads 1.57 mA in M3, 0.64 mA in the bleed and 0.92 mA in the switches at tt (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4e9`, printed as `i_m3_ma`, `i_bleed_ma`, `i_switch_ma`). VBM comes from a single-finger replica of M3 with 20 times RS. The replica's drain sits at VBM (0.66 V) and M3's at node X (0.40 V), and we take that drain-voltage difference on a 0.13 um device as the likely cause of the short ratio. No separate run has confirmed it yet. The bleed is below half of M3, which is the side R1 of the review allows, and conversion gain meets its row at every corner. The switch current falls to 0.71 mA at ss_hot, which lowers the mixer's clipping level. The model's IIP3 must take the printed current, not the planned one.
