@@ -21,8 +21,8 @@ def lna():
 
         # stage 1
         cmim("CIN", "RFI", "G1", 5e-12, why="input DC block, 8 ohm at 4 GHz"),
-        nmos("M1", "D1", "G1", "S1", w=240 * u, ng=48, why="gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3"),
-        rppd("RF1", "D1", "G1", 280, w=4 * u, why="sets Rin near 50 ohm at low frequency, and the self-bias"),
+        nmos("M1", "D1", "G1", "S1", w=400 * u, ng=80, why="gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3 (at 240u it was 52 mS)"),
+        rppd("RF1", "D1", "G1", 520, w=4 * u, why="sets Rin near 50 ohm with gm1, and the self-bias. Large for its noise (NF 6.2 dB at ss_hot with 280 ohm)"),
         rppd("RD1", "VDDL", "D1", 210, w=4 * u, why="half of the stage current"),
         pmos("MA1", "D1", "VBL", "VDD", w=100 * u, ng=50, l=0.26 * u, why="assist, 50 x the VBL diode, 2.5 mA"),
 

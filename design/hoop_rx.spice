@@ -19,7 +19,8 @@ XPLOP LOP VSS hoop_pad
 XPLON LON VSS hoop_pad
 
 * inductors
-XLG1 RFIN RFI hoop_inductor l=1.0n
+* Lg1 of 1.4 nH moves the match down to the lower band edge, where it was weakest
+XLG1 RFIN RFI hoop_inductor l=1.4n
 XLS1 S1 VSS hoop_inductor l=0.4n
 XLG2 D1 L2 hoop_inductor l=1.2n
 XLS2 S2 VSS hoop_inductor l=0.3n

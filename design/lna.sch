@@ -28,16 +28,16 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CIN model=cap_cmim w=5.774e-05 l=5.7
 C {lab_pin.sym} 1040 -30 0 1 {name=l3_0 lab=RFI}
 C {lab_pin.sym} 1040 30 0 1 {name=l3_1 lab=G1}
 T {5 pF input DC block, 8 ohm at 4 GHz} 1080 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M1 l=0.13u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M1 l=0.13u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l4_0 lab=D1}
 C {lab_pin.sym} 1540 0 0 0 {name=l4_1 lab=G1}
 C {lab_pin.sym} 1580 30 0 1 {name=l4_2 lab=S1}
 C {lab_pin.sym} 1580 0 0 1 {name=l4_3 lab=VSS}
-T {gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3} 1600 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RF1 w=4e-06 l=4.04e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3 (at 240u it was 52 mS)} 1600 45 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RF1 w=4e-06 l=7.74e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 1 {name=l5_0 lab=D1}
 C {lab_pin.sym} 0 290 0 1 {name=l5_1 lab=G1}
-T {280 ohm sets Rin near 50 ohm at low frequency, and the self-bias} 40 305 0 0 0.18 0.18 {}
+T {520 ohm sets Rin near 50 ohm with gm1, and the self-bias. Large for its noise (NF 6.2 dB at ss_hot with 280 ohm)} 40 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=RD1 w=4e-06 l=2.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 230 0 1 {name=l6_0 lab=VDDL}
 C {lab_pin.sym} 520 290 0 1 {name=l6_1 lab=D1}

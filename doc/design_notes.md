@@ -9,3 +9,7 @@ The kit's bondpad subcircuit is empty, so a pad placed from it loads RFIN, LOP a
 ## Mixer currents below the plan
 
 The plan splits M3's 2.0 mA into 1.0 mA of bleed and 1.0 mA of switch current. The first cut reads 1.57 mA in M3, 0.64 mA in the bleed and 0.92 mA in the switches at tt (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4e9`, printed as `i_m3_ma`, `i_bleed_ma`, `i_switch_ma`). VBM comes from a single-finger replica of M3 with 20 times RS. The replica's drain sits at VBM (0.66 V) and M3's at node X (0.40 V), and we take that drain-voltage difference on a 0.13 um device as the likely cause of the short ratio. No separate run has confirmed it yet. The bleed is below half of M3, which is the side R1 of the review allows, and conversion gain meets its row at every corner. The switch current falls to 0.71 mA at ss_hot, which lowers the mixer's clipping level. The model's IIP3 must take the printed current, not the planned one.
+
+## LNA noise figure over its limit at ss_hot
+
+The first LNA read 6.24 dB worst over the band at ss_hot against the limit of 5.5 dB, and 4.81 dB at tt (`signoff sim signoff/hoop.toml noise --corner tt,ss_hot,ss_cold,ff_cold`). M1 at 240 um gave 52 mS at 5 mA, short of the planned 60 mS, and its stage current falls to 4.0 mA at ss_hot. RF1 (280 ohm), M1 and the assist MA1 each made about a fifth of the added noise. M1 was widened to 400 um (80 fingers, 62 mS at tt), which lets RF1 rise to 520 ohm with the input resistance still near 50 ohm, and Lg1 went from 1.0 to 1.4 nH to bring the match back down to 3.1 GHz. The same run then reads 3.87, 5.06, 3.42 and 3.00 dB at tt, ss_hot, ss_cold and ff_cold, and S11 stays below -11 dB at every corner. Conversion gain rose by about 2.5 dB with the LNA gain, which costs the chain's IIP3 about as much. The model bench must check that row with these sizes.
