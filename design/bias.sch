@@ -135,28 +135,28 @@ C {sg13g2_pr/cap_cmim.sym} 520 1300 0 0 {name=CBM model=cap_cmim w=3.651e-05 l=3
 C {lab_pin.sym} 520 1270 0 1 {name=l22_0 lab=VBM}
 C {lab_pin.sym} 520 1330 0 1 {name=l22_1 lab=VSS}
 T {2 pF VBM decoupling} 560 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=MPX l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=MPX l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1330 0 1 {name=l23_0 lab=VBLO}
 C {lab_pin.sym} 1020 1300 0 0 {name=l23_1 lab=VBP}
 C {lab_pin.sym} 1060 1270 0 1 {name=l23_2 lab=VDD}
 C {lab_pin.sym} 1060 1300 0 1 {name=l23_3 lab=VDD}
-T {50 uA into the switch replica} 1080 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=M4R l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up} 1080 1345 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=M4R l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1270 0 1 {name=l24_0 lab=VBLO}
 C {lab_pin.sym} 1540 1300 0 0 {name=l24_1 lab=VBLO}
 C {lab_pin.sym} 1580 1330 0 1 {name=l24_2 lab=XR}
 C {lab_pin.sym} 1580 1300 0 1 {name=l24_3 lab=VSS}
-T {switch replica, one of the 10 fingers of M4} 1600 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {switch replica, 8 of the 10 fingers of M4} 1600 1345 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M3X l=0.13u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l25_0 lab=XR}
 C {lab_pin.sym} -20 1560 0 0 {name=l25_1 lab=XR}
 C {lab_pin.sym} 20 1590 0 1 {name=l25_2 lab=SX}
 C {lab_pin.sym} 20 1560 0 1 {name=l25_3 lab=VSS}
-T {node X replica, low density so that M3 keeps its margin} 40 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 520 1560 0 0 {name=RSX w=1e-06 l=5.642e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {node X replica at 1/8 of the density of M3, so that M3 keeps its margin} 40 1605 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 520 1560 0 0 {name=RSX w=8e-06 l=5.593e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1530 0 1 {name=l26_0 lab=SX}
 C {lab_pin.sym} 520 1590 0 1 {name=l26_1 lab=VSS}
-T {400 ohm RS replica} 560 1605 0 0 0.18 0.18 {}
+T {50 ohm RS replica, 20 mV at 400 uA} 560 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1560 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1530 0 1 {name=l27_0 lab=VBLO}
 C {lab_pin.sym} 1020 1560 0 0 {name=l27_1 lab=ENB}

@@ -131,10 +131,10 @@ def bias():
         cmim("CBM", "VBM", "VSS", 2e-12, why="VBM decoupling"),
 
         # VBLO replica
-        pmos("MPX", "VBLO", "VBP", "VDD", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the switch replica"),
-        nmos("M4R", "VBLO", "VBLO", "XR", w=2 * u, ng=1, why="switch replica, one of the 10 fingers of M4"),
-        nmos("M3X", "XR", "XR", "SX", w=12 * u, ng=4, why="node X replica, low density so that M3 keeps its margin"),
-        rsil("RSX", "SX", "VSS", 400, w=1 * u, why="RS replica"),
+        pmos("MPX", "VBLO", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),
+        nmos("M4R", "VBLO", "VBLO", "XR", w=16 * u, ng=8, why="switch replica, 8 of the 10 fingers of M4"),
+        nmos("M3X", "XR", "XR", "SX", w=96 * u, ng=32, why="node X replica at 1/8 of the density of M3, so that M3 keeps its margin"),
+        rsil("RSX", "SX", "VSS", 50, w=8 * u, why="RS replica, 20 mV at 400 uA"),
         nmos("MDX", "VBLO", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBLO to VSS when EN is low"),
         cmim("CBLO", "VBLO", "VSS", 2e-12, why="VBLO decoupling, holds the LO common mode"),
     ]

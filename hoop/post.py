@@ -120,29 +120,73 @@ def supply_power(folder, flo):
     _show("power_mw", watts * 1e3)
 
 
-def startup(folder, flo):
-    path = folder / "startup_tran.txt"
+def _startup_record(path, edge):
     data = wrdata.read(path, require=["i(vdd)"])
     time = wrdata.scale(data)
     waveforms = dict(list(data.items())[1:])
     if len(waveforms) < 2:
         raise MeasurementError(f"{path}: no bias node voltage beside i(vdd)")
-    edge = wrdata.read_scalars(folder / "run.log", ["t_enable"])["t_enable"]
-
     result = settle.settling(time, edge, waveforms, floors={"i(vdd)": STARTUP_CURRENT_FLOOR})
+    record_ns = (time[-1] - edge) * 1e9
+    return time, waveforms, result, record_ns
+
+
+def _short_record(path, result, record_ns):
+    # The last window stands in for the final value, so we want the record
+    # after the edge to be at least twice the settling time.
+    if 2 * result.time_ns > record_ns:
+        return (f"{path.name}: {result.node} takes {result.time_ns:g} ns to settle, "
+                f"more than half of the {record_ns:.6g} ns recorded after the edge")
+    return None
+
+
+def startup(folder, flo):
+    log = folder / "run.log"
+    edges = wrdata.read_scalars(log, ["t_enable", "t_ramp_end"])
+    problems = []
+    if "transient op" in log.read_text().lower():
+        problems.append(f"{log}: the operating point did not converge (transient op)")
+
+    # enable edge
+    path = folder / "startup_tran.txt"
+    time, waveforms, result, record_ns = _startup_record(path, edges["t_enable"])
     _show("settle_ns", result.time_ns)
     print(f"# settling set by {result.node}")
+    problems.append(_short_record(path, result, record_ns))
 
-    watched = {node: data[node] for node, _ in OSCILLATION_NODES if node in data}
-    swings = settle.peak_to_peak(time, edge, watched, OSCILLATION_WINDOWS) if watched else {}
+    watched = {node: wrdata.vector(waveforms, node, path) for node, _ in OSCILLATION_NODES}
+    swings = settle.peak_to_peak(time, edges["t_enable"], watched, OSCILLATION_WINDOWS)
     for node, name in OSCILLATION_NODES:
-        if node in swings:
-            _show(name, swings[node] * 1e3)
+        _show(name, swings[node] * 1e3)
     loud = settle.oscillating(swings)
     if loud:
-        raise MeasurementError(
+        problems.append(
             f"{loud[0]} still swings {swings[loud[0]] * 1e3:.3g} mV peak to peak "
             f"at the end of the run (floor {settle.OSCILLATION_FLOOR * 1e3:g} mV)")
+
+    # supply ramp with EN tied high, against the enabled state
+    ramp_path = folder / "startup_ramp.txt"
+    ramp_time, ramp_waveforms, ramp, ramp_record_ns = _startup_record(ramp_path, edges["t_ramp_end"])
+    _show("ramp_settle_ns", ramp.time_ns)
+    print(f"# ramp settling set by {ramp.node}")
+    problems.append(_short_record(ramp_path, ramp, ramp_record_ns))
+
+    enabled = settle.final_means(time, edges["t_enable"], waveforms)
+    ramped = settle.final_means(ramp_time, edges["t_ramp_end"], ramp_waveforms)
+    far = settle.outside_band(enabled, ramped, floors={"i(vdd)": STARTUP_CURRENT_FLOOR})
+    voltages = [name for name in enabled if name != "i(vdd)"]
+    shift = max(voltages, key=lambda name: abs(ramped[name] - enabled[name]))
+    _show("ramp_shift_mv", abs(ramped[shift] - enabled[shift]) * 1e3)
+    _show("ramp_shift_ua", abs(ramped["i(vdd)"] - enabled["i(vdd)"]) * 1e6)
+    print(f"# largest voltage shift at {shift}")
+    if far:
+        problems.append(
+            f"after the supply ramp {far[0]} ends at {ramped[far[0]]:.6g}, "
+            f"not at {enabled[far[0]]:.6g} as after the enable edge")
+
+    problems = [problem for problem in problems if problem]
+    if problems:
+        raise MeasurementError("; ".join(problems))
 
 
 BENCHES = {

@@ -71,6 +71,30 @@ def settling(time, edge, waveforms, floors=None, width=WINDOW, tolerance=TOLERAN
     return Settling(per_node[node], node, per_node)
 
 
+def final_means(time, edge, waveforms, width=WINDOW):
+    """Average of each waveform over the last whole window after the edge."""
+    return {name: float(window_means(time, values, edge, width)[-1])
+            for name, values in waveforms.items()}
+
+
+def outside_band(reference, values, floors=None, tolerance=TOLERANCE,
+                 default_floor=VOLTAGE_FLOOR):
+    """Names whose value lies outside max(tolerance * |reference|, floor) of the reference.
+
+    The furthest, counted in bands, comes first.
+    """
+    unmatched = sorted(set(reference) ^ set(values))
+    if unmatched:
+        raise MeasurementError(f"not in both sets of values: {', '.join(unmatched)}")
+    floors = floors or {}
+    excess = {}
+    for name, target in reference.items():
+        band = max(tolerance * abs(target), floors.get(name, default_floor))
+        if abs(values[name] - target) > band:
+            excess[name] = abs(values[name] - target) / band
+    return sorted(excess, key=lambda name: -excess[name])
+
+
 def peak_to_peak(time, edge, waveforms, windows, width=WINDOW):
     """Raw peak-to-peak of each waveform over the last given number of windows."""
     limits = _boundaries(time, edge, width)

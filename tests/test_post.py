@@ -197,17 +197,24 @@ def test_power(tmp_path):
     assert figures["power_mw"] == pytest.approx(2.4 + 0.05, rel=1e-3)
 
 
-def write_startup(folder, ringing=0.0):
-    time = ragged_time(100e-9, 20e-12)
-    after = (time - 5e-9).clip(0)
-    write_wrdata(folder / "startup_tran.txt", {
+def startup_waveforms(time, edge, ringing=0.0, slow=8e-9):
+    after = (time - edge).clip(0)
+    return {
         "time": time,
         "i(vdd)": -2e-3 * (1 - np.exp(-after / 3e-9)),
-        "v(xdut.vb1)": 0.7 * (1 - np.exp(-after / 8e-9)),
+        "v(xdut.vb1)": 0.7 * (1 - np.exp(-after / slow)),
         "v(xdut.d1)": 0.9 * (1 - np.exp(-after / 4e-9)) + ringing * np.sin(2 * np.pi * 1e9 * time),
         "v(xdut.out)": 0.6 * (1 - np.exp(-after / 2e-9)),
-    })
-    (folder / "run.log").write_text("t_enable = 5.000000e-09\n")
+    }
+
+
+def write_startup(folder, ringing=0.0, slow=8e-9, ramp_shift=0.0):
+    time = ragged_time(100e-9, 20e-12)
+    write_wrdata(folder / "startup_tran.txt", startup_waveforms(time, 5e-9, ringing, slow))
+    ramp = startup_waveforms(time, 20e-9)
+    ramp["v(xdut.out)"] = ramp["v(xdut.out)"] + ramp_shift
+    write_wrdata(folder / "startup_ramp.txt", ramp)
+    (folder / "run.log").write_text("t_enable = 5.000000e-09\nt_ramp_end = 2.000000e-08\n")
 
 
 def test_startup(tmp_path):
@@ -218,6 +225,9 @@ def test_startup(tmp_path):
     assert "v(xdut.vb1)" in run.stdout
     assert figures["pp_d1_mv"] < 1.0
     assert figures["pp_out_mv"] < 1.0
+    assert figures["ramp_settle_ns"] == pytest.approx(32.0)
+    assert figures["ramp_shift_mv"] < 0.1
+    assert figures["ramp_shift_ua"] < 0.1
 
 
 def test_startup_oscillation(tmp_path):
@@ -229,9 +239,86 @@ def test_startup_oscillation(tmp_path):
 
 def test_startup_too_short(tmp_path):
     write_startup(tmp_path)
-    (tmp_path / "run.log").write_text("t_enable = 9.5e-08\n")
+    (tmp_path / "run.log").write_text("t_enable = 9.5e-08\nt_ramp_end = 2e-08\n")
     run, _ = post("startup", tmp_path)
     assert_failed(run, "windows")
+
+
+def test_startup_record_against_settling(tmp_path):
+    # vb1 with a 14 ns time constant settles at 54 ns, more than half of the 95 ns recorded
+    write_startup(tmp_path, slow=14e-9)
+    run, figures = post("startup", tmp_path)
+    assert figures["settle_ns"] == pytest.approx(54.0)
+    assert_failed(run, "v(xdut.vb1) takes 54 ns to settle")
+
+    write_startup(tmp_path, slow=12e-9)
+    run, figures = post("startup", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["settle_ns"] == pytest.approx(46.0)
+
+
+def test_startup_ramp_ends_elsewhere(tmp_path):
+    for shift in (-30e-3, 30e-3):
+        write_startup(tmp_path, ramp_shift=shift)
+        run, figures = post("startup", tmp_path)
+        assert figures["ramp_shift_mv"] == pytest.approx(30.0, rel=1e-3)
+        assert_failed(run, "after the supply ramp v(xdut.out) ends at")
+
+    # the larger shift is reported whichever column comes first
+    time = ragged_time(100e-9, 20e-12)
+    for names in (["v(xdut.d1)", "v(xdut.out)"], ["v(xdut.out)", "v(xdut.d1)"]):
+        ramp = startup_waveforms(time, 20e-9)
+        ramp["v(xdut.d1)"] = ramp["v(xdut.d1)"] + 40e-3
+        ramp["v(xdut.out)"] = ramp["v(xdut.out)"] - 20e-3
+        ordered = {"time": time, "i(vdd)": ramp["i(vdd)"], "v(xdut.vb1)": ramp["v(xdut.vb1)"]}
+        ordered.update({name: ramp[name] for name in names})
+        write_wrdata(tmp_path / "startup_ramp.txt", ordered)
+        run, figures = post("startup", tmp_path)
+        assert figures["ramp_shift_mv"] == pytest.approx(40.0, rel=1e-3)
+        assert "# largest voltage shift at v(xdut.d1)" in run.stdout
+        assert_failed(run, "after the supply ramp v(xdut.d1) ends at")
+
+    # within 2 % of the enabled state passes
+    write_startup(tmp_path, ramp_shift=10e-3)
+    run, figures = post("startup", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["ramp_shift_mv"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_startup_needs_the_lna_nodes(tmp_path):
+    write_startup(tmp_path)
+    waveforms = startup_waveforms(ragged_time(100e-9, 20e-12), 5e-9)
+    del waveforms["v(xdut.out)"]
+    write_wrdata(tmp_path / "startup_tran.txt", waveforms)
+    run, _ = post("startup", tmp_path)
+    assert_failed(run, "vector v(xdut.out) absent")
+
+
+def test_startup_transient_op(tmp_path):
+    write_startup(tmp_path)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("Transient op started\nTransient op finished successfully\n")
+    run, _ = post("startup", tmp_path)
+    assert_failed(run, "transient op")
+
+
+def test_startup_ramp_missing(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_ramp.txt").unlink()
+    run, _ = post("startup", tmp_path)
+    assert_failed(run, "startup_ramp.txt")
+
+    write_startup(tmp_path)
+    (tmp_path / "run.log").write_text("t_enable = 5e-09\n")
+    run, _ = post("startup", tmp_path)
+    assert_failed(run, "t_ramp_end")
+
+    write_startup(tmp_path)
+    ramp = startup_waveforms(ragged_time(100e-9, 20e-12), 20e-9)
+    del ramp["v(xdut.out)"]
+    write_wrdata(tmp_path / "startup_ramp.txt", ramp)
+    run, _ = post("startup", tmp_path)
+    assert_failed(run, "v(xdut.out)")
 
 
 def test_unknown_bench_and_folder(tmp_path):

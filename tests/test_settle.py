@@ -90,3 +90,38 @@ def test_oscillation_at_the_end():
 def test_oscillation_window_count():
     with pytest.raises(MeasurementError, match="last 96 windows"):
         settle.peak_to_peak(TIME, EDGE, {"v(x)": TIME}, 96)
+
+
+def test_final_means():
+    finals = settle.final_means(TIME, EDGE, {"v(ramp)": TIME, "v(flat)": np.full_like(TIME, 0.4)})
+    assert finals["v(ramp)"] == pytest.approx(199e-9, rel=1e-9)
+    assert finals["v(flat)"] == pytest.approx(0.4)
+
+
+def test_outside_band():
+    reference = {"v(a)": 1.0, "v(b)": 0.01, "i(vdd)": -10e-3}
+    current_floor = {"i(vdd)": 20e-6}
+    values = {"v(a)": 1.019, "v(b)": 0.0109, "i(vdd)": -10.1e-3}
+    assert settle.outside_band(reference, values, floors=current_floor) == []
+
+    # 2 % of 1 V is 20 mV, and 1 mV is the floor of a 10 mV node
+    values = {"v(a)": 0.97, "v(b)": 0.0125, "i(vdd)": -10e-3}
+    assert settle.outside_band(reference, values) == ["v(b)", "v(a)"]
+    backwards = dict(reversed(list(reference.items())))
+    assert settle.outside_band(backwards, values) == ["v(b)", "v(a)"]
+    values = {"v(a)": 1.03, "v(b)": 0.0075, "i(vdd)": -10e-3}
+    assert settle.outside_band(reference, values) == ["v(b)", "v(a)"]
+    values = {"v(a)": 1.05, "v(b)": 0.0095, "i(vdd)": -10e-3}
+    assert settle.outside_band(reference, values) == ["v(a)"]
+
+    # 2 % of 10 mA is 0.2 mA, above the current floor
+    values = {"v(a)": 1.0, "v(b)": 0.01, "i(vdd)": -10.3e-3}
+    assert settle.outside_band(reference, values, floors=current_floor) == ["i(vdd)"]
+    assert settle.outside_band(reference, values, floors={"i(vdd)": 0.5e-3}) == []
+
+
+def test_outside_band_needs_the_same_names():
+    with pytest.raises(MeasurementError, match="v\\(c\\)"):
+        settle.outside_band({"v(a)": 1.0}, {"v(a)": 1.0, "v(c)": 0.5})
+    with pytest.raises(MeasurementError, match="v\\(a\\)"):
+        settle.outside_band({"v(a)": 1.0}, {})

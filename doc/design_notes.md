@@ -13,3 +13,7 @@ The plan splits M3's 2.0 mA into 1.0 mA of bleed and 1.0 mA of switch current. T
 ## LNA noise figure over its limit at ss_hot
 
 The first LNA read 6.24 dB worst over the band at ss_hot against the limit of 5.5 dB, and 4.81 dB at tt (`signoff sim signoff/hoop.toml noise --corner tt,ss_hot,ss_cold,ff_cold`). M1 at 240 um gave 52 mS at 5 mA, short of the planned 60 mS, and its stage current falls to 4.0 mA at ss_hot. RF1 (280 ohm), M1 and the assist MA1 each made about a fifth of the added noise. M1 was widened to 400 um (80 fingers, 62 mS at tt), which lets RF1 rise to 520 ohm with the input resistance still near 50 ohm, and Lg1 went from 1.0 to 1.4 nH to bring the match back down to 3.1 GHz. The same run then reads 3.87, 5.06, 3.42 and 3.00 dB at tt, ss_hot, ss_cold and ff_cold, and S11 stays below -11 dB at every corner. Conversion gain rose by about 2.5 dB with the LNA gain, which costs the chain's IIP3 about as much. The model bench must check that row with these sizes.
+
+## LO pins too slow to charge after enable
+
+With EN low, VBLO sits at VSS and RLO discharges the LO pins and the user's coupling capacitors to 0 V. After the enable edge the pins must charge to VBLO (0.98 to 1.08 V over the corners) through RLO, and node X, one switch gate-source voltage below them, settles last. With only 50 uA in the VBLO replica (MPX), that current ran out charging both coupling capacitors and MPX went into triode. Start-up took 788, 952, 922 and 712 ns at tt, ss_hot, ss_cold and ff_cold with 10 pF, 1404 to 1460 ns with 22 pF, and VBLO had only reached 0.59 V after 1.2 us with 47 pF (`signoff sim signoff/hoop.toml startup`, each corner). The replica now runs at 8 times the current at the same density (MPX 16 um, M4R 16 um, M3X 96 um, RSX 50 ohm), so VBLO is unchanged within 0.1 mV and conversion gain within 0.001 dB. With 22 pF per pin, start-up takes 376, 444, 436 and 336 ns, and power at tt rises from 13.02 to 13.22 mW. The remaining limit is RLO times the coupling capacitor, so the datasheet allows at most 22 pF.
