@@ -53,12 +53,12 @@ C {lab_pin.sym} 1020 260 0 0 {name=l7_1 lab=IREF}
 C {lab_pin.sym} 1060 290 0 1 {name=l7_2 lab=VSS}
 C {lab_pin.sym} 1060 260 0 1 {name=l7_3 lab=VSS}
 T {50 uA into the VBP diode} 1080 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MDP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MDP l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 290 0 1 {name=l8_0 lab=VBP}
 C {lab_pin.sym} 1540 260 0 0 {name=l8_1 lab=VBP}
 C {lab_pin.sym} 1580 230 0 1 {name=l8_2 lab=VDD}
 C {lab_pin.sym} 1580 260 0 1 {name=l8_3 lab=VDD}
-T {VBP diode, bleed and replica reference} 1600 305 0 0 0.18 0.18 {}
+T {VBP diode, bleed and replica reference, wide so that MNP keeps 0.4 V at ss_hot and VBP follows VDD} 1600 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l9_0 lab=VBP}
 C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=EN}
@@ -109,12 +109,12 @@ C {lab_pin.sym} -20 1040 0 0 {name=l17_1 lab=EN}
 C {lab_pin.sym} 20 1010 0 1 {name=l17_2 lab=VDD}
 C {lab_pin.sym} 20 1040 0 1 {name=l17_3 lab=VDD}
 T {pulls VBPC to VDD when EN is low} 40 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MPM l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1040 0 0 {name=MPM l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1070 0 1 {name=l18_0 lab=VBM}
 C {lab_pin.sym} 500 1040 0 0 {name=l18_1 lab=VBP}
 C {lab_pin.sym} 540 1010 0 1 {name=l18_2 lab=VDD}
 C {lab_pin.sym} 540 1040 0 1 {name=l18_3 lab=VDD}
-T {100 uA into the M3 replica} 560 1085 0 0 0.18 0.18 {}
+T {100 uA into the M3 replica, 2 x the VBP diode} 560 1085 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=M3D l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 1 {name=l19_0 lab=VBM}
 C {lab_pin.sym} 1020 1040 0 0 {name=l19_1 lab=VBM}
@@ -135,7 +135,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 1300 0 0 {name=CBM model=cap_cmim w=3.651e-05 l=3
 C {lab_pin.sym} 520 1270 0 1 {name=l22_0 lab=VBM}
 C {lab_pin.sym} 520 1330 0 1 {name=l22_1 lab=VSS}
 T {2 pF VBM decoupling} 560 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=MPX l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1300 0 0 {name=MPX l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1330 0 1 {name=l23_0 lab=VBLO}
 C {lab_pin.sym} 1020 1300 0 0 {name=l23_1 lab=VBP}
 C {lab_pin.sym} 1060 1270 0 1 {name=l23_2 lab=VDD}

@@ -60,7 +60,7 @@ def mixer():
         rppd("RLON", "LON", "VBLO", 2000, w=1 * u, why="LO pin self-bias"),
 
         # cascoded bleed
-        pmos("M6", "Y", "VBP", "VDD", w=40 * u, ng=10, l=0.5 * u, why="1 mA bleed, half of M3, 20 x the VBP diode"),
+        pmos("M6", "Y", "VBP", "VDD", w=160 * u, ng=40, l=0.5 * u, why="1 mA bleed, half of M3, 20 x the VBP diode"),
         pmos("M6C", "X", "VBPC", "Y", w=20 * u, ng=10, why="cascode, keeps node X small and the bleed stiff"),
         cmim("CBP", "VBP", "VDD", 1e-12, why="holds VSG of M6 against supply ripple"),
         cmim("CBPC", "VBPC", "VDD", 1e-12, why="holds the cascode gate to VDD"),
@@ -85,11 +85,12 @@ def bbamp():
     devices = [
         nmos("M7", "OUTN", "INP", "SP", w=20 * u, ng=4, l=0.26 * u, why="input pair, 0.5 mA each"),
         nmos("M8", "OUTP", "INN", "SN", w=20 * u, ng=4, l=0.26 * u, why="matched to M7"),
-        rppd("RDEG", "SP", "SN", 800, w=2 * u, why="degeneration, linear for the 0.35 V held-LO imbalance"),
+        rppd("RDEG", "SP", "SN", 500, w=2 * u, why="degeneration, sets the gain together with RB1 and RB2"),
         nmos("M9", "SP", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
         nmos("M10", "SN", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
-        rppd("RB1", "VDD", "OUTN", 800, w=2 * u, why="output common mode near 0.8 V"),
-        rppd("RB2", "VDD", "OUTP", 800, w=2 * u, why="matched to RB1"),
+        rppd("RB1", "VDD", "OUTN", 600, w=2 * u,
+             why="0.3 V drop, so that the pair stays out of triode and rejects VDD with the LO held"),
+        rppd("RB2", "VDD", "OUTP", 600, w=2 * u, why="matched to RB1"),
     ]
     return ports, devices
 
@@ -110,7 +111,8 @@ def bias():
 
         # PMOS diodes
         nmos("MNP", "VBP", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBP diode"),
-        pmos("MDP", "VBP", "VBP", "VDD", w=2 * u, ng=1, l=0.5 * u, why="VBP diode, bleed and replica reference"),
+        pmos("MDP", "VBP", "VBP", "VDD", w=8 * u, ng=4, l=0.5 * u,
+             why="VBP diode, bleed and replica reference, wide so that MNP keeps 0.4 V at ss_hot and VBP follows VDD"),
         pmos("MUP", "VBP", "EN", "VDD", w=1 * u, ng=1, why="pulls VBP to VDD when EN is low"),
         nmos("MNL", "VBL", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBL diode"),
         pmos("MDL", "VBL", "VBL", "VDD", w=2 * u, ng=1, l=0.26 * u, why="VBL diode, one assist unit"),
@@ -124,14 +126,14 @@ def bias():
         pmos("MUC", "VBPC", "EN", "VDD", w=1 * u, ng=1, why="pulls VBPC to VDD when EN is low"),
 
         # VBM replica
-        pmos("MPM", "VBM", "VBP", "VDD", w=4 * u, ng=2, l=0.5 * u, why="100 uA into the M3 replica"),
+        pmos("MPM", "VBM", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="100 uA into the M3 replica, 2 x the VBP diode"),
         nmos("M3D", "VBM", "VBM", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
         rsil("RSD", "SM", "VSS", 400, w=1 * u, why="RS replica, 20 x RS"),
         nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
         cmim("CBM", "VBM", "VSS", 2e-12, why="VBM decoupling"),
 
         # VBLO replica
-        pmos("MPX", "VBLO", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),
+        pmos("MPX", "VBLO", "VBP", "VDD", w=64 * u, ng=32, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),
         nmos("M4R", "VBLO", "VBLO", "XR", w=16 * u, ng=8, why="switch replica, 8 of the 10 fingers of M4"),
         nmos("M3X", "XR", "XR", "SX", w=96 * u, ng=32, why="node X replica at 1/8 of the density of M3, so that M3 keeps its margin"),
         rsil("RSX", "SX", "VSS", 50, w=8 * u, why="RS replica, 20 mV at 400 uA"),

@@ -53,7 +53,7 @@ C {sg13g2_pr/rppd.sym} 1560 260 0 0 {name=RLON w=1e-06 l=7.47e-06 model=rppd bod
 C {lab_pin.sym} 1560 230 0 1 {name=l8_0 lab=LON}
 C {lab_pin.sym} 1560 290 0 1 {name=l8_1 lab=VBLO}
 T {2001 ohm LO pin self-bias} 1600 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M6 l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M6 l=0.5u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l9_0 lab=Y}
 C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=VBP}
 C {lab_pin.sym} 20 490 0 1 {name=l9_2 lab=VDD}

@@ -17,3 +17,11 @@ The first LNA read 6.24 dB worst over the band at ss_hot against the limit of 5.
 ## LO pins too slow to charge after enable
 
 With EN low, VBLO sits at VSS and RLO discharges the LO pins and the user's coupling capacitors to 0 V. After the enable edge the pins must charge to VBLO (0.98 to 1.08 V over the corners) through RLO, and node X, one switch gate-source voltage below them, settles last. With only 50 uA in the VBLO replica (MPX), that current ran out charging both coupling capacitors and MPX went into triode. Start-up took 788, 952, 922 and 712 ns at tt, ss_hot, ss_cold and ff_cold with 10 pF, 1404 to 1460 ns with 22 pF, and VBLO had only reached 0.59 V after 1.2 us with 47 pF (`signoff sim signoff/hoop.toml startup`, each corner). The replica now runs at 8 times the current at the same density (MPX 16 um, M4R 16 um, M3X 96 um, RSX 50 ohm), so VBLO is unchanged within 0.1 mV and conversion gain within 0.001 dB. With 22 pF per pin, start-up takes 376, 444, 436 and 336 ns, and power at tt rises from 13.02 to 13.22 mW. The remaining limit is RLO times the coupling capacitor, so the datasheet allows at most 22 pF.
+
+## Supply rejection short at ss_hot: VBP did not follow VDD
+
+Without mismatch, supply rejection at 4.5 GHz read 40.5, 25.8, 35.1 and 42.8 dB at tt, ss_hot, ss_cold and ff_cold against 30 dB (`signoff sim signoff/hoop.toml supply --samples 0 --at flo=3.5e9,4e9,4.5e9`). With the LO held at ss_hot, the VBP diode ran at 25 uA/um, so its NMOS sink MNP was left with 0.18 V and sat in triode. VBP then followed only about 0.69 of the ripple, which reached the bleed directly and M3 through the VBM replica, and the on switch steered it into one load. The VBP diode MDP was widened from 2 to 8 um, so that MNP keeps 0.42 V at ss_hot, and the mirrors that hang from VBP (M6, MPM, MPX) were widened by the same factor to keep their currents.
+
+## Supply rejection short at ss_hot: the bbamp with the LO held
+
+After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB, and the 50-draw minimum at 4.5 GHz reads 38.9, 43.8, 45.0 and 40.4 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/hoop.toml supply`, 50 draws). The output common mode moved up to about 0.91 V at tt.
