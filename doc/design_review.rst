@@ -47,7 +47,9 @@ Findings of the first review
        their LO source through a capacitor and hold the LO at VBLO plus and
        minus 0.3 V.
      - gain row at ss_cold. The crossings run of the specification's ranges
-       is not done yet.
+       is not done yet. Note that VBLO's source MPX has little drain voltage
+       left at ss_cold (1.08 V), so VBLO sits close to VDD there and no
+       longer follows the replica alone. Gain at ss_cold still meets its row.
    * - R4
      - With the LO held, the on switch ties node X to a ground-referred
        level, so VDD ripple lands across the bleed. A plain bleed gives 24

@@ -21,6 +21,24 @@ Every cell is transistors on the schematic today. The LNA and mixer core has not
 ## Results
 
 <!-- results table: written by tools/results_table.py -->
+
+Figures from the schematic, from `signoff run signoff/hoop.toml` in `.ci/run` on a clean clone of commit 0999bac, 2026-12-23 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| s11 | at most -8 dB | -13.12 | -11.04 | -12.62 | -15.4 | met |
+| s11_stretch | at most -10 dB | -13.12 | -11.04 | -12.62 | -15.4 | stretch, met |
+| gain | at least 14 dB | 22.52 | 18.76 | 23.89 | 25.01 | met |
+| gain_typical | at least 14 dB | 22.52 | - | - | - | met |
+| nf | at most 5.5 dB | 3.87 | 5.064 | 3.423 | 3.003 | met |
+| nf_stretch | at most 4 dB | 3.87 | - | - | - | stretch, met |
+| psr | at least 30 dB | 39.07 | 43.34 | 45.47 | 41.35 | met |
+| iip3 | at least -16 dBm | - | - | - | - | open, in signoff/pending |
+| power | at most 16 mW | 13.82 | - | - | - | met |
+| model_gain | at most 1 dB | - | - | - | - | open, in signoff/pending |
+| stability | at least 1 | 3.412 | 3.461 | 3.473 | 3.449 | met |
+| startup | at most 1000 ns | 350 | 384 | 380 | 330 | met |
+
 <!-- end of results table -->
 
 The iip3 and model_gain rows belong to the Python model, which is not built yet. Power is a row at tt alone. At ff_cold (1.32 V) the same bench reads 18.2 mW on the schematic (`signoff sim signoff/hoop.toml power --corner ff_cold`), above the 16 mW that holds at tt. Everything the specification asks for that is not built yet is listed in `signoff/pending`, which CI prints.
@@ -83,4 +101,16 @@ CI runs `.ci/run`, which builds everything from source, runs the tests, then `si
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-<!-- bench times -->
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck to the end of its post script, with the other runs sharing the cores). The whole `signoff run` took 418 s and `.ci/run` 7.5 minutes.
+
+| bench | runs | median s | longest s | sum s |
+|---|---|---|---|---|
+| convgain | 12 | 6.5 | 10.7 | 84 |
+| match | 4 | 0.5 | 0.6 | 2 |
+| noise | 4 | 0.5 | 0.7 | 2 |
+| power | 1 | 3.3 | 3.3 | 3 |
+| stability | 4 | 0.5 | 0.6 | 2 |
+| startup | 4 | 86.4 | 88.1 | 345 |
+| supply | 600 | 3.9 | 7.5 | 2473 |
+
+The supply row is 600 runs (50 mismatch draws, three LO frequencies, four corners), so its deck is kept under 8 s a run. The planted fault reruns the single-run power row.

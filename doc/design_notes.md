@@ -8,7 +8,7 @@ The kit's bondpad subcircuit is empty, so a pad placed from it loads RFIN, LOP a
 
 ## Mixer currents below the plan
 
-The plan splits M3's 2.0 mA into 1.0 mA of bleed and 1.0 mA of switch current. The first cut reads 1.57 mA in M3, 0.64 mA in the bleed and 0.92 mA in the switches at tt (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4e9`, printed as `i_m3_ma`, `i_bleed_ma`, `i_switch_ma`). VBM comes from a single-finger replica of M3 with 20 times RS. The replica's drain sits at VBM (0.66 V) and M3's at node X (0.40 V), and we take that drain-voltage difference on a 0.13 um device as the likely cause of the short ratio. No separate run has confirmed it yet. The bleed is below half of M3, which is the side R1 of the review allows, and conversion gain meets its row at every corner. The switch current falls to 0.71 mA at ss_hot, which lowers the mixer's clipping level. The model's IIP3 must take the printed current, not the planned one.
+The plan splits M3's 2.0 mA into 1.0 mA of bleed and 1.0 mA of switch current. The first cut read 1.57 mA in M3, 0.64 mA in the bleed and 0.92 mA in the switches at tt (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4e9`, printed as `i_m3_ma`, `i_bleed_ma`, `i_switch_ma`). VBM comes from a single-finger replica of M3 with 20 times RS. The replica's drain sits at VBM (0.66 V) and M3's at node X (0.40 V), and we take that drain-voltage difference on a 0.13 um device as the likely cause of the short ratio. No separate run has confirmed it yet. Part of the bleed's shortfall was the VBP diode's sink in triode (see below). After that fix the CI run of commit 0999bac reads 1.79, 0.83 and 0.96 mA at tt and 1.57, 0.67 and 0.90 mA at ss_hot. The bleed stays below half of M3, which is the side R1 of the review allows, and conversion gain meets its row at every corner. The model's IIP3 must take the printed switch current, not the planned one.
 
 ## LNA noise figure over its limit at ss_hot
 
@@ -16,7 +16,7 @@ The first LNA read 6.24 dB worst over the band at ss_hot against the limit of 5.
 
 ## LO pins too slow to charge after enable
 
-With EN low, VBLO sits at VSS and RLO discharges the LO pins and the user's coupling capacitors to 0 V. After the enable edge the pins must charge to VBLO (0.98 to 1.08 V over the corners) through RLO, and node X, one switch gate-source voltage below them, settles last. With only 50 uA in the VBLO replica (MPX), that current ran out charging both coupling capacitors and MPX went into triode. Start-up took 788, 952, 922 and 712 ns at tt, ss_hot, ss_cold and ff_cold with 10 pF, 1404 to 1460 ns with 22 pF, and VBLO had only reached 0.59 V after 1.2 us with 47 pF (`signoff sim signoff/hoop.toml startup`, each corner). The replica now runs at 8 times the current at the same density (MPX 16 um, M4R 16 um, M3X 96 um, RSX 50 ohm), so VBLO is unchanged within 0.1 mV and conversion gain within 0.001 dB. With 22 pF per pin, start-up takes 376, 444, 436 and 336 ns, and power at tt rises from 13.02 to 13.22 mW. The remaining limit is RLO times the coupling capacitor, so the datasheet allows at most 22 pF.
+With EN low, VBLO sits at VSS and RLO discharges the LO pins and the user's coupling capacitors to 0 V. After the enable edge the pins must charge to VBLO (0.98 to 1.08 V over the corners) through RLO, and node X, one switch gate-source voltage below them, settles last. With only 50 uA in the VBLO replica (MPX), that current ran out charging both coupling capacitors and MPX went into triode. Start-up took 788, 952, 922 and 712 ns at tt, ss_hot, ss_cold and ff_cold with 10 pF, 1404 to 1460 ns with 22 pF, and VBLO had only reached 0.59 V after 1.2 us with 47 pF (`signoff sim signoff/hoop.toml startup`, each corner). The replica now runs at 8 times the current at the same density (MPX 16 um, M4R 16 um, M3X 96 um, RSX 50 ohm), so VBLO is unchanged within 0.1 mV and conversion gain within 0.001 dB. With 22 pF per pin, start-up took 376, 444, 436 and 336 ns, and power at tt rose from 13.02 to 13.22 mW. With the supply-rejection fixes below as well, the CI run of commit 0999bac reads 350, 384, 380 and 330 ns and 13.82 mW. The remaining limit is RLO times the coupling capacitor, so the datasheet allows at most 22 pF.
 
 ## Supply rejection short at ss_hot: VBP did not follow VDD
 
@@ -24,4 +24,4 @@ Without mismatch, supply rejection at 4.5 GHz read 40.5, 25.8, 35.1 and 42.8 dB 
 
 ## Supply rejection short at ss_hot: the bbamp with the LO held
 
-After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB, and the 50-draw minimum at 4.5 GHz reads 38.9, 43.8, 45.0 and 40.4 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/hoop.toml supply`, 50 draws). The output common mode moved up to about 0.91 V at tt.
+After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB. The CI run of commit 0999bac, with the stronger VBLO replica above as well, reads a worst over three LO frequencies and 50 draws of 39.1, 43.3, 45.5 and 41.4 dB at tt, ss_hot, ss_cold and ff_cold. The output common mode moved up to 0.91 V at tt.
