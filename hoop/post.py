@@ -166,13 +166,12 @@ def startup(folder, flo):
 
     # supply ramp with EN tied high, against the enabled state
     ramp_path = folder / "startup_ramp.txt"
-    ramp_time, ramp_waveforms, ramp, ramp_record_ns = _startup_record(ramp_path, edges["t_ramp_end"])
+    _, _, ramp, ramp_record_ns = _startup_record(ramp_path, edges["t_ramp_end"])
     _show("ramp_settle_ns", ramp.time_ns)
     print(f"# ramp settling set by {ramp.node}")
     problems.append(_short_record(ramp_path, ramp, ramp_record_ns))
 
-    enabled = settle.final_means(time, edges["t_enable"], waveforms)
-    ramped = settle.final_means(ramp_time, edges["t_ramp_end"], ramp_waveforms)
+    enabled, ramped = result.final, ramp.final
     far = settle.outside_band(enabled, ramped, floors={"i(vdd)": STARTUP_CURRENT_FLOOR})
     voltages = [name for name in enabled if name != "i(vdd)"]
     shift = max(voltages, key=lambda name: abs(ramped[name] - enabled[name]))

@@ -18,6 +18,7 @@ class Settling:
     time_ns: float
     node: str
     per_node_ns: dict
+    final: dict
 
 
 def _boundaries(time, edge, width):
@@ -39,6 +40,10 @@ def _with_points(time, values, extra):
     return grid, np.interp(grid, time, np.asarray(values, dtype=float))
 
 
+def _band(target, floor, tolerance):
+    return max(tolerance * abs(target), floor)
+
+
 def window_means(time, values, edge, width=WINDOW):
     """Time-weighted average of values over consecutive windows from the edge on."""
     limits = _boundaries(time, edge, width)
@@ -53,28 +58,25 @@ def settling(time, edge, waveforms, floors=None, width=WINDOW, tolerance=TOLERAN
     """Latest settling time (ns after the edge) over the named waveforms.
 
     A waveform is settled from the end of the last window whose average lies outside
-    max(tolerance * |final|, floor) of the final window average.
+    max(tolerance * |final|, floor) of the final window average. The result also keeps
+    each waveform's final window average.
     """
     if not waveforms:
         raise MeasurementError("no waveform to check for settling")
     floors = floors or {}
     per_node = {}
+    finals = {}
     for name, values in waveforms.items():
         means = window_means(time, values, edge, width)
         final = means[-1]
-        band = max(tolerance * abs(final), floors.get(name, default_floor))
+        band = _band(final, floors.get(name, default_floor), tolerance)
         outside = np.nonzero(np.abs(means - final) > band)[0]
         per_node[name] = 0.0 if outside.size == 0 else (outside[-1] + 1) * width * 1e9
+        finals[name] = float(final)
 
     # ties go to the first waveform given
     node = max(per_node, key=lambda name: per_node[name])
-    return Settling(per_node[node], node, per_node)
-
-
-def final_means(time, edge, waveforms, width=WINDOW):
-    """Average of each waveform over the last whole window after the edge."""
-    return {name: float(window_means(time, values, edge, width)[-1])
-            for name, values in waveforms.items()}
+    return Settling(per_node[node], node, per_node, finals)
 
 
 def outside_band(reference, values, floors=None, tolerance=TOLERANCE,
@@ -89,7 +91,7 @@ def outside_band(reference, values, floors=None, tolerance=TOLERANCE,
     floors = floors or {}
     excess = {}
     for name, target in reference.items():
-        band = max(tolerance * abs(target), floors.get(name, default_floor))
+        band = _band(target, floors.get(name, default_floor), tolerance)
         if abs(values[name] - target) > band:
             excess[name] = abs(values[name] - target) / band
     return sorted(excess, key=lambda name: -excess[name])

@@ -285,11 +285,16 @@ def test_startup_ramp_ends_elsewhere(tmp_path):
     assert figures["ramp_shift_mv"] == pytest.approx(10.0, rel=1e-3)
 
 
+def write_without_out(path, edge):
+    """A start-up record that lacks v(xdut.out)."""
+    waveforms = startup_waveforms(ragged_time(100e-9, 20e-12), edge)
+    del waveforms["v(xdut.out)"]
+    write_wrdata(path, waveforms)
+
+
 def test_startup_needs_the_lna_nodes(tmp_path):
     write_startup(tmp_path)
-    waveforms = startup_waveforms(ragged_time(100e-9, 20e-12), 5e-9)
-    del waveforms["v(xdut.out)"]
-    write_wrdata(tmp_path / "startup_tran.txt", waveforms)
+    write_without_out(tmp_path / "startup_tran.txt", 5e-9)
     run, _ = post("startup", tmp_path)
     assert_failed(run, "vector v(xdut.out) absent")
 
@@ -314,9 +319,7 @@ def test_startup_ramp_missing(tmp_path):
     assert_failed(run, "t_ramp_end")
 
     write_startup(tmp_path)
-    ramp = startup_waveforms(ragged_time(100e-9, 20e-12), 20e-9)
-    del ramp["v(xdut.out)"]
-    write_wrdata(tmp_path / "startup_ramp.txt", ramp)
+    write_without_out(tmp_path / "startup_ramp.txt", 20e-9)
     run, _ = post("startup", tmp_path)
     assert_failed(run, "v(xdut.out)")
 

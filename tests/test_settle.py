@@ -93,7 +93,7 @@ def test_oscillation_window_count():
 
 
 def test_final_means():
-    finals = settle.final_means(TIME, EDGE, {"v(ramp)": TIME, "v(flat)": np.full_like(TIME, 0.4)})
+    finals = settle.settling(TIME, EDGE, {"v(ramp)": TIME, "v(flat)": np.full_like(TIME, 0.4)}).final
     assert finals["v(ramp)"] == pytest.approx(199e-9, rel=1e-9)
     assert finals["v(flat)"] == pytest.approx(0.4)
 
