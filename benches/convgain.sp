@@ -36,12 +36,12 @@ op
 * operating point, LO pins at their bias
 let i_stage1_ma = 1e3 * l.xdut.xls1.l1#branch
 let i_stage2_ma = 1e3 * l.xdut.xls2.l1#branch
-let i_m3_ma = 1e3 * abs(@n.xdut.xmix.xm3.nsg13_lv_nmos[ids])
-let i_bleed_ma = 1e3 * abs(@n.xdut.xmix.xm6.nsg13_lv_pmos[ids])
+let i_m3_ma = 1e3 * abs(@n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[ids])
+let i_bleed_ma = 1e3 * abs(@n.xdut.xcore.xmix.xm6.nsg13_lv_pmos[ids])
 let i_switch_ma = i_m3_ma - i_bleed_ma
 let v_d1 = v(xdut.d1)
 let v_out = v(xdut.out)
-let v_x = v(xdut.xmix.x)
+let v_x = v(xdut.xcore.xmix.x)
 let v_blo = v(xdut.vblo)
 let v_bm = v(xdut.vbm)
 let v_if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2

@@ -1,17 +1,19 @@
-* HOOP LNA stability, S-parameters of the LNA alone from RFIN to OUT
+* HOOP LNA stability, S-parameters of the drawn core from RFIN to OUT, the mixer attached
 
 .include $ROOT/design/hoop_rx.spice
 
 * supply, shared by the LNA alone and the whole front end
 VDD vdd 0 {vdd}
 
-* LNA alone, pad and inductors as in hoop_rx
+* drawn core alone, pad and inductors as in hoop_rx, LO pins on their pads
 XPRF p1 0 hoop_pad
 XLG1 p1 rfi hoop_inductor l=1.4n
 XLS1 s1 0 hoop_inductor l=0.4n
 XLG2 d1 l2 hoop_inductor l=1.2n
 XLS2 s2 0 hoop_inductor l=0.3n
-XLNA vdd 0 enb vbl rfi s1 d1 l2 s2 out lna
+XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn rf_core
+XPLOP lop1 0 hoop_pad
+XPLON lon1 0 hoop_pad
 XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo bias
 IREF vdd iref 50u
 VEN enemf 0 {vdd}
@@ -56,7 +58,7 @@ let out_alone = v(out)
 let out_top = v(xdut.out)
 let vbl_alone = v(vbl)
 let vbl_top = v(xdut.vbl)
-let x_top = v(xdut.xmix.x)
+let x_top = v(xdut.xcore.xmix.x)
 let vblo_top = v(xdut.vblo)
 print i1_alone i1_top i2_alone i2_top d1_alone d1_top out_alone out_top vbl_alone vbl_top x_top vblo_top
 

@@ -41,7 +41,7 @@ set wr_vecnames
 
 * operating point
 op
-print v(xdut.d1) v(xdut.out) v(xdut.xmix.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
+print v(xdut.d1) v(xdut.out) v(xdut.xcore.xmix.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
 let hold_high = v(xdut.vblo) + 0.3
 let hold_low = v(xdut.vblo) - 0.3
 set lo_high = "$&hold_high"
@@ -62,7 +62,7 @@ alter vlop dc = $lo_high
 alter vlon dc = $lo_low
 op
 let imbalance_lo_high = v(xdut.ifp) - v(xdut.ifn)
-let x_lo_high = v(xdut.xmix.x)
+let x_lo_high = v(xdut.xcore.xmix.x)
 let vblo_lo_high = v(xdut.vblo)
 print imbalance_lo_high x_lo_high vblo_lo_high
 ac lin 1 20e6 20e6
@@ -73,7 +73,7 @@ alter vlop dc = $lo_low
 alter vlon dc = $lo_high
 op
 let imbalance_lo_low = v(xdut.ifp) - v(xdut.ifn)
-let x_lo_low = v(xdut.xmix.x)
+let x_lo_low = v(xdut.xcore.xmix.x)
 let vblo_lo_low = v(xdut.vblo)
 print imbalance_lo_low x_lo_low vblo_lo_low
 ac lin 1 20e6 20e6

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from schematic import cmim, nmos, pmos, rppd, rsil, wire, write  # noqa: E402
+from schematic import cmim, nmos, pmos, rppd, rsil, write  # noqa: E402
 
 u = 1e-6
 
@@ -32,13 +32,6 @@ def lna():
         rppd("RF2", "OUT", "G2", 600, w=2 * u, why="shunt feedback, sets the self-bias and the gain flatness"),
         rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="half of the stage current"),
         pmos("MA2", "OUT", "VBL", "VDD", w=60 * u, ng=30, l=0.26 * u, why="assist, 30 x the VBL diode, 1.5 mA"),
-
-        # wire loads
-        wire("CW1", "RFI", 15e-15),
-        wire("CW2", "G1", 20e-15),
-        wire("CW3", "D1", 25e-15),
-        wire("CW4", "G2", 10e-15),
-        wire("CW5", "OUT", 25e-15),
     ]
     return ports, devices
 
@@ -69,12 +62,6 @@ def mixer():
         rppd("RL1", "VDD", "IFP", 350, w=2 * u, why="0.35 V held-LO imbalance at 1 mA"),
         rppd("RL2", "VDD", "IFN", 350, w=2 * u, why="matched to RL1"),
         cmim("CIF", "IFP", "IFN", 0.38e-12, why="differential pole near 600 MHz, LO rejection"),
-
-        # wire loads
-        wire("CW1", "G3", 10e-15),
-        wire("CW2", "X", 15e-15),
-        wire("CW3", "LOP", 10e-15),
-        wire("CW4", "LON", 10e-15),
     ]
     return ports, devices
 

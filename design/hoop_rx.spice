@@ -1,5 +1,7 @@
 * HOOP receiver front end, top level
 
+.include rf_core.spice
+
 * lumped inductor, Q = 10 at 4 GHz
 .subckt hoop_inductor a b l=1n
 L1 a mid {l}
@@ -26,8 +28,7 @@ XLG2 D1 L2 hoop_inductor l=1.2n
 XLS2 S2 VSS hoop_inductor l=0.3n
 
 * blocks
-XLNA VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT lna
-XMIX VDD VSS OUT LOP LON VBM VBP VBPC VBLO IFP IFN mixer
+XCORE VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN rf_core
 XBB VDD VSS IFP IFN VBN BBP BBN bbamp
 XBIAS VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO bias
 .ends hoop_rx

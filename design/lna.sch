@@ -72,23 +72,3 @@ C {lab_pin.sym} 1540 520 0 0 {name=l12_1 lab=VBL}
 C {lab_pin.sym} 1580 490 0 1 {name=l12_2 lab=VDD}
 C {lab_pin.sym} 1580 520 0 1 {name=l12_3 lab=VDD}
 T {assist, 30 x the VBL diode, 1.5 mA} 1600 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=RFI}
-C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=VSS}
-T {estimated wire load} 40 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 780 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 750 0 1 {name=l14_0 lab=G1}
-C {lab_pin.sym} 520 810 0 1 {name=l14_1 lab=VSS}
-T {estimated wire load} 560 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 780 0 0 {name=CW3 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1040 750 0 1 {name=l15_0 lab=D1}
-C {lab_pin.sym} 1040 810 0 1 {name=l15_1 lab=VSS}
-T {estimated wire load} 1080 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 780 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 750 0 1 {name=l16_0 lab=G2}
-C {lab_pin.sym} 1560 810 0 1 {name=l16_1 lab=VSS}
-T {estimated wire load} 1600 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW5 model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 1 {name=l17_0 lab=OUT}
-C {lab_pin.sym} 0 1070 0 1 {name=l17_1 lab=VSS}
-T {estimated wire load} 40 1085 0 0 0.18 0.18 {}

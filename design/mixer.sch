@@ -85,19 +85,3 @@ C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CIF model=cap_cmim w=1.592e-05 l=1
 C {lab_pin.sym} 1040 750 0 1 {name=l15_0 lab=IFP}
 C {lab_pin.sym} 1040 810 0 1 {name=l15_1 lab=IFN}
 T {0.38 pF differential pole near 600 MHz, LO rejection} 1080 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 780 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 750 0 1 {name=l16_0 lab=G3}
-C {lab_pin.sym} 1560 810 0 1 {name=l16_1 lab=VSS}
-T {estimated wire load} 1600 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 1 {name=l17_0 lab=X}
-C {lab_pin.sym} 0 1070 0 1 {name=l17_1 lab=VSS}
-T {estimated wire load} 40 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1040 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1010 0 1 {name=l18_0 lab=LOP}
-C {lab_pin.sym} 520 1070 0 1 {name=l18_1 lab=VSS}
-T {estimated wire load} 560 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1040 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 1 {name=l19_0 lab=LON}
-C {lab_pin.sym} 1040 1070 0 1 {name=l19_1 lab=VSS}
-T {estimated wire load} 1080 1085 0 0 0.18 0.18 {}
