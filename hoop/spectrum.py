@@ -21,8 +21,8 @@ def _check_whole_periods(window, frequency):
             "not a whole number")
 
 
-def resample(time, values, window, highest, points_per_period=32):
-    """Uniform samples over the last window seconds, end point excluded."""
+def resample(time, values, window, highest, points_per_period=32, start=None):
+    """Uniform samples over window seconds from start (default the last window), end point excluded."""
     if points_per_period < MIN_POINTS_PER_PERIOD:
         raise MeasurementError(
             f"{points_per_period} points per period is below {MIN_POINTS_PER_PERIOD}")
@@ -33,17 +33,25 @@ def resample(time, values, window, highest, points_per_period=32):
     if time.size < 2 or time[-1] - time[0] < window * (1 - 1e-9):
         span = time[-1] - time[0] if time.size else 0.0
         raise MeasurementError(f"record of {span:g} s is shorter than the {window:g} s window")
+    if start is None:
+        start = time[-1] - window
+    slack = 2e-9 * window
+    if start < time[0] - slack or start + window > time[-1] + slack:
+        raise MeasurementError(
+            f"record from {time[0]:g} s to {time[-1]:g} s does not hold the {window:g} s window "
+            f"from {start:g} s")
 
     count = math.ceil(points_per_period * highest * window)
-    grid = time[-1] - window + np.arange(count) * (window / count)
+    grid = start + np.arange(count) * (window / count)
     return grid, np.interp(grid, time, values)
 
 
-def tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
+def tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32,
+                   start=None):
     """Peak amplitude of one tone; highest sets the sampling when other tones are present."""
     _check_whole_periods(window, frequency)
     top = max(frequency, highest or frequency)
-    grid, samples = resample(time, values, window, top, points_per_period)
+    grid, samples = resample(time, values, window, top, points_per_period, start)
     phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
     return 2 * abs(phasor) / samples.size
 

@@ -33,6 +33,16 @@ def test_amplitude_is_taken_at_the_end():
     assert spectrum.tone_amplitude(time, wave, F_IF, WINDOW) == pytest.approx(1.0, rel=1e-3)
 
 
+def test_amplitude_from_a_start():
+    time = ragged_time(60e-9, 20e-12)
+    envelope = np.where(time < 35e-9, 0.5, 1.0)
+    wave = envelope * np.cos(2 * np.pi * F_IF * time)
+    assert spectrum.tone_amplitude(time, wave, F_IF, WINDOW, start=10e-9) == pytest.approx(
+        0.5, rel=1e-3)
+    with pytest.raises(MeasurementError, match="does not hold"):
+        spectrum.tone_amplitude(time, wave, F_IF, WINDOW, start=45e-9)
+
+
 def test_conversion_gain_two_tones():
     time = ragged_time(60e-9, 2e-12)
     rf = 0.01 * np.cos(2 * np.pi * F_RF * time)
