@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoop import MeasurementError, noise, power, psr, rf, settle, spectrum, wrdata
+from hoop import MeasurementError, intercept, noise, power, psr, rf, settle, spectrum, wrdata
 
 IF_FREQUENCY = 50e6
 IF_WINDOW = 1 / IF_FREQUENCY
@@ -188,6 +188,36 @@ def startup(folder, flo):
         raise MeasurementError("; ".join(problems))
 
 
+def twotone(folder, flo):
+    flo = _need_flo(flo)
+    path = folder / "twotone_tran.txt"
+    data = wrdata.read(path)
+    time = wrdata.scale(data)
+    pin = wrdata.vector(data, "v(rfin)", path)
+    baseband = wrdata.vector(data, "v(bbp)", path) - wrdata.vector(data, "v(bbn)", path)
+    lna = wrdata.vector(data, "v(xdut.out)", path)
+    mixer = wrdata.vector(data, "v(xdut.ifp)", path) - wrdata.vector(data, "v(xdut.ifn)", path)
+    tones = tuple(flo + offset for offset in intercept.TONE_OFFSETS)
+
+    chain = intercept.intercept(time, pin, baseband, tones, flo, intercept.LATE_START,
+                                what="BBP-BBN")
+    early = intercept.intercept(time, pin, baseband, tones, flo, intercept.EARLY_START,
+                                what="BBP-BBN")
+    at_out = intercept.intercept(time, pin, lna, tones, 0.0, intercept.LATE_START, what="OUT")
+    at_if = intercept.intercept(time, pin, mixer, tones, flo, intercept.LATE_START,
+                                what="IFP-IFN")
+
+    _show("iip3_dbm", chain.iip3_dbm)
+    _show("iip3_early_dbm", early.iip3_dbm)
+    _show("iip3_lna_dbm", at_out.iip3_dbm)
+    _show("iip3_if_dbm", at_if.iip3_dbm)
+    _show("pin_dbm", chain.pin_dbm)
+    _show("gain_db", chain.gain_db)
+    _show("im3_dbc", chain.im3_dbc)
+    print(f"# larger third-order product at {chain.im3_frequency / 1e6:g} MHz")
+    intercept.check_settled(chain.iip3_dbm, early.iip3_dbm)
+
+
 BENCHES = {
     "match": match,
     "stability": stability,
@@ -196,6 +226,7 @@ BENCHES = {
     "supply": supply,
     "power": supply_power,
     "startup": startup,
+    "twotone": twotone,
 }
 
 

@@ -329,3 +329,73 @@ def test_unknown_bench_and_folder(tmp_path):
     assert run.returncode != 0
     run, _ = post("match", tmp_path / "absent")
     assert_failed(run, "not found")
+
+
+def twotone_record(tail=0.0, stop=210e-9):
+    """Cubic stages with intercepts of -10 dBm (chain), -5 dBm (LNA) and -8 dBm (IF) at -40 dBm per tone."""
+    time = np.arange(0, stop + 2.5e-12, 5e-12)
+    drive = math.sqrt(2 * 50 * 1e-7)
+    tones = [F_LO + 50e6, F_LO + 70e6]
+    pin = sum(drive * np.cos(2 * np.pi * tone * time) for tone in tones)
+    baseband = sum(drive * np.cos(2 * np.pi * (tone - F_LO) * time) for tone in tones)
+
+    def cubic(x, gain, iip3_dbm):
+        return gain * x + 4 * gain / (3 * 2 * 50e-3 * 10 ** (iip3_dbm / 10)) * x ** 3
+
+    # a settling tail at 30 MHz that dies away with a 20 ns time constant
+    bb = cubic(baseband, 10, -10) + tail * np.exp(-time / 20e-9) * np.cos(2 * np.pi * 30e6 * time)
+    mixer = cubic(baseband, 5, -8)
+    return {"time": time, "v(rfin)": pin, "v(bbp)": 0.9 + bb / 2, "v(bbn)": 0.9 - bb / 2,
+            "v(xdut.out)": 0.6 + cubic(pin, 6, -5),
+            "v(xdut.ifp)": 1.0 + mixer / 2, "v(xdut.ifn)": 1.0 - mixer / 2}
+
+
+def test_twotone(tmp_path):
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record())
+    run, figures = post("twotone", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["iip3_early_dbm"] == pytest.approx(-10.0, abs=0.1)
+    assert figures["iip3_lna_dbm"] == pytest.approx(-5.0, abs=0.1)
+    assert figures["iip3_if_dbm"] == pytest.approx(-8.0, abs=0.1)
+    assert figures["pin_dbm"] == pytest.approx(-40.0, abs=0.02)
+    assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["im3_dbc"] == pytest.approx(-60.0, abs=0.2)
+
+
+def test_twotone_unsettled(tmp_path):
+    # a small tail moves the early window by a quarter of a dB and passes
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=0.2e-3))
+    run, figures = post("twotone", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert 0.1 < figures["iip3_dbm"] - figures["iip3_early_dbm"] < 0.5
+
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=5e-3))
+    run, figures = post("twotone", tmp_path)
+    assert figures["iip3_dbm"] - figures["iip3_early_dbm"] > 2
+    assert_failed(run, "not settled")
+
+
+def test_twotone_missing_input(tmp_path):
+    run, _ = post("twotone", tmp_path)
+    assert_failed(run, "twotone_tran.txt: file not found")
+
+    record = twotone_record()
+    del record["v(xdut.ifn)"]
+    write_wrdata(tmp_path / "twotone_tran.txt", record)
+    run, _ = post("twotone", tmp_path)
+    assert_failed(run, "vector v(xdut.ifn) absent")
+
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(stop=180e-9))
+    run, _ = post("twotone", tmp_path)
+    assert_failed(run, "does not hold")
+
+    record = twotone_record()
+    record["v(rfin)"] = np.zeros_like(record["time"])
+    write_wrdata(tmp_path / "twotone_tran.txt", record)
+    run, _ = post("twotone", tmp_path)
+    assert_failed(run, "no tone")
+
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record())
+    run, _ = post("twotone", tmp_path, flo=None)
+    assert_failed(run, "SIGNOFF_FLO")

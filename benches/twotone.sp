@@ -1,0 +1,46 @@
+* HOOP two-tone intercept, tones at LO + 50 MHz and LO + 70 MHz
+
+.include $ROOT/design/hoop_rx.spice
+.param flo=4e9 f1=50e6 f2=70e6
+
+* EMF for -40 dBm available from 50 ohm, 2 * sqrt(2 * 50 ohm * 0.1 uW)
+.param arf=6.325m
+
+XDUT vdd 0 rfin lop lon bbp bbn iref en hoop_rx
+
+* supply, reference and enable
+VDD vdd 0 {vdd}
+IREF vdd iref 50u
+VEN enemf 0 {vdd}
+REN enemf en 100
+
+* two RF tones in series behind one 50 ohm
+VRF1 rfemf1 0 dc 0 sin(0 {arf} {flo + f1})
+VRF2 rfemf rfemf1 dc 0 sin(0 {arf} {flo + f2})
+RRF rfemf rfin 50
+
+* LO, 0.6 V peak differential, AC coupled through 50 ohm
+VLOP lopemf 0 dc 0 sin(0 0.3 {flo})
+VLON lonemf 0 dc 0 sin(0 -0.3 {flo})
+RLOP lopemf lopc 50
+RLON lonemf lonc 50
+CLOP lopc lop 10p
+CLON lonc lon 10p
+
+* baseband loads
+CBBP bbp 0 1p
+CBBN bbn 0 1p
+
+.options reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+
+* The post script reads 100 ns windows from 60 ns and from 110 ns, which must agree.
+* We keep the fixed step at 4 ps because of the numerical floor. With the tones 6 dB lower
+* at tt, the intercept moved by 0.04 dB at 4 ps and by 0.12 dB at 5 ps.
+save v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
+tran 4p 210n 0 4p
+wrdata twotone_tran.txt v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
+.endc
+.end
