@@ -213,6 +213,8 @@ def twotone(folder, flo):
     _show("iip3_if_dbm", at_if.iip3_dbm)
     _show("pin_dbm", chain.pin_dbm)
     _show("gain_db", chain.gain_db)
+    _show("gain_lna_db", at_out.gain_db)
+    _show("gain_if_db", at_if.gain_db)
     _show("im3_dbc", chain.im3_dbc)
     print(f"# larger third-order product at {chain.im3_frequency / 1e6:g} MHz")
     intercept.check_settled(chain.iip3_dbm, early.iip3_dbm)

@@ -360,6 +360,8 @@ def test_twotone(tmp_path):
     assert figures["iip3_if_dbm"] == pytest.approx(-8.0, abs=0.1)
     assert figures["pin_dbm"] == pytest.approx(-40.0, abs=0.02)
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["gain_lna_db"] == pytest.approx(20 * math.log10(6), abs=0.05)
+    assert figures["gain_if_db"] == pytest.approx(20 * math.log10(5), abs=0.05)
     assert figures["im3_dbc"] == pytest.approx(-60.0, abs=0.2)
 
 

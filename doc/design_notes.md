@@ -25,3 +25,15 @@ Without mismatch, supply rejection at 4.5 GHz read 40.5, 25.8, 35.1 and 42.8 dB 
 ## Supply rejection short at ss_hot: the bbamp with the LO held
 
 After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB. The CI run of commit 0999bac, with the stronger VBLO replica above as well, reads a worst over three LO frequencies and 50 draws of 39.1, 43.3, 45.5 and 41.4 dB at tt, ss_hot, ss_cold and ff_cold. The output common mode moved up to 0.91 V at tt.
+
+## Chain intercept below its row at tt and ff_cold
+
+The two-tone bench puts -40 dBm per tone at flo + 50 MHz and flo + 70 MHz and reads the intercept over 100 ns from 110 ns, referred to the pin. At flo = 4 GHz on the schematic (`signoff sim signoff/hoop.toml twotone --corner tt --at flo=4e9`, then ss_hot and ff_cold) it reads the figures below. The window from 60 ns agrees within 0.2 dB at each corner.
+
+| corner | chain IIP3 | LNA IIP3 (OUT) | IIP3 at IFP-IFN | LNA gain | conversion gain |
+|---|---|---|---|---|---|
+| tt | -17.3 dBm | -9.5 dBm | -16.4 dBm | 18.8 dB | 24.1 dB |
+| ss_hot | -15.4 dBm | -9.0 dBm | -14.9 dBm | 17.0 dB | 20.3 dB |
+| ff_cold | -18.2 dBm | -9.4 dBm | -17.1 dBm | 19.9 dB | 26.5 dB |
+
+The chain misses its -16 dBm row at tt and ff_cold. The intercept at the mixer output is already within about 1 dB of the chain's, so the mixer makes most of the third-order product and the bbamp adds the rest. The LNA gives 18.8 dB where the linearity budget has 13 dB, which is the drift the plan describes, and the repair it names (less gain in the second stage) has not been made. The 3.5 and 4.5 GHz points and ss_cold have not been run yet.
