@@ -3,6 +3,7 @@
 #   make test       pytest cases of the measurement code
 #   make convgain   conversion-gain bench at the typical corner
 #   make signoff    every check of signoff/hoop.toml
+#   make crossings  shortest benches at the corners of crossings/crossings.toml, then doc/crossings.md
 
 CELLS := lna mixer bbamp bias
 PYTHON := .venv/bin/python
@@ -11,7 +12,7 @@ PACKAGES := numpy scipy scikit-rf matplotlib pytest
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics test convgain signoff clean
+.PHONY: all schematics test convgain signoff crossings crossing-runs clean
 all: $(NETLISTS) $(VENV)
 
 # the post scripts and tests run in this venv
@@ -40,6 +41,30 @@ convgain: all
 
 signoff: all
 	signoff run signoff/hoop.toml
+
+# Crossings of the supply and temperature ranges, outside CI. Each run has its own --out
+# folder and log, since two signoff sim calls on one folder refuse each other.
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
+CROSSING_BENCHES := match noise stability convgain startup
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd ' ' > build/crossings/commit
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) tools/crossings_table.py build/crossings --config $(CROSSING_CONFIG) --benches $(CROSSING_BENCHES) --out doc/crossings.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A missed row or a failed simulation is a result: the exit status goes into the log, and the
+# table records it. Each signoff sim takes one core (numpy in the post scripts too), and -j2
+# above runs two at once.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	OMP_NUM_THREADS=1 signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
 
 clean:
 	rm -rf build

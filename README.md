@@ -87,6 +87,7 @@ CI runs `.ci/run`, which builds everything from source, runs the tests, then `si
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
 | `tests/` | pytest cases; `tests/faults/` holds the planted fault |
 | `tools/` | bench times, plots and the results table above |
+| `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
 | `doc/design_review.rst`, `doc/design_notes.md` | review of the plan, and each design failure met with its fix |
 
 ## Benches
