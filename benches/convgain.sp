@@ -27,6 +27,12 @@ CLON lonc lon 10p
 CBBP bbp 0 1p
 CBBN bbn 0 1p
 
+* copies of RS and RL
+XRSREF rsref 0 0 rsil w=8e-06 l=4.448e-05
+XRLREF rlref 0 0 rppd w=2e-06 l=3.59e-06
+VRSREF rsref 0 0.1
+VRLREF rlref 0 0.1
+
 .options reltol=1e-4
 .control
 set wr_singlescale
@@ -34,11 +40,16 @@ set wr_vecnames
 op
 
 * operating point, LO pins at their bias
+* The mixer's currents come from the drops across RS and the loads, because extracted devices
+* are renumbered and a device probe voids the run. RS and RL at this corner are read from bench
+* copies of the same size.
+let r_rs = -0.1 / i(vrsref)
+let r_rl = -0.1 / i(vrlref)
 let i_stage1_ma = 1e3 * l.xdut.xls1.l1#branch
 let i_stage2_ma = 1e3 * l.xdut.xls2.l1#branch
-let i_m3_ma = 1e3 * abs(@n.xdut.xcore.xmix.xm3.nsg13_lv_nmos[ids])
-let i_bleed_ma = 1e3 * abs(@n.xdut.xcore.xmix.xm6.nsg13_lv_pmos[ids])
-let i_switch_ma = i_m3_ma - i_bleed_ma
+let i_m3_ma = 1e3 * v(xdut.xcore.xmix.s3) / r_rs
+let i_switch_ma = 1e3 * (2 * v(vdd) - v(xdut.ifp) - v(xdut.ifn)) / r_rl
+let i_bleed_ma = i_m3_ma - i_switch_ma
 let v_d1 = v(xdut.d1)
 let v_out = v(xdut.out)
 let v_x = v(xdut.xcore.xmix.x)
@@ -47,7 +58,7 @@ let v_bm = v(xdut.vbm)
 let v_if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2
 let v_bb_cm = (v(bbp) + v(bbn)) / 2
 let i_vdd_ma = -1e3 * i(vdd)
-print i_stage1_ma i_stage2_ma i_m3_ma i_bleed_ma i_switch_ma v_d1 v_out v_x v_blo v_bm v_if_cm v_bb_cm i_vdd_ma
+print r_rs r_rl i_stage1_ma i_stage2_ma i_m3_ma i_bleed_ma i_switch_ma v_d1 v_out v_x v_blo v_bm v_if_cm v_bb_cm i_vdd_ma
 tran 4p 40n 0 4p
 wrdata convgain_tran.txt v(rfin) v(bbp) v(bbn)
 .endc

@@ -64,7 +64,9 @@ op
 let imbalance_lo_high = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_high = v(xdut.xcore.xmix.x)
 let vblo_lo_high = v(xdut.vblo)
-print imbalance_lo_high x_lo_high vblo_lo_high
+let margin_m7_lo_high = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
+let margin_m8_lo_high = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
+print imbalance_lo_high x_lo_high vblo_lo_high margin_m7_lo_high margin_m8_lo_high
 ac lin 1 20e6 20e6
 wrdata supply_ac_lo_high.txt v(bbp) v(bbn)
 
@@ -75,7 +77,9 @@ op
 let imbalance_lo_low = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_low = v(xdut.xcore.xmix.x)
 let vblo_lo_low = v(xdut.vblo)
-print imbalance_lo_low x_lo_low vblo_lo_low
+let margin_m7_lo_low = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
+let margin_m8_lo_low = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
+print imbalance_lo_low x_lo_low vblo_lo_low margin_m7_lo_low margin_m8_lo_low
 ac lin 1 20e6 20e6
 wrdata supply_ac_lo_low.txt v(bbp) v(bbn)
 .endc

@@ -121,10 +121,10 @@ C {lab_pin.sym} 1020 1040 0 0 {name=l19_1 lab=VBM}
 C {lab_pin.sym} 1060 1070 0 1 {name=l19_2 lab=SM}
 C {lab_pin.sym} 1060 1040 0 1 {name=l19_3 lab=VSS}
 T {M3 replica, one of its 20 fingers} 1080 1085 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1560 1040 0 0 {name=RSD w=1e-06 l=5.642e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1560 1040 0 0 {name=RSD w=1e-06 l=0.0001141 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 1010 0 1 {name=l20_0 lab=SM}
 C {lab_pin.sym} 1560 1070 0 1 {name=l20_1 lab=VSS}
-T {400 ohm RS replica, 20 x RS} 1600 1085 0 0 0.18 0.18 {}
+T {800 ohm RS replica, 20 x RS} 1600 1085 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l21_0 lab=VBM}
 C {lab_pin.sym} -20 1300 0 0 {name=l21_1 lab=ENB}
@@ -153,10 +153,10 @@ C {lab_pin.sym} -20 1560 0 0 {name=l25_1 lab=XR}
 C {lab_pin.sym} 20 1590 0 1 {name=l25_2 lab=SX}
 C {lab_pin.sym} 20 1560 0 1 {name=l25_3 lab=VSS}
 T {node X replica at 1/8 of the density of M3, so that M3 keeps its margin} 40 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 520 1560 0 0 {name=RSX w=8e-06 l=5.593e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 1560 0 0 {name=RSX w=8e-06 l=0.0001131 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1530 0 1 {name=l26_0 lab=SX}
 C {lab_pin.sym} 520 1590 0 1 {name=l26_1 lab=VSS}
-T {50 ohm RS replica, 20 mV at 400 uA} 560 1605 0 0 0.18 0.18 {}
+T {100 ohm RS replica, 40 mV at 400 uA} 560 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1560 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1530 0 1 {name=l27_0 lab=VBLO}
 C {lab_pin.sym} 1020 1560 0 0 {name=l27_1 lab=ENB}

@@ -24,13 +24,15 @@ def lna():
         nmos("M1", "D1", "G1", "S1", w=400 * u, ng=80, why="gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3 (at 240u it was 52 mS)"),
         rppd("RF1", "D1", "G1", 520, w=4 * u, why="sets Rin near 50 ohm with gm1, and the self-bias. Large for its noise (NF 6.2 dB at ss_hot with 280 ohm)"),
         rppd("RD1", "VDDL", "D1", 210, w=4 * u, why="half of the stage current"),
-        pmos("MA1", "D1", "VBL", "VDD", w=100 * u, ng=50, l=0.26 * u, why="assist, 50 x the VBL diode, 2.5 mA"),
+        pmos("MA1", "D1", "VBL", "VDD", w=120 * u, ng=60, l=0.26 * u, why="assist, 60 x the VBL diode, 3 mA, holds gm1 and the noise figure at ss_hot"),
 
         # stage 2
         cmim("CDC2", "L2", "G2", 2e-12, why="inter-stage DC block, each stage self-biases"),
         nmos("M2", "OUT", "G2", "S2", w=140 * u, ng=28, why="3 mA stage, sized for flat gain with Lg2"),
         rppd("RF2", "OUT", "G2", 600, w=2 * u, why="shunt feedback, sets the self-bias and the gain flatness"),
         rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="half of the stage current"),
+        rppd("RLD", "OUT", "LD", 80, w=4 * u, why="AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 13 dB at tt"),
+        cmim("CLD", "LD", "VSS", 2e-12, why="DC block of RLD, 20 ohm at 4 GHz"),
         pmos("MA2", "OUT", "VBL", "VDD", w=60 * u, ng=30, l=0.26 * u, why="assist, 30 x the VBL diode, 1.5 mA"),
     ]
     return ports, devices
@@ -44,7 +46,7 @@ def mixer():
         cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB"),
         rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
         nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
-        rsil("RS", "S3", "VSS", 20, w=8 * u, why="degeneration, 40 mV at 2 mA"),
+        rsil("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners"),
 
         # switching pair
         nmos("M4", "IFN", "LOP", "X", w=20 * u, ng=10, why="0.5 mA each at the LO crossing, 10 x the VBLO replica"),
@@ -59,9 +61,9 @@ def mixer():
         cmim("CBPC", "VBPC", "VDD", 1e-12, why="holds the cascode gate to VDD"),
 
         # loads
-        rppd("RL1", "VDD", "IFP", 350, w=2 * u, why="0.35 V held-LO imbalance at 1 mA"),
-        rppd("RL2", "VDD", "IFN", 350, w=2 * u, why="matched to RL1"),
-        cmim("CIF", "IFP", "IFN", 0.38e-12, why="differential pole near 600 MHz, LO rejection"),
+        rppd("RL1", "VDD", "IFP", 500, w=2 * u, why="mixer gain after the LNA cut, 0.25 V drop"),
+        rppd("RL2", "VDD", "IFN", 500, w=2 * u, why="matched to RL1"),
+        cmim("CIF", "IFP", "IFN", 0.27e-12, why="differential pole near 600 MHz with RL, LO rejection"),
     ]
     return ports, devices
 
@@ -70,14 +72,25 @@ def bbamp():
     ports = [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("VBN", "in"), ("OUTP", "out"),
              ("OUTN", "out")]
     devices = [
-        nmos("M7", "OUTN", "INP", "SP", w=20 * u, ng=4, l=0.26 * u, why="input pair, 0.5 mA each"),
-        nmos("M8", "OUTP", "INN", "SN", w=20 * u, ng=4, l=0.26 * u, why="matched to M7"),
-        rppd("RDEG", "SP", "SN", 500, w=2 * u, why="degeneration, sets the gain together with RB1 and RB2"),
-        nmos("M9", "SP", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
-        nmos("M10", "SN", "VBN", "VSS", w=20 * u, ng=10, l=0.5 * u, why="tail, 10 x the IREF diode"),
-        rppd("RB1", "VDD", "OUTN", 600, w=2 * u,
-             why="0.3 V drop, so that the pair stays out of triode and rejects VDD with the LO held"),
-        rppd("RB2", "VDD", "OUTP", 600, w=2 * u, why="matched to RB1"),
+        # input coupling
+        cmim("CAP", "INP", "GP", 2e-12, why="AC coupling, 8 MHz corner with RGP, keeps the held-LO imbalance off the pair"),
+        cmim("CAN", "INN", "GN", 2e-12, why="matched to CAP"),
+        rppd("RGP", "VBG", "GP", 10000, w=1 * u, why="gate bias from the replica, far above the mixer's 500 ohm"),
+        rppd("RGN", "VBG", "GN", 10000, w=1 * u, why="matched to RGP"),
+
+        # pair
+        nmos("M7", "OUTN", "GP", "SP", w=24 * u, ng=4, l=0.26 * u, why="input pair, 0.6 mA each"),
+        nmos("M8", "OUTP", "GN", "SN", w=24 * u, ng=4, l=0.26 * u, why="matched to M7"),
+        rppd("RDEG", "SP", "SN", 200, w=2 * u, why="degeneration, about 3 dB of gain with RB1 and RB2"),
+        nmos("M9", "SP", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="tail, 12 x the IREF diode, more current for the output intercept"),
+        nmos("M10", "SN", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="matched to M9"),
+        rppd("RB1", "VDD", "OUTN", 500, w=2 * u, why="load, 0.3 V drop"),
+        rppd("RB2", "VDD", "OUTP", 500, w=2 * u, why="matched to RB1"),
+
+        # gate bias replica
+        rppd("RBR", "VDD", "VBG", 6000, w=1 * u, why="12 x RB1, so VBG sits at the output common mode"),
+        nmos("M7R", "VBG", "VBG", "SR", w=2 * u, ng=1, l=0.26 * u, why="one twelfth of M7, so the pair keeps VDS = VGS at every corner"),
+        nmos("M9R", "SR", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="one twelfth of the tail, 50 uA"),
     ]
     return ports, devices
 
@@ -115,7 +128,7 @@ def bias():
         # VBM replica
         pmos("MPM", "VBM", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="100 uA into the M3 replica, 2 x the VBP diode"),
         nmos("M3D", "VBM", "VBM", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
-        rsil("RSD", "SM", "VSS", 400, w=1 * u, why="RS replica, 20 x RS"),
+        rsil("RSD", "SM", "VSS", 800, w=1 * u, why="RS replica, 20 x RS"),
         nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
         cmim("CBM", "VBM", "VSS", 2e-12, why="VBM decoupling"),
 
@@ -123,7 +136,7 @@ def bias():
         pmos("MPX", "VBLO", "VBP", "VDD", w=64 * u, ng=32, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),
         nmos("M4R", "VBLO", "VBLO", "XR", w=16 * u, ng=8, why="switch replica, 8 of the 10 fingers of M4"),
         nmos("M3X", "XR", "XR", "SX", w=96 * u, ng=32, why="node X replica at 1/8 of the density of M3, so that M3 keeps its margin"),
-        rsil("RSX", "SX", "VSS", 50, w=8 * u, why="RS replica, 20 mV at 400 uA"),
+        rsil("RSX", "SX", "VSS", 100, w=8 * u, why="RS replica, 40 mV at 400 uA"),
         nmos("MDX", "VBLO", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBLO to VSS when EN is low"),
         cmim("CBLO", "VBLO", "VSS", 2e-12, why="VBLO decoupling, holds the LO common mode"),
     ]

@@ -42,12 +42,12 @@ C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=RD1 w=4e-06 l=2.97e-06 model=rppd body=
 C {lab_pin.sym} 520 230 0 1 {name=l6_0 lab=VDDL}
 C {lab_pin.sym} 520 290 0 1 {name=l6_1 lab=D1}
 T {210 ohm half of the stage current} 560 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MA1 l=0.26u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MA1 l=0.26u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=l7_0 lab=D1}
 C {lab_pin.sym} 1020 260 0 0 {name=l7_1 lab=VBL}
 C {lab_pin.sym} 1060 230 0 1 {name=l7_2 lab=VDD}
 C {lab_pin.sym} 1060 260 0 1 {name=l7_3 lab=VDD}
-T {assist, 50 x the VBL diode, 2.5 mA} 1080 305 0 0 0.18 0.18 {}
+T {assist, 60 x the VBL diode, 3 mA, holds gm1 and the noise figure at ss_hot} 1080 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=CDC2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 230 0 1 {name=l8_0 lab=L2}
 C {lab_pin.sym} 1560 290 0 1 {name=l8_1 lab=G2}
@@ -66,9 +66,17 @@ C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd body
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VDDL}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=OUT}
 T {360 ohm half of the stage current} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 520 0 0 {name=MA2 l=0.26u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 550 0 1 {name=l12_0 lab=OUT}
-C {lab_pin.sym} 1540 520 0 0 {name=l12_1 lab=VBL}
-C {lab_pin.sym} 1580 490 0 1 {name=l12_2 lab=VDD}
-C {lab_pin.sym} 1580 520 0 1 {name=l12_3 lab=VDD}
-T {assist, 30 x the VBL diode, 1.5 mA} 1600 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=OUT}
+C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=LD}
+T {80 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 13 dB at tt} 1600 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CLD model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=LD}
+C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=VSS}
+T {2 pF DC block of RLD, 20 ohm at 4 GHz} 40 825 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MA2 l=0.26u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 810 0 1 {name=l14_0 lab=OUT}
+C {lab_pin.sym} 500 780 0 0 {name=l14_1 lab=VBL}
+C {lab_pin.sym} 540 750 0 1 {name=l14_2 lab=VDD}
+C {lab_pin.sym} 540 780 0 1 {name=l14_3 lab=VDD}
+T {assist, 30 x the VBL diode, 1.5 mA} 560 825 0 0 0.18 0.18 {}

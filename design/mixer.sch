@@ -29,10 +29,10 @@ C {lab_pin.sym} 1020 0 0 0 {name=l3_1 lab=G3}
 C {lab_pin.sym} 1060 30 0 1 {name=l3_2 lab=S3}
 C {lab_pin.sym} 1060 0 0 1 {name=l3_3 lab=VSS}
 T {2 mA, 20 x the VBM replica} 1080 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1560 0 0 0 {name=RS w=8e-06 l=2.16e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1560 0 0 0 {name=RS w=8e-06 l=4.448e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 1 {name=l4_0 lab=S3}
 C {lab_pin.sym} 1560 30 0 1 {name=l4_1 lab=VSS}
-T {20 ohm degeneration, 40 mV at 2 mA} 1600 45 0 0 0.18 0.18 {}
+T {40 ohm degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners} 1600 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5_0 lab=IFN}
 C {lab_pin.sym} -20 260 0 0 {name=l5_1 lab=LOP}
@@ -73,15 +73,15 @@ C {sg13g2_pr/cap_cmim.sym} 1560 520 0 0 {name=CBPC model=cap_cmim w=2.582e-05 l=
 C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=VBPC}
 C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=VDD}
 T {1 pF holds the cascode gate to VDD} 1600 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RL1 w=2e-06 l=2.43e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RL1 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=VDD}
 C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=IFP}
-T {350 ohm 0.35 V held-LO imbalance at 1 mA} 40 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RL2 w=2e-06 l=2.43e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {500 ohm mixer gain after the LNA cut, 0.25 V drop} 40 825 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RL2 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 750 0 1 {name=l14_0 lab=VDD}
 C {lab_pin.sym} 520 810 0 1 {name=l14_1 lab=IFN}
-T {350 ohm matched to RL1} 560 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CIF model=cap_cmim w=1.592e-05 l=1.592e-05 m=1 spiceprefix=X}
+T {500 ohm matched to RL1} 560 825 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 780 0 0 {name=CIF model=cap_cmim w=1.342e-05 l=1.342e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 750 0 1 {name=l15_0 lab=IFP}
 C {lab_pin.sym} 1040 810 0 1 {name=l15_1 lab=IFN}
-T {0.38 pF differential pole near 600 MHz, LO rejection} 1080 825 0 0 0.18 0.18 {}
+T {0.27 pF differential pole near 600 MHz with RL, LO rejection} 1080 825 0 0 0.18 0.18 {}

@@ -108,6 +108,16 @@ def supply(folder, flo):
     _show("psr_db", rejection)
     print(f"# worst supply gain with {worst}")
 
+    # bbamp pair in saturation in both held states, or the .ac gains mean nothing
+    names = [f"margin_{device}_{state}" for state in ("lo_high", "lo_low") for device in ("m7", "m8")]
+    margins = wrdata.read_scalars(folder / "run.log", names)
+    lowest = min(names, key=margins.get)
+    _show("bbamp_margin_min_mv", margins[lowest] * 1e3)
+    if margins[lowest] < 0:
+        raise MeasurementError(
+            f"{lowest} is {margins[lowest] * 1e3:.3g} mV: a bbamp input device leaves saturation "
+            "with the LO held, so the held-state supply gain is not the circuit's")
+
 
 def supply_power(folder, flo):
     period = 1 / _need_flo(flo)

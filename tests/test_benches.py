@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # The stability bench rebuilds the LNA's pad and inductors outside hoop_rx, so its
@@ -53,3 +55,45 @@ def test_stability_bench_drift_is_caught():
     # a lost Ls2
     cut = re.sub(r"^XLS2\s.*\n", "", bench, flags=re.MULTILINE)
     assert differences(top, cut) == ["XLS2 not in the bench"]
+
+
+# The conversion-gain bench reads the mixer's currents through bench copies of RS and RL1.
+COPIES = {"XRSREF": ("mixer", "RS"), "XRLREF": ("mixer", "RL1")}
+
+
+def copy_sizes(text):
+    """{instance: (model, w, l)} of the resistor copies in a bench."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(X\w+REF)\s+\S+\s+\S+\s+\S+\s+(\w+)\s+w=(\S+)\s+l=(\S+)", line.strip())
+        if match:
+            found[match.group(1)] = (match.group(2), float(match.group(3)), float(match.group(4)))
+    return found
+
+
+def design_sizes():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("cells", ROOT / "design" / "cells.py")
+    cells = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cells)
+    sizes = {}
+    for instance, (cell, name) in COPIES.items():
+        device = next(device for device in cells.CELLS[cell]()[1] if device.name == name)
+        sizes[instance] = (device.kind, device.values["w"], device.values["l"])
+    return sizes
+
+
+def test_convgain_copies_follow_the_mixer():
+    bench = copy_sizes((ROOT / "benches" / "convgain.sp").read_text())
+    for instance, (kind, width, length) in design_sizes().items():
+        assert instance in bench, f"{instance} not in the convgain bench"
+        model, bench_width, bench_length = bench[instance]
+        assert model == kind
+        assert bench_width == pytest.approx(width, rel=1e-3) and bench_length == pytest.approx(length, rel=1e-3), \
+            f"{instance}: {bench_width:g} x {bench_length:g} in the bench, {width:g} x {length:g} in the mixer"
+
+
+def test_convgain_copy_drift_is_caught():
+    text = (ROOT / "benches" / "convgain.sp").read_text().replace("XRLREF rlref 0 0 rppd w=2e-06", "XRLREF rlref 0 0 rppd w=4e-06")
+    assert copy_sizes(text)["XRLREF"][1] == pytest.approx(4e-6)
+    assert copy_sizes(text)["XRLREF"][1] != pytest.approx(design_sizes()["XRLREF"][1], rel=1e-3)

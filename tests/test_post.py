@@ -163,19 +163,48 @@ def test_convgain_needs_flo(tmp_path):
     assert_failed(run, "whole number")
 
 
-@pytest.mark.parametrize("high, low, worst", [(0.01, 0.001, "lo_high"), (0.001, 0.01, "lo_low")])
-def test_supply(tmp_path, high, low, worst):
-    write_wrdata(tmp_path / "supply_tran.txt", baseband_record(0.1))
+MARGINS = {"margin_m7_lo_high": 0.31, "margin_m8_lo_high": 0.29, "margin_m7_lo_low": 0.3, "margin_m8_lo_low": 0.32}
+
+
+def write_margins(folder, **changed):
+    margins = {**MARGINS, **changed}
+    (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in margins.items()))
+
+
+def supply_records(folder, high=0.01, low=0.001):
+    write_wrdata(folder / "supply_tran.txt", baseband_record(0.1))
     for state, gain in (("lo_high", high), ("lo_low", low)):
-        write_wrdata(tmp_path / f"supply_ac_{state}.txt", {
+        write_wrdata(folder / f"supply_ac_{state}.txt", {
             "frequency": np.array([20e6]), "v(bbp)": np.array([gain / 2 + 0j]),
             "v(bbn)": np.array([-gain / 2 + 0j])})
+
+
+@pytest.mark.parametrize("high, low, worst", [(0.01, 0.001, "lo_high"), (0.001, 0.01, "lo_low")])
+def test_supply(tmp_path, high, low, worst):
+    supply_records(tmp_path, high, low)
+    write_margins(tmp_path)
     run, figures = post("supply", tmp_path)
     assert run.returncode == 0, run.stderr
     assert figures["gain_db"] == pytest.approx(20.0, abs=0.05)
     assert figures["vdd_gain_db"] == pytest.approx(-40.0, abs=1e-6)
     assert figures["psr_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["bbamp_margin_min_mv"] == pytest.approx(290.0)
     assert worst in run.stdout
+
+
+@pytest.mark.parametrize("name", ["margin_m7_lo_high", "margin_m8_lo_low"])
+def test_supply_fails_out_of_saturation(tmp_path, name):
+    supply_records(tmp_path)
+    write_margins(tmp_path, **{name: -0.02})
+    run, _ = post("supply", tmp_path)
+    assert_failed(run, f"{name} is -20 mV")
+
+
+def test_supply_needs_margins(tmp_path):
+    supply_records(tmp_path)
+    (tmp_path / "run.log").write_text("margin_m7_lo_high = 0.3\n")
+    run, _ = post("supply", tmp_path)
+    assert_failed(run, "margin_m8_lo_high not found")
 
 
 def test_supply_missing_state(tmp_path):
