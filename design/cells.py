@@ -16,7 +16,7 @@ def lna():
              ("D1", "inout"), ("L2", "inout"), ("S2", "inout"), ("OUT", "out")]
     devices = [
         # rail header
-        pmos("MH", "VDDL", "ENB", "VDD", w=160 * u, ng=32, why="header, 25 mV drop at the 5.5 mA that Rd1 and Rd2 draw"),
+        pmos("MH", "VDDL", "ENB", "VDD", w=160 * u, ng=32, why="header, 25 mV drop at the 4.8 mA that RD1 and RD2 draw"),
         cmim("CDL", "VDDL", "VSS", 4e-12, why="LNA rail decoupling"),
 
         # stage 1
@@ -28,12 +28,12 @@ def lna():
 
         # stage 2
         cmim("CDC2", "L2", "G2", 2e-12, why="inter-stage DC block, each stage self-biases"),
-        nmos("M2", "OUT", "G2", "S2", w=140 * u, ng=28, why="3 mA stage, sized for flat gain with Lg2"),
+        nmos("M2", "OUT", "G2", "S2", w=200 * u, ng=40, why="3.9 mA stage, wide so that stage 2 adds little noise once its gain is cut"),
         rppd("RF2", "OUT", "G2", 600, w=2 * u, why="shunt feedback, sets the self-bias and the gain flatness"),
-        rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="half of the stage current"),
-        rppd("RLD", "OUT", "LD", 80, w=4 * u, why="AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 13 dB at tt"),
+        rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="two fifths of the stage current"),
+        rppd("RLD", "OUT", "LD", 60, w=4 * u, why="AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt"),
         cmim("CLD", "LD", "VSS", 2e-12, why="DC block of RLD, 20 ohm at 4 GHz"),
-        pmos("MA2", "OUT", "VBL", "VDD", w=60 * u, ng=30, l=0.26 * u, why="assist, 30 x the VBL diode, 1.5 mA"),
+        pmos("MA2", "OUT", "VBL", "VDD", w=90 * u, ng=45, l=0.26 * u, why="assist, 45 x the VBL diode, 2.25 mA"),
     ]
     return ports, devices
 

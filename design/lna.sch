@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1_0 lab=VDDL}
 C {lab_pin.sym} -20 0 0 0 {name=l1_1 lab=ENB}
 C {lab_pin.sym} 20 -30 0 1 {name=l1_2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l1_3 lab=VDD}
-T {header, 25 mV drop at the 5.5 mA that Rd1 and Rd2 draw} 40 45 0 0 0.18 0.18 {}
+T {header, 25 mV drop at the 4.8 mA that RD1 and RD2 draw} 40 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDL model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l2_0 lab=VDDL}
 C {lab_pin.sym} 520 30 0 1 {name=l2_1 lab=VSS}
@@ -52,12 +52,12 @@ C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=CDC2 model=cap_cmim w=3.651e-05 l=
 C {lab_pin.sym} 1560 230 0 1 {name=l8_0 lab=L2}
 C {lab_pin.sym} 1560 290 0 1 {name=l8_1 lab=G2}
 T {2 pF inter-stage DC block, each stage self-biases} 1600 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M2 l=0.13u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M2 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l9_0 lab=OUT}
 C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=G2}
 C {lab_pin.sym} 20 550 0 1 {name=l9_2 lab=S2}
 C {lab_pin.sym} 20 520 0 1 {name=l9_3 lab=VSS}
-T {3 mA stage, sized for flat gain with Lg2} 40 565 0 0 0.18 0.18 {}
+T {3.9 mA stage, wide so that stage 2 adds little noise once its gain is cut} 40 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RF2 w=2e-06 l=4.36e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 490 0 1 {name=l10_0 lab=OUT}
 C {lab_pin.sym} 520 550 0 1 {name=l10_1 lab=G2}
@@ -65,18 +65,18 @@ T {600 ohm shunt feedback, sets the self-bias and the gain flatness} 560 565 0 0
 C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VDDL}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=OUT}
-T {360 ohm half of the stage current} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {360 ohm two fifths of the stage current} 1080 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=6.5e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=OUT}
 C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=LD}
-T {80 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 13 dB at tt} 1600 565 0 0 0.18 0.18 {}
+T {60 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt} 1600 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CLD model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=LD}
 C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=VSS}
 T {2 pF DC block of RLD, 20 ohm at 4 GHz} 40 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MA2 l=0.26u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MA2 l=0.26u w=90u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 810 0 1 {name=l14_0 lab=OUT}
 C {lab_pin.sym} 500 780 0 0 {name=l14_1 lab=VBL}
 C {lab_pin.sym} 540 750 0 1 {name=l14_2 lab=VDD}
 C {lab_pin.sym} 540 780 0 1 {name=l14_3 lab=VDD}
-T {assist, 30 x the VBL diode, 1.5 mA} 560 825 0 0 0.18 0.18 {}
+T {assist, 45 x the VBL diode, 2.25 mA} 560 825 0 0 0.18 0.18 {}
