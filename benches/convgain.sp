@@ -47,12 +47,12 @@ let r_rs = -0.1 / i(vrsref)
 let r_rl = -0.1 / i(vrlref)
 let i_stage1_ma = 1e3 * l.xdut.xls1.l1#branch
 let i_stage2_ma = 1e3 * l.xdut.xls2.l1#branch
-let i_m3_ma = 1e3 * v(xdut.xcore.xmix.s3) / r_rs
+let i_m3_ma = 1e3 * v(xdut.s3) / r_rs
 let i_switch_ma = 1e3 * (2 * v(vdd) - v(xdut.ifp) - v(xdut.ifn)) / r_rl
 let i_bleed_ma = i_m3_ma - i_switch_ma
 let v_d1 = v(xdut.d1)
 let v_out = v(xdut.out)
-let v_x = v(xdut.xcore.xmix.x)
+let v_x = v(xdut.x)
 let v_blo = v(xdut.vblo)
 let v_bm = v(xdut.vbm)
 let v_if_cm = (v(xdut.ifp) + v(xdut.ifn)) / 2

@@ -36,7 +36,7 @@ let i_stage2 = i(l.xdut.xls2.l1)
 let i_supply = -i(vdd)
 let v_d1 = v(xdut.d1)
 let v_out = v(xdut.out)
-let v_x = v(xdut.xcore.xmix.x)
+let v_x = v(xdut.x)
 let v_vblo = v(xdut.vblo)
 print i_stage1 i_stage2 i_supply v_d1 v_out v_x v_vblo
 ac lin 69 3.1e9 4.8e9

@@ -11,7 +11,7 @@ XLG1 p1 rfi hoop_inductor l=1.4n
 XLS1 s1 0 hoop_inductor l=0.4n
 XLG2 d1 l2 hoop_inductor l=1.2n
 XLS2 s2 0 hoop_inductor l=0.3n
-XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn rf_core
+XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn x s3 rf_core
 XPLOP lop1 0 hoop_pad
 XPLON lon1 0 hoop_pad
 XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo bias
@@ -58,7 +58,7 @@ let out_alone = v(out)
 let out_top = v(xdut.out)
 let vbl_alone = v(vbl)
 let vbl_top = v(xdut.vbl)
-let x_top = v(xdut.xcore.xmix.x)
+let x_top = v(xdut.x)
 let vblo_top = v(xdut.vblo)
 print i1_alone i1_top i2_alone i2_top d1_alone d1_top out_alone out_top vbl_alone vbl_top x_top vblo_top
 

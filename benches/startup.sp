@@ -27,7 +27,7 @@ CBBP bbp 0 1p
 CBBN bbn 0 1p
 
 .save i(vdd) v(vdd) v(rfin) v(lop) v(lon) v(bbp) v(bbn) v(iref) v(en)
-+ v(xdut.d1) v(xdut.out) v(xdut.xcore.xmix.x) v(xdut.vblo) v(xdut.vbm) v(xdut.vbl)
++ v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm) v(xdut.vbl)
 + v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn)
 .options reltol=1e-4
 .control
@@ -50,7 +50,7 @@ print off_rfin_v off_lop_v off_lon_v off_bbp_v off_bbn_v off_iref_v off_en_v off
 * Keep the default trapezoidal integration, since gear damps ringing and
 * could hide an oscillation in the LNA.
 tran 10p 1520n 0 10p
-wrdata startup_tran.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.xcore.xmix.x) v(xdut.vblo) v(xdut.vbm)
+wrdata startup_tran.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
 + v(xdut.vbl) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_enable = @ven[pwl][2]
 print t_enable
@@ -61,7 +61,7 @@ alter @vdd[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @ven[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @iref[pwl] = [ 0 0 20n 0 520n 50u ]
 tran 20p 1520n 0 20p
-wrdata startup_ramp.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.xcore.xmix.x) v(xdut.vblo) v(xdut.vbm)
+wrdata startup_ramp.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
 + v(xdut.vbl) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_ramp_end = @vdd[pwl][4]
 print t_ramp_end

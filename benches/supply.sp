@@ -41,7 +41,7 @@ set wr_vecnames
 
 * operating point
 op
-print v(xdut.d1) v(xdut.out) v(xdut.xcore.xmix.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
+print v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
 let hold_high = v(xdut.vblo) + 0.3
 let hold_low = v(xdut.vblo) - 0.3
 set lo_high = "$&hold_high"
@@ -62,7 +62,7 @@ alter vlop dc = $lo_high
 alter vlon dc = $lo_low
 op
 let imbalance_lo_high = v(xdut.ifp) - v(xdut.ifn)
-let x_lo_high = v(xdut.xcore.xmix.x)
+let x_lo_high = v(xdut.x)
 let vblo_lo_high = v(xdut.vblo)
 let margin_m7_lo_high = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
 let margin_m8_lo_high = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
@@ -75,7 +75,7 @@ alter vlop dc = $lo_low
 alter vlon dc = $lo_high
 op
 let imbalance_lo_low = v(xdut.ifp) - v(xdut.ifn)
-let x_lo_low = v(xdut.xcore.xmix.x)
+let x_lo_low = v(xdut.x)
 let vblo_lo_low = v(xdut.vblo)
 let margin_m7_lo_low = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
 let margin_m8_lo_low = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]

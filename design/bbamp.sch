@@ -39,10 +39,10 @@ C {lab_pin.sym} 500 260 0 0 {name=l6_1 lab=GN}
 C {lab_pin.sym} 540 290 0 1 {name=l6_2 lab=SN}
 C {lab_pin.sym} 540 260 0 1 {name=l6_3 lab=VSS}
 T {matched to M7} 560 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=RDEG w=2e-06 l=1.27e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 260 0 0 {name=RDEG w=2e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 230 0 1 {name=l7_0 lab=SP}
 C {lab_pin.sym} 1040 290 0 1 {name=l7_1 lab=SN}
-T {200 ohm degeneration, about 3 dB of gain with RB1 and RB2} 1080 305 0 0 0.18 0.18 {}
+T {159 ohm degeneration, about 4 dB of gain with RB1 and RB2} 1080 305 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=M9 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 230 0 1 {name=l8_0 lab=SP}
 C {lab_pin.sym} 1540 260 0 0 {name=l8_1 lab=VBN}

@@ -40,10 +40,11 @@ def lna():
 
 def mixer():
     ports = [("VDD", "inout"), ("VSS", "inout"), ("RF", "in"), ("LOP", "in"), ("LON", "in"), ("VBM", "in"),
-             ("VBP", "in"), ("VBPC", "in"), ("VBLO", "in"), ("IFP", "out"), ("IFN", "out")]
+             ("VBP", "in"), ("VBPC", "in"), ("VBLO", "in"), ("IFP", "out"), ("IFN", "out"), ("X", "inout"),
+             ("S3", "inout")]
     devices = [
         # transconductor
-        cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB"),
+        cmim("CC", "RF", "G3", 0.3e-12, why="coupling, corner near 440 MHz with RB, so the LNA output's 20 MHz ripple barely reaches M3"),
         rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
         nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
         rsil("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners"),
@@ -56,7 +57,7 @@ def mixer():
 
         # cascoded bleed
         pmos("M6", "Y", "VBP", "VDD", w=160 * u, ng=40, l=0.5 * u, why="1 mA bleed, half of M3, 20 x the VBP diode"),
-        pmos("M6C", "X", "VBPC", "Y", w=20 * u, ng=10, why="cascode, keeps node X small and the bleed stiff"),
+        pmos("M6C", "X", "VBPC", "Y", w=40 * u, ng=20, why="cascode, keeps node X small and the bleed stiff, wide for a low VSD"),
         cmim("CBP", "VBP", "VDD", 1e-12, why="holds VSG of M6 against supply ripple"),
         cmim("CBPC", "VBPC", "VDD", 1e-12, why="holds the cascode gate to VDD"),
 
@@ -81,7 +82,7 @@ def bbamp():
         # pair
         nmos("M7", "OUTN", "GP", "SP", w=24 * u, ng=4, l=0.26 * u, why="input pair, 0.6 mA each"),
         nmos("M8", "OUTP", "GN", "SN", w=24 * u, ng=4, l=0.26 * u, why="matched to M7"),
-        rppd("RDEG", "SP", "SN", 200, w=2 * u, why="degeneration, about 3 dB of gain with RB1 and RB2"),
+        rppd("RDEG", "SP", "SN", 160, w=2 * u, why="degeneration, about 4 dB of gain with RB1 and RB2"),
         nmos("M9", "SP", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="tail, 12 x the IREF diode, more current for the output intercept"),
         nmos("M10", "SN", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="matched to M9"),
         rppd("RB1", "VDD", "OUTN", 500, w=2 * u, why="load, 0.3 V drop"),
@@ -106,31 +107,35 @@ def bias():
         # reference
         nmos("MREF", "IREF", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="IREF diode, 50 uA, also the bbamp tail reference"),
         nmos("MSH", "IREF", "ENB", "VSS", w=2 * u, ng=1, why="sinks IREF when EN is low"),
-        rppd("RBN", "IREF", "VBN", 2000, w=1 * u, why="VBN filter with CBN"),
-        cmim("CBN", "VBN", "VSS", 2e-12, why="VBN decoupling"),
+        rppd("RBN", "IREF", "VBN", 10000, w=1 * u, why="filter with CBN, the mirror gates take VBN so the bias tree sees no supply ripple"),
+        cmim("CBN", "VBN", "VSS", 4e-12, why="VBN decoupling, 4 MHz corner"),
 
         # PMOS diodes
-        nmos("MNP", "VBP", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBP diode"),
-        pmos("MDP", "VBP", "VBP", "VDD", w=8 * u, ng=4, l=0.5 * u,
+        nmos("MNP", "VBPD", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBP diode"),
+        pmos("MDP", "VBPD", "VBPD", "VDD", w=8 * u, ng=4, l=0.5 * u,
              why="VBP diode, bleed and replica reference, wide so that MNP keeps 0.4 V at ss_hot and VBP follows VDD"),
         pmos("MUP", "VBP", "EN", "VDD", w=1 * u, ng=1, why="pulls VBP to VDD when EN is low"),
-        nmos("MNL", "VBL", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBL diode"),
+        rppd("RBP", "VBPD", "VBP", 10000, w=1 * u, why="filter, so VBP follows VDD at 20 MHz"),
+        cmim("CBPF", "VBP", "VDD", 4e-12, why="with RBP, 3 MHz corner, settles within the start-up time"),
+        cmim("CBPCF", "VBPC", "VDD", 6e-12, why="holds the cascode gate to VDD at 20 MHz, so the bleed sees no ripple"),
+        nmos("MNL", "VBL", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBL diode"),
         pmos("MDL", "VBL", "VBL", "VDD", w=2 * u, ng=1, l=0.26 * u, why="VBL diode, one assist unit"),
         pmos("MUL", "VBL", "EN", "VDD", w=1 * u, ng=1, why="pulls VBL to VDD when EN is low"),
         cmim("CBL", "VBL", "VDD", 2e-12, why="VBL decoupling to VDD"),
 
         # cascode gate
-        rppd("RC", "VDD", "VC", 5000, w=1 * u, why="0.25 V across M6 at 50 uA"),
+        rppd("RC", "VDD", "VC", 7000, w=1 * u, why="0.35 V for M6 at 50 uA"),
         pmos("MDC", "VBPC", "VBPC", "VC", w=1 * u, ng=1, why="VBPC diode, one cascode unit"),
-        nmos("MNC", "VBPC", "IREF", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBPC diode"),
+        nmos("MNC", "VBPC", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBPC diode"),
         pmos("MUC", "VBPC", "EN", "VDD", w=1 * u, ng=1, why="pulls VBPC to VDD when EN is low"),
 
         # VBM replica
-        pmos("MPM", "VBM", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="100 uA into the M3 replica, 2 x the VBP diode"),
-        nmos("M3D", "VBM", "VBM", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
+        pmos("MPM", "VBMD", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="100 uA into the M3 replica, 2 x the VBP diode"),
+        nmos("M3D", "VBMD", "VBMD", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
         rsil("RSD", "SM", "VSS", 800, w=1 * u, why="RS replica, 20 x RS"),
         nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
-        cmim("CBM", "VBM", "VSS", 2e-12, why="VBM decoupling"),
+        rppd("RBF", "VBMD", "VBM", 10000, w=1 * u, why="filter, the replica follows VBP's ripple"),
+        cmim("CBM", "VBM", "VSS", 5e-12, why="VBM decoupling, 3 MHz corner with RBF"),
 
         # VBLO replica
         pmos("MPX", "VBLO", "VBP", "VDD", w=64 * u, ng=32, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),

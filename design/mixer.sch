@@ -15,10 +15,12 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=VBPC}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=VBLO}
 C {opin.sym} -200 360 0 0 {name=p10 lab=IFP}
 C {opin.sym} -200 400 0 0 {name=p11 lab=IFN}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
+C {iopin.sym} -200 440 0 0 {name=p12 lab=X}
+C {iopin.sym} -200 480 0 0 {name=p13 lab=S3}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=1.414e-05 l=1.414e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1_0 lab=RF}
 C {lab_pin.sym} 0 30 0 1 {name=l1_1 lab=G3}
-T {0.6 pF coupling, corner near 220 MHz with RB} 40 45 0 0 0.18 0.18 {}
+T {0.3 pF coupling, corner near 440 MHz with RB, so the LNA output's 20 MHz ripple barely reaches M3} 40 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RB w=1e-06 l=4.37e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l2_0 lab=VBM}
 C {lab_pin.sym} 520 30 0 1 {name=l2_1 lab=G3}
@@ -59,12 +61,12 @@ C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=VBP}
 C {lab_pin.sym} 20 490 0 1 {name=l9_2 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l9_3 lab=VDD}
 T {1 mA bleed, half of M3, 20 x the VBP diode} 40 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=M6C l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=M6C l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 550 0 1 {name=l10_0 lab=X}
 C {lab_pin.sym} 500 520 0 0 {name=l10_1 lab=VBPC}
 C {lab_pin.sym} 540 490 0 1 {name=l10_2 lab=Y}
 C {lab_pin.sym} 540 520 0 1 {name=l10_3 lab=VDD}
-T {cascode, keeps node X small and the bleed stiff} 560 565 0 0 0.18 0.18 {}
+T {cascode, keeps node X small and the bleed stiff, wide for a low VSD} 560 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CBP model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VBP}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=VDD}
