@@ -21,10 +21,11 @@ XPLOP LOP VSS hoop_pad
 XPLON LON VSS hoop_pad
 
 * inductors
-* Lg1 of 1.4 nH moves the match down to the lower band edge, where it was weakest
+* Lg1 of 1.4 nH moves the match down to the lower band edge, where it was weakest.
+* Lg2 of 2.2 nH lifts the top of the band for the wide M2 and lowers the noise figure.
 XLG1 RFIN RFI hoop_inductor l=1.4n
 XLS1 S1 VSS hoop_inductor l=0.4n
-XLG2 D1 L2 hoop_inductor l=1.2n
+XLG2 D1 L2 hoop_inductor l=2.2n
 XLS2 S2 VSS hoop_inductor l=0.3n
 
 * blocks
