@@ -3,6 +3,7 @@
 #   make test       pytest cases of the measurement code
 #   make convgain   conversion-gain bench at the typical corner
 #   make signoff    every check of signoff/hoop.toml
+#   make layout     GDS of the drawn core rf_core into build/layout
 
 CELLS := lna mixer bbamp bias
 PYTHON := .venv/bin/python
@@ -10,8 +11,9 @@ VENV := .venv/installed
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all schematics test convgain signoff clean
+.PHONY: all schematics layout test convgain signoff clean
 all: $(NETLISTS) $(VENV)
 
 # the post scripts and tests run in this venv
@@ -31,6 +33,18 @@ build/xschem/%.spice: design/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@grep -qiE '^\**\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist" >&2; rm -f $@; exit 1; }
+
+# Magic reads .mag files left in its folder, so every run starts from an empty one.
+layout: build/layout/rf_core.gds
+
+build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py
+	@test -f $(MAGICRC) || { echo "$(MAGICRC) not found" >&2; exit 1; }
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rf_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/rf_core.gds || { echo "Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/rf_core.gds
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,373 @@
+# HOOP drawn core rf_core: the LNA and the mixer, drawn from the kit's device generators.
+# Run from an empty folder: magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc rf_core.tcl
+
+# Device table, sizes as in design/cells.py.
+# MOS: total width (um), fingers, length (um), units it is split into
+# Resistors: ohms, width (um), units in parallel. Capacitors: pF.
+set mos {
+    MH   pmos 160 32 0.13 1
+    M1   nmos 400 80 0.13 1
+    MA1  pmos 100 50 0.26 1
+    M2   nmos 140 28 0.13 1
+    MA2  pmos  60 30 0.26 1
+    M3   nmos  60 20 0.13 4
+    M4   nmos  20 10 0.13 2
+    M5   nmos  20 10 0.13 2
+    M6   pmos 160 40 0.5  1
+    M6C  pmos  20 10 0.13 1
+}
+set resistors {
+    RF1  rppd  520 4 1
+    RD1  rppd  210 4 1
+    RF2  rppd  600 2 1
+    RD2  rppd  360 4 1
+    RB   rppd 1200 1 1
+    RLOP rppd 2000 1 1
+    RLON rppd 2000 1 1
+    RL1  rppd  350 2 2
+    RL2  rppd  350 2 2
+    RS   rsil   20 8 1
+}
+set capacitors {
+    CDL 4  CIN 5  CDC2 2  CC 0.6  CBP 1  CBPC 1  CIF 0.38
+}
+
+# Channel tracks on Metal4, left to right, with their widths (um).
+# Nets of the left capacitors come first and those of the right ones last,
+# so that no Metal5 or TopMetal1 strip crosses another in the channel.
+set tracks {
+    VSS 3  VDDL 1  RFI 1  G1 1  L2 1  G2 1
+    S1 2  D1 1  ENB 0.6  VBL 0.6  S2 1  VBM 0.6  S3 1  X 0.6  LOP 0.6  LON 0.6  VBLO 0.6  Y 0.6
+    OUT 1  G3 0.6  VBP 0.6  VBPC 0.6  IFP 0.6  IFN 0.6  VDD 3
+}
+set ports {VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN}
+
+# Spacing between device rows and between channel tracks (um)
+set row_gap 2.0
+set track_gap 0.6
+
+foreach {name type width fingers length units} $mos {
+    dict set size $name [list $type [expr {double($width) / $fingers}] [expr {$fingers / $units}] $length]
+}
+foreach {name type ohms width units} $resistors {
+    # sheet, end and width growth as the kit's symbols compute them (ohm/sq, ohm um, um)
+    lassign [dict get {rppd {260.0 70.0 0.006} rsil {7.0 9.0 0.01}} $type] sheet ends grow
+    set unit_width [expr {double($width) / $units}]
+    set resistor_length [expr {round(($ohms - $ends / $width) * ($width + $grow) / $sheet * 100) / 100.0}]
+    dict set size $name [list $type $unit_width $resistor_length]
+}
+foreach {name picofarads} $capacitors {
+    dict set size $name [expr {round(sqrt($picofarads * 1000 / 1.5) * 100) / 100.0}]
+}
+
+# drawing helpers, in microns
+# Units and dummies take their device's size
+proc base {name} {
+    set name [regsub {_[0-9]+$} $name ""]
+    if {[dict exists {DM4 M4 DRL RL1} $name]} {
+        return [dict get {DM4 M4 DRL RL1} $name]
+    }
+    return $name
+}
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc place {name generator x y parameters} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    return [instance list abutment $name]
+}
+
+proc center {name} {
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Long-channel devices take shorter source and drain vias, because at full
+# length their Metal2 ends within 0.21 um of the joined gate bars (M2.b).
+proc coverage {length} {
+    return [expr {$length > 0.3 ? 90 : 100}]
+}
+
+# Each strap records its net and height, and the channel track is drawn
+# over the span of its straps at the end.
+proc track_span {net y1 y2} {
+    global span
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] low high
+        dict set span $net [list [expr {min($low, $y1)}] [expr {max($high, $y2)}]]
+    } else {
+        dict set span $net [list $y1 $y2]
+    }
+}
+
+# Metal3 strap from x to the net's track, dropped onto it through Via3
+proc strap {net x y1 y2} {
+    global track_x
+    lassign [dict get $track_x $net] left right
+    if {$x < $left} {
+        rect metal3 $x $y1 $right $y2
+    } else {
+        rect metal3 $left $y1 $x $y2
+    }
+    rect via3 [expr {$left + 0.1}] $y1 [expr {$right - 0.1}] $y2
+    track_span $net $y1 $y2
+}
+
+# Via1 to Via3 stack at a point, for a Metal1 pad
+proc stack {x y1 y2 {top via2}} {
+    rect metal1 [expr {$x - 0.3}] [expr {$y1 - 0.05}] [expr {$x + 0.3}] [expr {$y2 + 0.05}]
+    rect metal2 [expr {$x - 0.3}] [expr {$y1 - 0.05}] [expr {$x + 0.3}] [expr {$y2 + 0.05}]
+    rect via1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    rect via2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# Guard ring to its supply: a stack just outside the ring, below it or above it
+proc tie {name net {side below}} {
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    if {$side eq "below"} {
+        set ring $y1
+        set y [expr {$y1 - 0.55}]
+    } else {
+        set ring $y2
+        set y [expr {$y2 + 0.55}]
+    }
+    set x [expr {$x2 - 0.6}]
+    rect metal1 [expr {$x - 0.3}] $ring [expr {$x + 0.3}] $y
+    stack $x [expr {$y - 0.15}] [expr {$y + 0.15}]
+    strap $net [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$y + 0.19}]
+}
+
+# MOS unit: source and drain straps on Metal3 over the fingers, gate straps
+# over the generator's gate bars, guard ring to its supply.
+# levels: {net parity} from the bottom of the fingers up; parity 0 takes the
+# strips D0, D2 ..., 1 takes S1, S3 ...; an empty net leaves the level free.
+proc mos {name levels gate gate_sides body} {
+    global size
+    lassign [dict get $size [base $name]] type width fingers length
+    lassign [center $name] cx cy
+    set pitch [expr {$length + 0.38}]
+    set reach [expr {[coverage $length] / 100.0 * ($width / 2.0 - 0.07) - 0.125}]
+    set count [llength $levels]
+    set step [expr {(2 * $reach + 0.25) / $count}]
+    set first [expr {$cx - $fingers * $pitch / 2.0}]
+    set index 0
+    foreach level $levels {
+        lassign $level net parity
+        set y1 [expr {$cy - $reach + $index * $step}]
+        set y2 [expr {$y1 + $step - 0.25}]
+        incr index
+        if {$net eq ""} continue
+        for {set strip $parity} {$strip <= $fingers} {incr strip 2} {
+            set x [expr {$first + $strip * $pitch}]
+            rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        }
+        strap $net [expr {$first + $parity * $pitch - 0.15}] $y1 $y2
+    }
+    set bar [expr {$width / 2.0 + 0.12}]
+    foreach side $gate_sides {
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set inner [expr {$cy + $sign * $bar}]
+        set outer [expr {$cy + $sign * ($bar + 0.2)}]
+        rect via2 [expr {$first + 0.1}] $inner [expr {$first + $fingers * $pitch - 0.1}] $outer
+        strap $gate $first $inner [expr {$cy + $sign * ($bar + 0.3)}]
+    }
+    tie $name $body
+}
+
+# Dummy MOS unit: the lower half of every strip and the gate bars joined on
+# Metal2, down to the guard ring's supply
+proc dummy {name body} {
+    global size
+    lassign [dict get $size [base $name]] type width fingers length
+    lassign [center $name] cx cy
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set pitch [expr {$length + 0.38}]
+    set first [expr {$cx - $fingers * $pitch / 2.0}]
+    set y [expr {$y1 - 0.55}]
+    set last [expr {$first + $fingers * $pitch}]
+    rect metal2 [expr {$first - 0.1}] [expr {$y - 0.2}] [expr {$last + 0.1}] $cy
+    rect via2 [expr {$first}] [expr {$y - 0.15}] [expr {$last}] [expr {$y + 0.15}]
+    strap $body [expr {$first - 0.15}] [expr {$y - 0.19}] [expr {$y + 0.19}]
+    tie $name $body
+}
+
+# Resistor unit: each head strapped at its own height, or dropped lower on Metal2
+proc resistor {name top bottom {top_drop 0} {bottom_drop 0}} {
+    global size
+    lassign [dict get $size [base $name]] type width length
+    lassign [center $name] cx cy
+    set head [expr {$length / 2.0 + 0.24}]
+    foreach {net sign drop} [list $top 1 $top_drop $bottom -1 $bottom_drop] {
+        set y [expr {$cy + $sign * ($head + $drop)}]
+        if {$drop > 0} {
+            rect metal2 [expr {$cx - 0.2}] [expr {$cy + $sign * $head}] [expr {$cx + 0.2}] [expr {$y + $sign * 0.25}]
+            rect via2 [expr {$cx - 0.2}] [expr {$y - 0.1}] [expr {$cx + 0.2}] [expr {$y + 0.1}]
+            set left [expr {$cx - 0.3}]
+        } else {
+            rect via2 [expr {$cx - $width / 2.0 + 0.12}] [expr {$y - 0.1}] [expr {$cx + $width / 2.0 - 0.12}] [expr {$y + 0.1}]
+            set left [expr {$cx - $width / 2.0 + 0.02}]
+        }
+        strap $net $left [expr {$y - 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Capacitor: top plate on a TopMetal1 strip, bottom plate on a Metal5 strip,
+# each dropped to its Metal4 track
+proc capacitor {name top bottom} {
+    global track_x
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    lassign [center $name] cx cy
+    set quarter [expr {($y2 - $y1) / 4.0}]
+    foreach {net layer edge y half} [list $top metal6 $cx [expr {$cy + $quarter}] 1.0 \
+                                          $bottom metal5 $x2 [expr {$cy - $quarter}] 0.5] {
+        lassign [dict get $track_x $net] left right
+        set middle [expr {($left + $right) / 2.0}]
+        if {$middle < $cx} {
+            set edge [expr {$layer eq "metal5" ? $x1 : $cx}]
+            set end [expr {$middle - 1.0}]
+        } else {
+            set end [expr {$middle + 1.0}]
+        }
+        rect $layer $edge [expr {$y - $half}] $end [expr {$y + $half}]
+        if {$layer eq "metal6"} {
+            rect metal5 [expr {$middle - 0.6}] [expr {$y - 0.6}] [expr {$middle + 0.6}] [expr {$y + 0.6}]
+            rect via5 [expr {$middle - 0.45}] [expr {$y - 0.45}] [expr {$middle + 0.45}] [expr {$y + 0.45}]
+        }
+        rect via4 [expr {$left + 0.1}] [expr {$y - 0.4}] [expr {$right - 0.1}] [expr {$y + 0.4}]
+        track_span $net [expr {$y - 0.5}] [expr {$y + 0.5}]
+    }
+}
+
+load rf_core
+units microns
+set span {}
+
+# Device column: rows from the LNA input up to the mixer loads.
+# Each row is a list of {instance generator}; MOS units and dummies share
+# their device's size, a dummy is named D<device>_<n>.
+proc parameters {name} {
+    global size
+    set entry [dict get $size [base $name]]
+    if {[lindex $entry 0] in {nmos pmos}} {
+        lassign $entry type width fingers length
+        set coverage [coverage $length]
+        return [list sg13_lv_$type [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 1 \
+            viasrc $coverage viadrn $coverage]]
+    }
+    lassign $entry type width length
+    return [list $type [list w $width l $length bar 0 guard 0]]
+}
+
+set rows {
+    {M1} {RF1} {MA1} {RD1} {MH} {RD2} {MA2} {RF2} {M2}
+    {RB} {M3_1 M3_2} {M3_3 M3_4} {RS}
+    {DM4_1 M4_1 M5_1 M5_2 M4_2 DM4_2}
+    {RLOP} {RLON} {M6C} {M6}
+    {DRL_1 RL1_1 RL2_1 RL2_2 RL1_2 DRL_2}
+}
+set y 0.0
+set column_right 0.0
+foreach row $rows {
+    set x 0.0
+    set height 0.0
+    foreach name $row {
+        lassign [parameters $name] generator values
+        lassign [place $name $generator $x $y $values] x1 y1 x2 y2
+        set x [expr {$x2 + 2.5}]
+        set height [expr {max($height, $y2 - $y1)}]
+        set column_right [expr {max($column_right, $x2)}]
+    }
+    dict set row_bottom [lindex $row 0] $y
+    set y [expr {$y + $height + 2 * $row_gap}]
+}
+set column_top $y
+
+# Channel tracks
+set x [expr {$column_right + 3.0}]
+foreach {net width} $tracks {
+    dict set track_x $net [list $x [expr {$x + $width}]]
+    set x [expr {$x + $width + $track_gap}]
+}
+set channel_right $x
+
+# Wiring of the LNA
+mos M1 {{S1 1} {D1 0}} G1 {top bottom} VSS
+resistor RF1 D1 G1
+mos MA1 {{VDD 1} {D1 0}} VBL {top bottom} VDD
+resistor RD1 VDDL D1
+mos MH {{VDD 1} {VDDL 0}} ENB {top bottom} VDD
+resistor RD2 VDDL OUT
+mos MA2 {{VDD 1} {OUT 0}} VBL {top bottom} VDD
+resistor RF2 OUT G2
+mos M2 {{S2 1} {OUT 0}} G2 {top bottom} VSS
+
+# Wiring of the mixer: M3 as a cross-quad, the switching pair and the
+# loads interdigitated between dummies
+resistor RB VBM G3
+foreach unit {M3_1 M3_2 M3_3 M3_4} {
+    mos $unit {{S3 1} {X 0}} G3 {top bottom} VSS
+}
+resistor RS S3 VSS
+foreach unit {M4_1 M4_2} {
+    mos $unit {{X 1} {} {IFN 0}} LOP top VSS
+}
+foreach unit {M5_1 M5_2} {
+    mos $unit {{X 1} {IFP 0} {}} LON bottom VSS
+}
+dummy DM4_1 VSS
+dummy DM4_2 VSS
+resistor RLOP LOP VBLO
+resistor RLON LON VBLO
+mos M6C {{Y 1} {X 0}} VBPC {top bottom} VDD
+mos M6 {{VDD 1} {Y 0}} VBP {top bottom} VDD
+foreach unit {RL1_1 RL1_2} {
+    resistor $unit VDD IFP 0 0
+}
+foreach unit {RL2_1 RL2_2} {
+    resistor $unit VDD IFN 0 0.8
+}
+foreach unit {DRL_1 DRL_2} {
+    resistor $unit VDD VDD 0 1.6
+}
+
+# Capacitors: the LNA's left of the device column, the mixer's right of the channel
+set y 0.0
+foreach {name top bottom} {CIN RFI G1 CDL VDDL VSS CDC2 L2 G2} {
+    set side [dict get $size $name]
+    lassign [place $name cap_cmim [expr {-3.0 - $side - 1.2}] $y [list w $side l $side wmax 100 lmax 100]] x1 y1 x2 y2
+    capacitor $name $top $bottom
+    set y [expr {$y2 + 3.0}]
+}
+set y [dict get $row_bottom RB]
+foreach {name top bottom} {CC OUT G3 CBPC VBPC VDD CBP VBP VDD CIF IFP IFN} {
+    lassign [place $name cap_cmim [expr {$channel_right + 3.0}] $y [list w [dict get $size $name] l [dict get $size $name] wmax 100 lmax 100]] x1 y1 x2 y2
+    capacitor $name $top $bottom
+    set y [expr {$y2 + 3.0}]
+}
+
+# Tracks over the span of their straps, with the port labels
+dict for {net extent} $span {
+    lassign [dict get $track_x $net] left right
+    lassign $extent low high
+    rect metal4 $left [expr {$low - 0.2}] $right [expr {$high + 0.2}]
+    set middle [snap [expr {($left + $right) / 2.0}]]
+    set height [snap [expr {($low + $high) / 2.0}]]
+    box values $middle $height $middle $height
+    label $net c metal4
+    if {$net in $ports} {
+        port make
+    }
+}
+
+writeall force
+gds write rf_core.gds
+quit -noprompt
