@@ -25,3 +25,26 @@ Without mismatch, supply rejection at 4.5 GHz read 40.5, 25.8, 35.1 and 42.8 dB 
 ## Supply rejection short at ss_hot: the bbamp with the LO held
 
 After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB. The CI run of commit 0999bac, with the stronger VBLO replica above as well, reads a worst over three LO frequencies and 50 draws of 39.1, 43.3, 45.5 and 41.4 dB at tt, ss_hot, ss_cold and ff_cold. The output common mode moved up to 0.91 V at tt.
+
+## Drawn core
+
+The core `rf_core` is drawn by `layout/rf_core.tcl` (`make layout`), which places every device from the kit's Magic generators in one column, LNA at the bottom and mixer loads at the top, with the LNA's capacitors on its left and the mixer's on its right. Sources, drains and gates are strapped on Metal3 and dropped onto one Metal4 track per net in a channel beside the column, and the capacitors reach their tracks on Metal5 and TopMetal1. The first layout that passed DRC and LVS (`signoff run signoff/rf_core.toml --only drc,lvs`) took these fixes.
+
+| failure | cause | fix |
+|---|---|---|
+| LVS found no rppd, "no EXTBlock (111/0)" | Magic writes rppd without the EXTBlock layer, so neither extractor sees a resistor | `layout/extblock.py` adds EXTBlock over each rppd's pSD after `gds write` |
+| DRC Rppd.c (SalBlock to contact exactly 0.20 um), 588 hits, and EXTB.c (EXTBlock to pSD 0.31 um) at RS | with `guard 1` the resistor's head pSD merges with its guard ring, so the added EXTBlock covered the ring's contacts, and the rsil's own EXTBlock came within 0.2 um of its ring | resistors are drawn without guard rings, as the kit's KLayout cells are; the MOS guard rings tie the substrate |
+| DRC M2.b (Metal2 space 0.21 um), 124 hits in M6 | at l = 0.5 um with `conn_gates 1`, full-length source and drain vias end 0.15 um from the joined gate bar | devices longer than 0.3 um take 90 % via coverage (`viasrc`, `viadrn`), and the straps shrink with it |
+| DRC M2.b, 42 hits in the switching pair's dummies | Metal2 drops from each strip through the gate bar left notches beside the gate contacts | one Metal2 plate joins a dummy's strips and gate bar down to its guard-ring strap |
+
+The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from `design/cells.py` and divides. A size change is one edit there, and positions follow from the generated cells' abutment boxes.
+
+The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` to `x1_n` only for an instance placed in the deck itself, and the benches reach the core through `hoop_rx` (`v(xdut.xcore.xmix.x)`), so that probe is not found on the extraction and voids the run. The benches that print node X (match, noise, stability, supply, startup, convgain) therefore run on the schematic only, until their probe takes the extracted name. Copies of the match, stability and noise decks with `v(xdut.xcore.xmix_x)` (not kept) read at tt:
+
+| figure | schematic | extracted rf_core (capacitance) |
+|---|---|---|
+| S11, worst over the band | -13.18 dB | -13.68 dB |
+| noise figure, worst over the band | 3.83 dB | 4.21 dB |
+| Rollett K, minimum | 3.82 | 3.72 |
+
+The noise figure loses 0.38 dB to the wiring at tt, close to the 0.44 dB margin that the schematic had at ss_hot. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt.
