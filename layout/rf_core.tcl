@@ -60,7 +60,6 @@ foreach {name picofarads} $capacitors {
     dict set size $name [expr {round(sqrt($picofarads * 1000 / 1.5) * 100) / 100.0}]
 }
 
-# drawing helpers, in microns
 # Units and dummies take their device's size
 proc base {name} {
     set name [regsub {_[0-9]+$} $name ""]
@@ -70,6 +69,7 @@ proc base {name} {
     return $name
 }
 
+# Drawing helpers, in microns
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -122,26 +122,20 @@ proc strap {net x y1 y2} {
     track_span $net $y1 $y2
 }
 
-# Via1 to Via3 stack at a point, for a Metal1 pad
-proc stack {x y1 y2 {top via2}} {
+# Metal1 pad with Via1 and Via2 up to Metal3
+proc stack {x y1 y2} {
     rect metal1 [expr {$x - 0.3}] [expr {$y1 - 0.05}] [expr {$x + 0.3}] [expr {$y2 + 0.05}]
     rect metal2 [expr {$x - 0.3}] [expr {$y1 - 0.05}] [expr {$x + 0.3}] [expr {$y2 + 0.05}]
     rect via1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
     rect via2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
 }
 
-# Guard ring to its supply: a stack just outside the ring, below it or above it
-proc tie {name net {side below}} {
+# Guard ring to its supply, through a stack just below the ring
+proc tie {name net} {
     lassign [instance list abutment $name] x1 y1 x2 y2
-    if {$side eq "below"} {
-        set ring $y1
-        set y [expr {$y1 - 0.55}]
-    } else {
-        set ring $y2
-        set y [expr {$y2 + 0.55}]
-    }
     set x [expr {$x2 - 0.6}]
-    rect metal1 [expr {$x - 0.3}] $ring [expr {$x + 0.3}] $y
+    set y [expr {$y1 - 0.55}]
+    rect metal1 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y
     stack $x [expr {$y - 0.15}] [expr {$y + 0.15}]
     strap $net [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$y + 0.19}]
 }
@@ -247,13 +241,7 @@ proc capacitor {name top bottom} {
     }
 }
 
-load rf_core
-units microns
-set span {}
-
-# Device column: rows from the LNA input up to the mixer loads.
-# Each row is a list of {instance generator}; MOS units and dummies share
-# their device's size, a dummy is named D<device>_<n>.
+# Generator and parameters of a unit (a dummy is named D<device>_<n>)
 proc parameters {name} {
     global size
     set entry [dict get $size [base $name]]
@@ -267,6 +255,11 @@ proc parameters {name} {
     return [list $type [list w $width l $length bar 0 guard 0]]
 }
 
+load rf_core
+units microns
+set span {}
+
+# Device column, rows from the LNA input up to the mixer loads
 set rows {
     {M1} {RF1} {MA1} {RD1} {MH} {RD2} {MA2} {RF2} {M2}
     {RB} {M3_1 M3_2} {M3_3 M3_4} {RS}
