@@ -43,6 +43,8 @@ Figures from the schematic, from `signoff run signoff/hoop.toml` in `.ci/run` on
 
 The iip3 and model_gain rows belong to the Python model, which is not built yet. Power is a row at tt alone. At ff_cold (1.32 V) the same bench reads 18.2 mW on the schematic (`signoff sim signoff/hoop.toml power --corner ff_cold`), above the 16 mW that holds at tt. Everything the specification asks for that is not built yet is listed in `signoff/pending`, which CI prints.
 
+The drawn core is 176.6 by 189.2 um (33,400 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture.
+
 <p>
 <img src="doc/plots/rf_core.png" width="40%">
 </p>
