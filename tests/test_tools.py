@@ -53,7 +53,10 @@ def results(tmp_path, rows):
     readme = tmp_path / "README.md"
     readme.write_text("# x\n\n<!-- results table: written by tools/results_table.py -->\n"
                       "<!-- end of results table -->\n\ntail\n")
-    done = run("tools/results_table.py", tmp_path, "--run", "test run", "--readme", readme)
+    # The model's rows, as the pending list holds them while the model is not built
+    pending = tmp_path / "pending"
+    pending.write_text("hoop:spec:iip3        no model yet\nhoop:spec:model_gain  no model yet\n")
+    done = run("tools/results_table.py", tmp_path, "--run", "test run", "--readme", readme, "--pending", pending)
     return done, readme.read_text()
 
 

@@ -101,12 +101,13 @@ def main(argv=None):
     parser.add_argument("out", type=Path, help="signoff out folder, e.g. build/signoff/hoop")
     parser.add_argument("--run", required=True, help="words naming the run, for the table's caption")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     args = parser.parse_args(argv)
 
     try:
         rows = limits("signoff/hoop.limits.toml")
         worst = worst_by_corner(args.out / "spec" / "values.csv", rows)
-        text = table(rows, worst, pending_rows("signoff/pending"), args.run)
+        text = table(rows, worst, pending_rows(args.pending), args.run)
         readme = args.readme.read_text()
         if readme.count(START) != 1 or readme.count(END) != 1:
             raise TableError(f"{args.readme}: needs one pair of results-table markers")
