@@ -39,12 +39,17 @@ The core `rf_core` is drawn by `layout/rf_core.tcl` (`make layout`), which place
 
 The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from `design/cells.py` and divides. A size change is one edit there, and positions follow from the generated cells' abutment boxes.
 
-The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` to `x1_n` only for an instance placed in the deck itself, and the benches reach the core through `hoop_rx` (`v(xdut.xcore.xmix.x)`), so that probe is not found on the extraction and voids the run. The benches that print node X (match, noise, stability, supply, startup, convgain) therefore run on the schematic only, until their probe takes the extracted name. Copies of the match, stability and noise decks with `v(xdut.xcore.xmix_x)` (not kept) read at tt:
+The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` to `x1_n` only for an instance placed in the deck itself, and the benches reach the core through `hoop_rx` (`v(xdut.xcore.xmix.x)`), so that probe is not found on the extraction and voids the run. The benches that print node X (match, noise, stability, supply, startup, convgain) therefore run on the schematic only, until their probe takes the extracted name. Copies of the match, stability and noise decks with `v(xdut.xcore.xmix_x)` (not kept) read, against the schematic (`--schematic`):
 
-| figure | schematic | extracted rf_core (capacitance) |
-|---|---|---|
-| S11, worst over the band | -13.18 dB | -13.68 dB |
-| noise figure, worst over the band | 3.83 dB | 4.21 dB |
-| Rollett K, minimum | 3.82 | 3.72 |
+| figure | corner | schematic | extracted rf_core (capacitance) |
+|---|---|---|---|
+| S11, worst over the band | tt | -13.18 dB | -13.68 dB |
+| | ss_hot | -11.06 dB | -11.51 dB |
+| noise figure, worst over the band | tt | 3.83 dB | 4.21 dB |
+| | ss_hot | 4.99 dB | 5.61 dB |
+| | ss_cold | 3.37 dB | 3.78 dB |
+| | ff_cold | 2.98 dB | 3.21 dB |
+| Rollett K, minimum | tt | 3.82 | 3.72 |
+| | ff_cold | 3.82 | 3.69 |
 
-The noise figure loses 0.38 dB to the wiring at tt, close to the 0.44 dB margin that the schematic had at ss_hot. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt.
+The drawn core costs 0.62 dB of noise figure at ss_hot, which takes the row over its 5.5 dB limit. Most of it is capacitance on D1 (214 fF, of which 132 fF is M1's own drain-to-source finger coupling) and on G1 (121 fF, mostly to VSS). Removing all wiring capacitance of D1 from the extracted netlist gives back 0.34 dB at ss_hot, and that of G1 0.24 dB. Drawing the input capacitor the other way round (bottom plate on RFI) changed nothing. The schematic must therefore hold more margin, as the design review asked for M1's wiring. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt, as on the schematic.
