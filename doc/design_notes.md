@@ -53,3 +53,5 @@ The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` t
 | | ff_cold | 3.82 | 3.69 |
 
 The drawn core costs 0.62 dB of noise figure at ss_hot, which takes the row over its 5.5 dB limit. Most of it is capacitance on D1 (214 fF, of which 132 fF is M1's own drain-to-source finger coupling) and on G1 (121 fF, mostly to VSS). Removing all wiring capacitance of D1 from the extracted netlist gives back 0.34 dB at ss_hot, and that of G1 0.24 dB. Drawing the input capacitor the other way round (bottom plate on RFI) changed nothing. The schematic must therefore hold more margin, as the design review asked for M1's wiring. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt, as on the schematic.
+
+The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and the patched copy reads 29.39 mW. The start-up bench on the extraction is also much slower than on the schematic. Its first transient took about 15 minutes at tt (86 s for the whole bench on the schematic), before the probe of node X voided the run.
