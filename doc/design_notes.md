@@ -37,3 +37,33 @@ The two-tone bench puts -40 dBm per tone at flo + 50 MHz and flo + 70 MHz and re
 | ff_cold | -18.2 dBm | -9.4 dBm | -17.1 dBm | 19.9 dB | 26.5 dB |
 
 The chain misses its -16 dBm row at tt and ff_cold. The intercept at the mixer output is already within about 1 dB of the chain's, so the mixer makes most of the third-order product and the bbamp adds the rest. The LNA gives 18.8 dB where the linearity budget has 13 dB, which is the drift the plan describes, and the repair it names (less gain in the second stage) has not been made. The 3.5 and 4.5 GHz points and ss_cold have not been run yet.
+
+## Drawn core
+
+The core `rf_core` is drawn by `layout/rf_core.tcl` (`make layout`), which places every device from the kit's Magic generators in one column, LNA at the bottom and mixer loads at the top, with the LNA's capacitors on its left and the mixer's on its right. Sources, drains and gates are strapped on Metal3 and dropped onto one Metal4 track per net in a channel beside the column, and the capacitors reach their tracks on Metal5 and TopMetal1. The first layout that passed DRC and LVS (`signoff run signoff/rf_core.toml --only drc,lvs`) took these fixes.
+
+| failure | cause | fix |
+|---|---|---|
+| LVS found no rppd, "no EXTBlock (111/0)" | Magic writes rppd without the EXTBlock layer, so neither extractor sees a resistor | `layout/extblock.py` adds EXTBlock over each rppd's pSD after `gds write` |
+| DRC Rppd.c (SalBlock to contact exactly 0.20 um), 588 hits, and EXTB.c (EXTBlock to pSD 0.31 um) at RS | with `guard 1` the resistor's head pSD merges with its guard ring, so the added EXTBlock covered the ring's contacts, and the rsil's own EXTBlock came within 0.2 um of its ring | resistors are drawn without guard rings, as the kit's KLayout cells are; the MOS guard rings tie the substrate |
+| DRC M2.b (Metal2 space 0.21 um), 124 hits in M6 | at l = 0.5 um with `conn_gates 1`, full-length source and drain vias end 0.15 um from the joined gate bar | devices longer than 0.3 um take 90 % via coverage (`viasrc`, `viadrn`), and the straps shrink with it |
+| DRC M2.b, 42 hits in the switching pair's dummies | Metal2 drops from each strip through the gate bar left notches beside the gate contacts | one Metal2 plate joins a dummy's strips and gate bar down to its guard-ring strap |
+
+The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from `design/cells.py` and divides. A size change is one edit there, and positions follow from the generated cells' abutment boxes.
+
+The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` to `x1_n` only for an instance placed in the deck itself, and the benches reach the core through `hoop_rx` (`v(xdut.xcore.xmix.x)`), so that probe is not found on the extraction and voids the run. The benches that print node X (match, noise, stability, supply, startup, convgain) therefore run on the schematic only, until their probe takes the extracted name. Copies of the match, stability and noise decks with `v(xdut.xcore.xmix_x)` (not kept) read, against the schematic (`--schematic`):
+
+| figure | corner | schematic | extracted rf_core (capacitance) |
+|---|---|---|---|
+| S11, worst over the band | tt | -13.18 dB | -13.68 dB |
+| | ss_hot | -11.06 dB | -11.51 dB |
+| noise figure, worst over the band | tt | 3.83 dB | 4.21 dB |
+| | ss_hot | 4.99 dB | 5.61 dB |
+| | ss_cold | 3.37 dB | 3.78 dB |
+| | ff_cold | 2.98 dB | 3.21 dB |
+| Rollett K, minimum | tt | 3.82 | 3.72 |
+| | ff_cold | 3.82 | 3.69 |
+
+The drawn core costs 0.62 dB of noise figure at ss_hot, which takes the row over its 5.5 dB limit. Most of it is capacitance on D1 (214 fF, of which 132 fF is M1's own drain-to-source finger coupling) and on G1 (121 fF, mostly to VSS). Removing all wiring capacitance of D1 from the extracted netlist gives back 0.34 dB at ss_hot, and that of G1 0.24 dB. Drawing the input capacitor the other way round (bottom plate on RFI) changed nothing. The schematic must therefore hold more margin, as the design review asked for M1's wiring. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt, as on the schematic.
+
+The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and the patched copy reads 29.39 mW. The start-up bench on the extraction is also much slower than on the schematic. Its first transient took about 15 minutes at tt (86 s for the whole bench on the schematic), before the probe of node X voided the run.
