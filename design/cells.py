@@ -31,7 +31,7 @@ def lna():
         nmos("M2", "OUT", "G2", "S2", w=200 * u, ng=40, why="3.9 mA stage, wide so that stage 2 adds little noise once its gain is cut"),
         rppd("RF2", "OUT", "G2", 600, w=2 * u, why="shunt feedback, sets the self-bias and the gain flatness"),
         rppd("RD2", "VDDL", "OUT", 360, w=4 * u, why="two fifths of the stage current"),
-        rppd("RLD", "OUT", "LD", 60, w=4 * u, why="AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt"),
+        rppd("RLD", "OUT", "LD", 80, w=4 * u, why="AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt"),
         cmim("CLD", "LD", "VSS", 2e-12, why="DC block of RLD, 20 ohm at 4 GHz"),
         pmos("MA2", "OUT", "VBL", "VDD", w=90 * u, ng=45, l=0.26 * u, why="assist, 45 x the VBL diode, 2.25 mA"),
     ]
@@ -44,7 +44,7 @@ def mixer():
              ("S3", "inout")]
     devices = [
         # transconductor
-        cmim("CC", "RF", "G3", 0.3e-12, why="coupling, corner near 440 MHz with RB, so the LNA output's 20 MHz ripple barely reaches M3"),
+        cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB, large against the 80 fF of G3 wiring in the drawn core"),
         rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
         nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
         rsil("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners"),

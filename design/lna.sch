@@ -66,10 +66,10 @@ C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd body
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VDDL}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=OUT}
 T {360 ohm two fifths of the stage current} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=6.5e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=OUT}
 C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=LD}
-T {60 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt} 1600 565 0 0 0.18 0.18 {}
+T {80 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt} 1600 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CLD model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=LD}
 C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=VSS}

@@ -17,10 +17,10 @@ C {opin.sym} -200 360 0 0 {name=p10 lab=IFP}
 C {opin.sym} -200 400 0 0 {name=p11 lab=IFN}
 C {iopin.sym} -200 440 0 0 {name=p12 lab=X}
 C {iopin.sym} -200 480 0 0 {name=p13 lab=S3}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=1.414e-05 l=1.414e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1_0 lab=RF}
 C {lab_pin.sym} 0 30 0 1 {name=l1_1 lab=G3}
-T {0.3 pF coupling, corner near 440 MHz with RB, so the LNA output's 20 MHz ripple barely reaches M3} 40 45 0 0 0.18 0.18 {}
+T {0.6 pF coupling, corner near 220 MHz with RB, large against the 80 fF of G3 wiring in the drawn core} 40 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RB w=1e-06 l=4.37e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l2_0 lab=VBM}
 C {lab_pin.sym} 520 30 0 1 {name=l2_1 lab=G3}

@@ -7,40 +7,41 @@
 set mos {
     MH   pmos 160 32 0.13 1
     M1   nmos 400 80 0.13 1
-    MA1  pmos 100 50 0.26 1
-    M2   nmos 140 28 0.13 1
-    MA2  pmos  60 30 0.26 1
+    MA1  pmos 120 60 0.26 1
+    M2   nmos 200 40 0.13 1
+    MA2  pmos  90 45 0.26 1
     M3   nmos  60 20 0.13 4
     M4   nmos  20 10 0.13 2
     M5   nmos  20 10 0.13 2
     M6   pmos 160 40 0.5  1
-    M6C  pmos  20 10 0.13 1
+    M6C  pmos  40 20 0.13 1
 }
 set resistors {
     RF1  rppd  520 4 1
     RD1  rppd  210 4 1
     RF2  rppd  600 2 1
     RD2  rppd  360 4 1
+    RLD  rppd   80 4 1
     RB   rppd 1200 1 1
     RLOP rppd 2000 1 1
     RLON rppd 2000 1 1
-    RL1  rppd  350 2 2
-    RL2  rppd  350 2 2
-    RS   rsil   20 8 1
+    RL1  rppd  500 2 2
+    RL2  rppd  500 2 2
+    RS   rsil   40 8 1
 }
 set capacitors {
-    CDL 4  CIN 5  CDC2 2  CC 0.6  CBP 1  CBPC 1  CIF 0.38
+    CDL 4  CIN 5  CDC2 2  CLD 2  CC 0.6  CBP 1  CBPC 1  CIF 0.27
 }
 
 # Channel tracks on Metal4, left to right, with their widths (um).
 # Nets of the left capacitors come first and those of the right ones last,
 # so that no Metal5 or TopMetal1 strip crosses another in the channel.
 set tracks {
-    VSS 3  VDDL 1  RFI 1  G1 1  L2 1  G2 1
+    VSS 3  VDDL 1  RFI 1  G1 1  L2 1  G2 1  LD 1
     S1 2  D1 1  ENB 0.6  VBL 0.6  S2 1  VBM 0.6  S3 1  X 0.6  LOP 0.6  LON 0.6  VBLO 0.6  Y 0.6
     OUT 1  G3 0.6  VBP 0.6  VBPC 0.6  IFP 0.6  IFN 0.6  VDD 3
 }
-set ports {VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN}
+set ports {VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN X S3}
 
 # Spacing between device rows and between channel tracks (um)
 set row_gap 2.0
@@ -261,10 +262,10 @@ set span {}
 
 # Device column, rows from the LNA input up to the mixer loads
 set rows {
-    {M1} {RF1} {MA1} {RD1} {MH} {RD2} {MA2} {RF2} {M2}
-    {RB} {M3_1 M3_2} {M3_3 M3_4} {RS}
+    {M1} {RF1} {MA1} {RD1} {MH} {RD2} {MA2} {RF2} {M2} {RLD}
+    {RS} {RB} {M3_1 M3_2} {M3_3 M3_4}
     {DM4_1 M4_1 M5_1 M5_2 M4_2 DM4_2}
-    {RLOP} {RLON} {M6C} {M6}
+    {M6C} {RLOP} {RLON} {M6}
     {DRL_1 RL1_1 RL2_1 RL2_2 RL1_2 DRL_2}
 }
 set y 0.0
@@ -302,6 +303,7 @@ resistor RD2 VDDL OUT
 mos MA2 {{VDD 1} {OUT 0}} VBL {top bottom} VDD
 resistor RF2 OUT G2
 mos M2 {{S2 1} {OUT 0}} G2 {top bottom} VSS
+resistor RLD OUT LD
 
 # Wiring of the mixer: M3 as a cross-quad, the switching pair and the
 # loads interdigitated between dummies
@@ -334,7 +336,7 @@ foreach unit {DRL_1 DRL_2} {
 
 # Capacitors: the LNA's left of the device column, the mixer's right of the channel
 set y 0.0
-foreach {name top bottom} {CIN RFI G1 CDL VDDL VSS CDC2 L2 G2} {
+foreach {name top bottom} {CIN RFI G1 CDL VDDL VSS CDC2 L2 G2 CLD LD VSS} {
     set side [dict get $size $name]
     lassign [place $name cap_cmim [expr {-3.0 - $side - 1.2}] $y [list w $side l $side wmax 100 lmax 100]] x1 y1 x2 y2
     capacitor $name $top $bottom
