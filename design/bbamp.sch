@@ -55,18 +55,18 @@ C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=VBN}
 C {lab_pin.sym} 20 550 0 1 {name=l9_2 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l9_3 lab=VSS}
 T {matched to M9} 40 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RB1 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 520 520 0 0 {name=RB1 w=2e-06 l=0.0001279 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 490 0 1 {name=l10_0 lab=VDD}
 C {lab_pin.sym} 520 550 0 1 {name=l10_1 lab=OUTN}
-T {500 ohm load, 0.3 V drop} 560 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RB2 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {450 ohm load, 0.27 V drop; rsil rises 3100 ppm/K, so the gain climbs at 105 C and falls at -40 C, against the chain's own trend} 560 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/rsil.sym} 1040 520 0 0 {name=RB2 w=2e-06 l=0.0001279 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VDD}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=OUTP}
-T {500 ohm matched to RB1} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RBR w=1e-06 l=2.294e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {450 ohm matched to RB1} 1080 565 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RBR w=1e-06 l=2.062e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=VDD}
 C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=VBG}
-T {5999 ohm 12 x RB1, so VBG sits at the output common mode} 1600 565 0 0 0.18 0.18 {}
+T {5399 ohm 12 x RB1 at 27 C; rppd, so VBG and the tail's headroom stay put when RB1 warms} 1600 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M7R l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l13_0 lab=VBG}
 C {lab_pin.sym} -20 780 0 0 {name=l13_1 lab=VBG}

@@ -133,10 +133,10 @@ C {lab_pin.sym} 500 1300 0 0 {name=l22_1 lab=VBMD}
 C {lab_pin.sym} 540 1330 0 1 {name=l22_2 lab=SM}
 C {lab_pin.sym} 540 1300 0 1 {name=l22_3 lab=VSS}
 T {M3 replica, one of its 20 fingers} 560 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1040 1300 0 0 {name=RSD w=1e-06 l=0.0001141 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 1300 0 0 {name=RSD w=1e-06 l=2.82e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1270 0 1 {name=l23_0 lab=SM}
 C {lab_pin.sym} 1040 1330 0 1 {name=l23_1 lab=VSS}
-T {800 ohm RS replica, 20 x RS} 1080 1345 0 0 0.18 0.18 {}
+T {799 ohm RS replica, 20 x RS, rppd like RS} 1080 1345 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 1300 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1270 0 1 {name=l24_0 lab=VBM}
 C {lab_pin.sym} 1540 1300 0 0 {name=l24_1 lab=ENB}
@@ -169,7 +169,7 @@ C {lab_pin.sym} -20 1820 0 0 {name=l29_1 lab=XR}
 C {lab_pin.sym} 20 1850 0 1 {name=l29_2 lab=SX}
 C {lab_pin.sym} 20 1820 0 1 {name=l29_3 lab=VSS}
 T {node X replica at 1/8 of the density of M3, so that M3 keeps its margin} 40 1865 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 520 1820 0 0 {name=RSX w=8e-06 l=0.0001131 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 1820 0 0 {name=RSX w=8e-06 l=2.81e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 1790 0 1 {name=l30_0 lab=SX}
 C {lab_pin.sym} 520 1850 0 1 {name=l30_1 lab=VSS}
 T {100 ohm RS replica, 40 mV at 400 uA} 560 1865 0 0 0.18 0.18 {}

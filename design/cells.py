@@ -47,7 +47,7 @@ def mixer():
         cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB, large against the 80 fF of G3 wiring in the drawn core"),
         rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
         nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
-        rsil("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners"),
+        rppd("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3; rppd, whose value barely moves with temperature"),
 
         # switching pair
         nmos("M4", "IFN", "LOP", "X", w=20 * u, ng=10, why="0.5 mA each at the LO crossing, 10 x the VBLO replica"),
@@ -85,11 +85,11 @@ def bbamp():
         rppd("RDEG", "SP", "SN", 160, w=2 * u, why="degeneration, about 4 dB of gain with RB1 and RB2"),
         nmos("M9", "SP", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="tail, 12 x the IREF diode, more current for the output intercept"),
         nmos("M10", "SN", "VBN", "VSS", w=24 * u, ng=12, l=0.5 * u, why="matched to M9"),
-        rppd("RB1", "VDD", "OUTN", 500, w=2 * u, why="load, 0.3 V drop"),
-        rppd("RB2", "VDD", "OUTP", 500, w=2 * u, why="matched to RB1"),
+        rsil("RB1", "VDD", "OUTN", 450, w=2 * u, why="load, 0.27 V drop; rsil rises 3100 ppm/K, so the gain climbs at 105 C and falls at -40 C, against the chain's own trend"),
+        rsil("RB2", "VDD", "OUTP", 450, w=2 * u, why="matched to RB1"),
 
         # gate bias replica
-        rppd("RBR", "VDD", "VBG", 6000, w=1 * u, why="12 x RB1, so VBG sits at the output common mode"),
+        rppd("RBR", "VDD", "VBG", 5400, w=1 * u, why="12 x RB1 at 27 C; rppd, so VBG and the tail's headroom stay put when RB1 warms"),
         nmos("M7R", "VBG", "VBG", "SR", w=2 * u, ng=1, l=0.26 * u, why="one twelfth of M7, so the pair keeps VDS = VGS at every corner"),
         nmos("M9R", "SR", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="one twelfth of the tail, 50 uA"),
     ]
@@ -132,7 +132,7 @@ def bias():
         # VBM replica
         pmos("MPM", "VBMD", "VBP", "VDD", w=16 * u, ng=8, l=0.5 * u, why="100 uA into the M3 replica, 2 x the VBP diode"),
         nmos("M3D", "VBMD", "VBMD", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
-        rsil("RSD", "SM", "VSS", 800, w=1 * u, why="RS replica, 20 x RS"),
+        rppd("RSD", "SM", "VSS", 800, w=1 * u, why="RS replica, 20 x RS, rppd like RS"),
         nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
         rppd("RBF", "VBMD", "VBM", 10000, w=1 * u, why="filter, the replica follows VBP's ripple"),
         cmim("CBM", "VBM", "VSS", 5e-12, why="VBM decoupling, 3 MHz corner with RBF"),
@@ -141,7 +141,7 @@ def bias():
         pmos("MPX", "VBLO", "VBP", "VDD", w=64 * u, ng=32, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),
         nmos("M4R", "VBLO", "VBLO", "XR", w=16 * u, ng=8, why="switch replica, 8 of the 10 fingers of M4"),
         nmos("M3X", "XR", "XR", "SX", w=96 * u, ng=32, why="node X replica at 1/8 of the density of M3, so that M3 keeps its margin"),
-        rsil("RSX", "SX", "VSS", 100, w=8 * u, why="RS replica, 40 mV at 400 uA"),
+        rppd("RSX", "SX", "VSS", 100, w=8 * u, why="RS replica, 40 mV at 400 uA"),
         nmos("MDX", "VBLO", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBLO to VSS when EN is low"),
         cmim("CBLO", "VBLO", "VSS", 2e-12, why="VBLO decoupling, holds the LO common mode"),
     ]

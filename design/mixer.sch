@@ -31,10 +31,10 @@ C {lab_pin.sym} 1020 0 0 0 {name=l3_1 lab=G3}
 C {lab_pin.sym} 1060 30 0 1 {name=l3_2 lab=S3}
 C {lab_pin.sym} 1060 0 0 1 {name=l3_3 lab=VSS}
 T {2 mA, 20 x the VBM replica} 1080 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rsil.sym} 1560 0 0 0 {name=RS w=8e-06 l=4.448e-05 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 0 0 0 {name=RS w=8e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 -30 0 1 {name=l4_0 lab=S3}
 C {lab_pin.sym} 1560 30 0 1 {name=l4_1 lab=VSS}
-T {40 ohm degeneration, 70 mV at 1.8 mA, linearises M3 and flattens its gain over corners} 1600 45 0 0 0.18 0.18 {}
+T {40 ohm degeneration, 70 mV at 1.8 mA, linearises M3; rppd, whose value barely moves with temperature} 1600 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5_0 lab=IFN}
 C {lab_pin.sym} -20 260 0 0 {name=l5_1 lab=LOP}

@@ -140,7 +140,9 @@ Cases of the second review
      - One drawn core cell holding the LNA, the mixer and the wire between
        them, with a configuration of kind analog, whose extracted netlist
        the benches use.
-     - Not built yet. Listed in ``signoff/pending`` (``core_analog``).
+     - ``signoff/rf_core.toml`` (kind analog: DRC, LVS, extraction, the
+       locked S11 row) and ``signoff/hoop.toml``, whose ``rf_core`` cell
+       has its layout, so every bench simulates the extraction.
    * - S3
      - An .ac run linearises about the DC point, so K can exceed 1 while a
        loop inside the LNA oscillates. A 5 GHz oscillation also vanishes in
@@ -151,3 +153,87 @@ Cases of the second review
        floor.
      - startup bench (``pp_d1_mv``, ``pp_out_mv``). ``tests/test_post.py``
        has a ringing case that must fail.
+
+Cases of the review of the first whole circuit
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The LNA gave 18.5 dB from the pin to OUT against 13 dB in the plan,
+       and a two-tone transient read -17.0 dBm at tt and -18.1 dBm at
+       ff_cold against the -16 dBm of the specification. A window that
+       starts early reads low, because the settling tail leaks into the
+       30 MHz bin.
+     - blocks iip3
+     - Stage 2 loses its excess gain to an AC load (RLD, CLD) at OUT, M3 is
+       degenerated harder, and the bbamp is AC coupled with more gain. See
+       the design notes.
+     - ``twotone`` bench and the project's own row ``iip3_twotone`` at
+       every corner and LO frequency. It prints the LNA's and the mixer
+       output's intercepts beside the chain's, and fails a record whose
+       windows from 110 ns and 160 ns differ by more than 0.5 dB.
+       ``tests/test_intercept.py`` holds the known answers.
+   * - C2
+     - With the LO held, the switch current steered the DC-coupled bbamp
+       pair to the edge of triode, so the supply row read better than the
+       circuit is.
+     - blocks psr (false pass)
+     - The bbamp input is AC coupled (CAP, CAN with RGP, RGN, 8 MHz) and
+       its gates sit at VBG, from a replica of one twelfth of a half
+       circuit.
+     - ``supply`` bench: prints ``bbamp_margin_min_mv`` (vds less vdsat of
+       M7 and M8 in both held states) and fails a run where it is
+       negative. ``tests/test_post.py`` has both orders of a failing case.
+   * - C3
+     - Taking gain out of the LNA moves the worst supply rejection down by
+       the same amount, because no 20 MHz path goes through the LNA's RF
+       gain.
+     - costs margin
+     - VBM, VBP and VBN are filtered, the cascode gate is held to VDD with
+       10 pF, the mirror sinks take the filtered VBN, and the cascode is
+       wider. See the design notes for each path.
+     - ``psr`` row, 50 draws at every corner on the extraction.
+   * - C4
+     - The conversion-gain bench read M3's and the bleed's currents through
+       device probes, which void every run on an extraction.
+     - blocks gain
+     - M3's current is the drop across RS (S3 is a port of the drawn
+       core), the switch current the drop across the loads, and the bleed
+       their difference. RS and RL at the corner come from bench copies of
+       the same size.
+     - ``convgain`` on the extraction. ``tests/test_benches.py`` checks
+       that the bench's copies follow the mixer's sizes.
+   * - C5
+     - OUT was no port of the drawn core, so the stability bench could not
+       reach the LNA on the extraction, and a layout fault would have been
+       caught by a probe error.
+     - blocks stability (false pass)
+     - OUT, X and S3 are ports of ``rf_core``. The stability bench places
+       ``rf_core`` with port 2 on OUT through its DC block.
+     - ``stability`` row on the extraction. The layout fault
+       ``lo_gate_swap`` is caught by LVS, not by a probe.
+   * - C6
+     - The model's block runs would see only schematics of the LNA and the
+       mixer, so a layout loss would show as a model error.
+     - blocks model_gain
+     - OUT is a port, so the model bench can drive the LNA and the mixer
+       apart on the extraction and print the layout's loss.
+     - The model bench, not built yet (``model`` in ``signoff/pending``).
+       The two-tone bench already prints the LNA and mixer gains on the
+       extraction.
+   * - C7
+     - The noise figure at ss_hot had 0.44 dB left on the schematic, and
+       the drawn M1 and its wiring add capacitance and resistance.
+     - costs margin
+     - A wider second stage with a larger assist, a longer Lg2, M1's gate
+       fed from both ends and its source on a wide strap.
+     - ``nf`` row on the extraction. The design notes give the schematic
+       figure beside the extracted one.

@@ -27,7 +27,7 @@ set resistors {
     RLON rppd 2000 1 1
     RL1  rppd  500 2 2
     RL2  rppd  500 2 2
-    RS   rsil   40 8 1
+    RS   rppd   40 8 1
 }
 set capacitors {
     CDL 4  CIN 5  CDC2 2  CLD 2  CC 0.6  CBP 1  CBPC 1  CIF 0.27
