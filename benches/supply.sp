@@ -48,10 +48,11 @@ set lo_high = "$&hold_high"
 set lo_low = "$&hold_low"
 
 * conversion gain
-* 10 ns of settling and one IF period at a fixed 5 ps step read within 0.02 dB of the
-* 40 ns run of the convgain bench.
+* 10 ns of settling and one IF period read within 0.02 dB of the 40 ns run of the
+* convgain bench. The step is 10 ps, which reads within 0.02 dB of 5 ps on the
+* extracted core and takes 24 s a run there in place of 36 s (600 runs a sign-off).
 save v(rfin) v(bbp) v(bbn)
-tran 5p 30n 9.9n 5p
+tran 10p 30n 9.9n 10p
 wrdata supply_tran.txt v(rfin) v(bbp) v(bbn)
 delete all
 

@@ -46,7 +46,7 @@ def test_bench_times_run_without_deck(tmp_path):
     assert "no run.sp" in done.stderr
 
 
-def results(tmp_path, rows):
+def results(tmp_path, rows, netlist="rf_core.spice"):
     (tmp_path / "spec").mkdir()
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
@@ -56,6 +56,8 @@ def results(tmp_path, rows):
     # The model's rows, as the pending list holds them while the model is not built
     pending = tmp_path / "pending"
     pending.write_text("hoop:spec:iip3        no model yet\nhoop:spec:model_gain  no model yet\n")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / netlist).write_text("* rf_core\n")
     done = run("tools/results_table.py", tmp_path, "--run", "test run", "--readme", readme, "--pending", pending)
     return done, readme.read_text()
 
@@ -63,7 +65,7 @@ def results(tmp_path, rows):
 ALL_ROWS = [f"{name},{corner},{value},dB,schematic"
             for name, value in [("s11", -12), ("s11_stretch", -12), ("gain", 20), ("gain_typical", 20),
                                 ("nf", 4), ("nf_stretch", 3.5), ("psr", 40), ("power", 13),
-                                ("stability", 3), ("startup", 400)]
+                                ("stability", 3), ("startup", 400), ("iip3_twotone", -14)]
             for corner in ["tt"]]
 
 
@@ -76,7 +78,21 @@ def test_results_table_worst_in_both_orders(tmp_path):
     assert "| gain | at least 14 dB | 20 | **13.5** (unmet) | - | - | unmet |" in text
     assert "| nf | at most 5.5 dB | 4 | - | - | **5.7** (unmet) | unmet |" in text
     assert "| iip3 | at least -16 dBm | - | - | - | - | open, in signoff/pending |" in text
+    assert "| iip3_twotone | at least -16 dBm | -14 | - | - | - | met |" in text
+    assert "Figures from the extracted rf_core" in text
     assert text.endswith("tail\n")
+
+
+def test_results_table_names_the_schematic(tmp_path):
+    done, text = results(tmp_path, ALL_ROWS, netlist="rf_core.schematic.spice")
+    assert done.returncode == 0, done.stderr
+    assert "Figures from the schematic, test run." in text
+
+
+def test_results_table_without_netlists(tmp_path):
+    done, _ = results(tmp_path, ALL_ROWS, netlist="other.spice")
+    assert done.returncode == 1
+    assert "no netlist of rf_core" in done.stderr
 
 
 def test_results_table_garbled_value(tmp_path):

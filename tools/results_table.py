@@ -17,9 +17,27 @@ class TableError(Exception):
     pass
 
 
-def limits(path):
-    rows = tomllib.loads(Path(path).read_text())["spec"]
-    return {row["name"]: row for row in rows}
+def limits(*paths):
+    """Rows of the locked limits and the project's own, by name."""
+    rows = {}
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row["name"] in rows:
+                raise TableError(f"{path}: row {row['name']} appears twice")
+            rows[row["name"]] = row
+    if not rows:
+        raise TableError(f"no rows in {', '.join(map(str, paths))}")
+    return rows
+
+
+def source(out):
+    """What the run simulated: the drawn core's extraction or its schematic."""
+    netlists = Path(out) / "netlists"
+    if (netlists / "rf_core.spice").is_file():
+        return "the extracted rf_core (capacitance only) with the bbamp and bias schematics"
+    if (netlists / "rf_core.schematic.spice").is_file():
+        return "the schematic"
+    raise TableError(f"{netlists}: no netlist of rf_core")
 
 
 def bound(row):
@@ -66,9 +84,9 @@ def pending_rows(path):
     return open_rows
 
 
-def table(rows, worst, open_rows, run):
+def table(rows, worst, open_rows, run, simulated):
     lines = [START, "",
-             f"Figures from the schematic, {run}. Each cell is the worst over the LO frequencies "
+             f"Figures from {simulated}, {run}. Each cell is the worst over the LO frequencies "
              "and mismatch draws of that corner. A dash is a corner where the row does not apply.", "",
              "| row | limit | " + " | ".join(CORNERS) + " | status |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -102,12 +120,14 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words naming the run, for the table's caption")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    parser.add_argument("--limits", type=Path, default=Path("signoff/hoop.limits.toml"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/hoop.toml"))
     args = parser.parse_args(argv)
 
     try:
-        rows = limits("signoff/hoop.limits.toml")
+        rows = limits(args.limits, args.config)
         worst = worst_by_corner(args.out / "spec" / "values.csv", rows)
-        text = table(rows, worst, pending_rows(args.pending), args.run)
+        text = table(rows, worst, pending_rows(args.pending), args.run, source(args.out))
         readme = args.readme.read_text()
         if readme.count(START) != 1 or readme.count(END) != 1:
             raise TableError(f"{args.readme}: needs one pair of results-table markers")
