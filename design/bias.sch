@@ -73,10 +73,10 @@ C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CBPF model=cap_cmim w=5.164e-05 l=
 C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VBP}
 C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=VDD}
 T {4 pF with RBP, 3 MHz corner, settles within the start-up time} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 520 0 0 {name=CBPCF model=cap_cmim w=6.325e-05 l=6.325e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 520 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=VBPC}
 C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=VDD}
-T {6 pF holds the cascode gate to VDD at 20 MHz, so the bleed sees no ripple} 1600 565 0 0 0.18 0.18 {}
+T {10 pF holds the cascode gate to VDD at 20 MHz, so the bleed sees no ripple} 1600 565 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNL l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l13_0 lab=VBL}
 C {lab_pin.sym} -20 780 0 0 {name=l13_1 lab=VBN}
@@ -143,14 +143,14 @@ C {lab_pin.sym} 1540 1300 0 0 {name=l24_1 lab=ENB}
 C {lab_pin.sym} 1580 1330 0 1 {name=l24_2 lab=VSS}
 C {lab_pin.sym} 1580 1300 0 1 {name=l24_3 lab=VSS}
 T {pulls VBM to VSS when EN is low} 1600 1345 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RBF w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1560 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l25_0 lab=VBMD}
 C {lab_pin.sym} 0 1590 0 1 {name=l25_1 lab=VBM}
-T {10000 ohm filter, the replica follows VBP's ripple} 40 1605 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CBM model=cap_cmim w=5.774e-05 l=5.774e-05 m=1 spiceprefix=X}
+T {5001 ohm filter, the replica follows VBP's ripple; 50 ns keeps the start-up short} 40 1605 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1530 0 1 {name=l26_0 lab=VBM}
 C {lab_pin.sym} 520 1590 0 1 {name=l26_1 lab=VSS}
-T {5 pF VBM decoupling, 3 MHz corner with RBF} 560 1605 0 0 0.18 0.18 {}
+T {10 pF VBM decoupling, 3 MHz corner with RBF, stiff against RB} 560 1605 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1560 0 0 {name=MPX l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1590 0 1 {name=l27_0 lab=VBLO}
 C {lab_pin.sym} 1020 1560 0 0 {name=l27_1 lab=VBP}

@@ -45,7 +45,7 @@ def mixer():
     devices = [
         # transconductor
         cmim("CC", "RF", "G3", 0.6e-12, why="coupling, corner near 220 MHz with RB, large against the 80 fF of G3 wiring in the drawn core"),
-        rppd("RB", "VBM", "G3", 1200, w=1 * u, why="bias feed from the VBM replica"),
+        rppd("RB", "VBM", "G3", 600, w=1 * u, why="bias feed from VBM, low so that the LNA output's 20 MHz ripple through CC barely moves G3; 9 x CC's reactance at 4 GHz"),
         nmos("M3", "X", "G3", "S3", w=60 * u, ng=20, why="2 mA, 20 x the VBM replica"),
         rppd("RS", "S3", "VSS", 40, w=8 * u, why="degeneration, 70 mV at 1.8 mA, linearises M3; rppd, whose value barely moves with temperature"),
 
@@ -117,7 +117,7 @@ def bias():
         pmos("MUP", "VBP", "EN", "VDD", w=1 * u, ng=1, why="pulls VBP to VDD when EN is low"),
         rppd("RBP", "VBPD", "VBP", 10000, w=1 * u, why="filter, so VBP follows VDD at 20 MHz"),
         cmim("CBPF", "VBP", "VDD", 4e-12, why="with RBP, 3 MHz corner, settles within the start-up time"),
-        cmim("CBPCF", "VBPC", "VDD", 6e-12, why="holds the cascode gate to VDD at 20 MHz, so the bleed sees no ripple"),
+        cmim("CBPCF", "VBPC", "VDD", 10e-12, why="holds the cascode gate to VDD at 20 MHz, so the bleed sees no ripple"),
         nmos("MNL", "VBL", "VBN", "VSS", w=2 * u, ng=1, l=0.5 * u, why="50 uA into the VBL diode"),
         pmos("MDL", "VBL", "VBL", "VDD", w=2 * u, ng=1, l=0.26 * u, why="VBL diode, one assist unit"),
         pmos("MUL", "VBL", "EN", "VDD", w=1 * u, ng=1, why="pulls VBL to VDD when EN is low"),
@@ -134,8 +134,8 @@ def bias():
         nmos("M3D", "VBMD", "VBMD", "SM", w=3 * u, ng=1, why="M3 replica, one of its 20 fingers"),
         rppd("RSD", "SM", "VSS", 800, w=1 * u, why="RS replica, 20 x RS, rppd like RS"),
         nmos("MDM", "VBM", "ENB", "VSS", w=1 * u, ng=1, why="pulls VBM to VSS when EN is low"),
-        rppd("RBF", "VBMD", "VBM", 10000, w=1 * u, why="filter, the replica follows VBP's ripple"),
-        cmim("CBM", "VBM", "VSS", 5e-12, why="VBM decoupling, 3 MHz corner with RBF"),
+        rppd("RBF", "VBMD", "VBM", 5000, w=1 * u, why="filter, the replica follows VBP's ripple; 50 ns keeps the start-up short"),
+        cmim("CBM", "VBM", "VSS", 10e-12, why="VBM decoupling, 3 MHz corner with RBF, stiff against RB"),
 
         # VBLO replica
         pmos("MPX", "VBLO", "VBP", "VDD", w=64 * u, ng=32, l=0.5 * u, why="8 x the VBP diode, 400 uA slews the LO coupling capacitors at start-up"),

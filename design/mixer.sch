@@ -21,10 +21,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC model=cap_cmim w=2e-05 l=2e-05 m=1 s
 C {lab_pin.sym} 0 -30 0 1 {name=l1_0 lab=RF}
 C {lab_pin.sym} 0 30 0 1 {name=l1_1 lab=G3}
 T {0.6 pF coupling, corner near 220 MHz with RB, large against the 80 fF of G3 wiring in the drawn core} 40 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RB w=1e-06 l=4.37e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RB w=1e-06 l=2.05e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l2_0 lab=VBM}
 C {lab_pin.sym} 520 30 0 1 {name=l2_1 lab=G3}
-T {1199 ohm bias feed from the VBM replica} 560 45 0 0 0.18 0.18 {}
+T {600 ohm bias feed from VBM, low so that the LNA output's 20 MHz ripple through CC barely moves G3; 9 x CC's reactance at 4 GHz} 560 45 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M3 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 1 {name=l3_0 lab=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l3_1 lab=G3}

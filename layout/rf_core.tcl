@@ -22,7 +22,7 @@ set resistors {
     RF2  rppd  600 2 1
     RD2  rppd  360 4 1
     RLD  rppd   80 4 1
-    RB   rppd 1200 1 1
+    RB   rppd  600 1 1
     RLOP rppd 2000 1 1
     RLON rppd 2000 1 1
     RL1  rppd  500 2 2
