@@ -56,11 +56,28 @@ def tone_amplitude(time, values, frequency, window, highest=None, points_per_per
     return 2 * abs(phasor) / samples.size
 
 
+def drifting_tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
+    """Peak amplitude of one tone fitted together with a straight line over the last window.
+
+    The baseband carries a DC offset from LO self-mixing that decays through the bbamp's AC
+    coupling for tens of ns after the LO starts. Over one IF period that decay leaks into the
+    tone's bin, so the tone is fitted by least squares beside an offset and a slope.
+    """
+    _check_whole_periods(window, frequency)
+    top = max(frequency, highest or frequency)
+    grid, samples = resample(time, values, window, top, points_per_period)
+    phase = 2 * np.pi * frequency * grid
+    ramp = (grid - grid[0]) / window
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), ramp])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(coefficients[0], coefficients[1])
+
+
 def conversion_gain_db(time, rf, bbp, bbn, f_rf, f_if, window):
     """20 log10 of the differential baseband tone at f_if over the RF tone at f_rf."""
     highest = max(f_rf, f_if)
     baseband = np.asarray(bbp, dtype=float) - np.asarray(bbn, dtype=float)
-    a_if = tone_amplitude(time, baseband, f_if, window, highest)
+    a_if = drifting_tone_amplitude(time, baseband, f_if, window, highest)
     a_rf = tone_amplitude(time, rf, f_rf, window, highest)
     if a_rf == 0:
         raise MeasurementError(f"no RF tone at {f_rf:g} Hz")

@@ -59,6 +59,25 @@ def test_conversion_gain_two_tones():
     assert gain - half == pytest.approx(6.02, abs=0.05)
 
 
+def test_baseband_tone_beside_a_decaying_offset():
+    # A 4 mV differential offset that dies away with 25 ns, as LO self-mixing leaves it behind
+    # the bbamp's AC coupling, leaks 0.6 dB into a plain one-period bin and none into the fit.
+    time = ragged_time(40e-9, 5e-12)
+    rf = 0.002 * np.cos(2 * np.pi * F_RF * time)
+    offset = 4e-3 * np.exp(-time / 25e-9)
+    baseband = 0.012 * np.sin(2 * np.pi * F_IF * time + 0.7)
+    gain = spectrum.conversion_gain_db(time, rf, 0.8 + (baseband + offset) / 2,
+                                       0.8 - (baseband + offset) / 2, F_RF, F_IF, WINDOW)
+    assert gain == pytest.approx(20 * math.log10(0.012 / 0.002), abs=0.05)
+    plain = spectrum.tone_amplitude(time, baseband + offset, F_IF, WINDOW)
+    assert abs(20 * math.log10(plain / 0.012)) > 0.1
+
+    fitted = spectrum.drifting_tone_amplitude(time, baseband + offset, F_IF, WINDOW)
+    assert fitted == pytest.approx(0.012, rel=5e-3)
+    assert spectrum.drifting_tone_amplitude(time, 2 * baseband + offset, F_IF, WINDOW) == \
+        pytest.approx(0.024, rel=5e-3)
+
+
 def test_window_must_hold_whole_periods():
     time = ragged_time(60e-9, 10e-12)
     wave = np.sin(2 * np.pi * F_IF * time)
