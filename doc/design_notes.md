@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first whole circuit, with its cause and the fix. Figures come from the schematic and name the run that showed them.
+Each entry is a failure met while building the circuit and its drawn core, with its cause and the fix. Each figure names the run that showed it and whether it comes from the schematic or the extracted core.
 
 ## The kit's bond pad has no capacitance
 
@@ -26,17 +26,41 @@ Without mismatch, supply rejection at 4.5 GHz read 40.5, 25.8, 35.1 and 42.8 dB 
 
 After that fix the mixer's own share at ss_hot was small, and the bbamp dominated at -15.3 dB from VDD to its differential output. With the LO held, the input pair is steered by about 0.39 V, the on-side device had only 0.16 V across it with its 800 ohm load, and in that state the pair turned the common-mode ripple on its inputs into a differential output. The loads went from 800 to 600 ohm and the degeneration from 800 to 500 ohm, which keeps the gain. The bbamp's own path at ss_hot is now -42 dB. The CI run of commit 0999bac, with the stronger VBLO replica above as well, reads a worst over three LO frequencies and 50 draws of 39.1, 43.3, 45.5 and 41.4 dB at tt, ss_hot, ss_cold and ff_cold. The output common mode moved up to 0.91 V at tt.
 
-## Chain intercept below its row at tt and ff_cold
+## Chain intercept below its row: the gain split repaired
 
-The two-tone bench puts -40 dBm per tone at flo + 50 MHz and flo + 70 MHz and reads the intercept over 100 ns from 110 ns, referred to the pin. At flo = 4 GHz on the schematic (`signoff sim signoff/hoop.toml twotone --corner tt --at flo=4e9`, then ss_hot and ff_cold) it reads the figures below. The window from 60 ns agrees within 0.2 dB at each corner.
+The two-tone bench puts -40 dBm per tone at flo + 50 MHz and flo + 70 MHz and reads the intercept over 100 ns, referred to the pin. The first whole circuit read -17.3 dBm at tt, -15.4 dBm at ss_hot and -18.2 dBm at ff_cold at flo = 4 GHz on the schematic (`signoff sim signoff/hoop.toml twotone --corner tt --at flo=4e9`, then ss_hot and ff_cold, commit 52ba8c4), with 18.8 dB from the pin to OUT at tt where the plan has 13 dB. The intercept at the mixer output was within 1 dB of the chain's, so the mixer made most of the third-order product and the bbamp the rest.
 
-| corner | chain IIP3 | LNA IIP3 (OUT) | IIP3 at IFP-IFN | LNA gain | conversion gain |
-|---|---|---|---|---|---|
-| tt | -17.3 dBm | -9.5 dBm | -16.4 dBm | 18.8 dB | 24.1 dB |
-| ss_hot | -15.4 dBm | -9.0 dBm | -14.9 dBm | 17.0 dB | 20.3 dB |
-| ff_cold | -18.2 dBm | -9.4 dBm | -17.1 dBm | 19.9 dB | 26.5 dB |
+The repair went through these steps, each run on the schematic at tt, ss_hot, ss_cold and ff_cold with scratch copies of the two-tone and noise decks (not kept).
 
-The chain misses its -16 dBm row at tt and ff_cold. The intercept at the mixer output is already within about 1 dB of the chain's, so the mixer makes most of the third-order product and the bbamp adds the rest. The LNA gives 18.8 dB where the linearity budget has 13 dB, which is the drift the plan describes, and the repair it names (less gain in the second stage) has not been made. The 3.5 and 4.5 GHz points and ss_cold have not been run yet.
+| step | what it showed |
+|---|---|
+| RF2 from 600 to 170 ohm | the intercept reached -14.8 dBm at ff_cold, but the noise figure at ss_hot rose from 5.0 to 6.4 dB. The low RF2 loads D1, so stage 1 loses gain and stage 2's noise and RF2's own current noise reach the input. |
+| resistive degeneration of M2 | no better for noise (6.7 dB at ss_hot), RS2 itself became a leading source |
+| AC load RLD and CLD at OUT, RF2 kept at 600 ohm | the noise figure came back to 5.3 dB at ss_hot with 13 dB of LNA gain, because a lighter stage-2 gain raises stage 2's input impedance and with it stage 1's gain |
+| wider M2 (200 um) and a larger assist MA2 | 5.0 dB at ss_hot with the same gain. The assists' own current noise is as large as M1's, so a stage with more transconductance per assist wins. |
+| Lg2 from 1.2 to 2.2 nH | 0.2 dB less noise and 0.8 dB more gain at 4.5 GHz with the wider M2 |
+| RS 40 ohm and RL 500 ohm in the mixer | M3 more linear at the same mixer gain |
+| bbamp AC coupled, biased from a replica, 0.6 mA per side | up to 4 dB of gain after the IF filter. The bbamp's output intercept, about 1.8 V differential, is set by its 0.3 V load drop and is the same for every degeneration we tried, so its share of the chain's intercept depends only on the chain's gain. |
+| RB1 and RB2 in rsil, RS in rppd | the chain's gain spread over the four corners fell from 7.6 to 2.7 dB (worst LO at each corner, two-tone transient). rsil rises 3100 ppm/K, so the bbamp gains at 105 C what the transistors lose, and RS no longer shrinks by a fifth at -40 C. |
+
+A cold corner with 3.5 GHz remains the worst case for the intercept, and ss_hot with 4.5 GHz for the conversion gain. The budgets of the plan (intercept at least -14.5 dBm and conversion gain at least 16 dB at every corner) were not reached together on the schematic. The README's table gives the extracted figures of the CI run.
+
+## Two-tone record not settled at 4.5 GHz
+
+With the bias filters below, the two-tone record at 4.5 GHz read about 1 dB lower from 60 ns than from 110 ns at every corner, and the post script failed the run as unsettled. A rerun at a 2 ps step and one at reltol 1e-5 read the same, so the tail is the circuit's. A 330 ns copy of the run at ss_hot settled to within 0.1 dB from 160 ns on. The record is now 260 ns, read from 160 ns and checked against the window from 110 ns.
+
+## Supply rejection lost with the gain split
+
+Taking gain out of the LNA and degenerating M3 took the same share out of the rejection, as case C3 of the review expects, and the first repaired schematic read 30.8 dB at tt and 32.9 dB at ff_cold with no mismatch. A diagnostic copy of the supply deck with zero-volt probes in the mixer's branches (not kept) showed, with the LO held, 0.9 mA per volt of supply in M3 and 0.5 mA/V in the bleed at tt. VBM followed the supply through the PMOS feed of its replica, M6 sat in triode, and VBPC followed VDD by only 0.65 at 20 MHz. These fixes brought the differential ripple at the baseband from -11.9 to -22 dB at tt on the schematic:
+
+| fix | effect |
+|---|---|
+| RC filter on the VBM replica (RBF, CBM) and RB lowered to 600 ohm | M3's gate ripple down by five |
+| RC filter between the VBP diode and VBP (RBP, CBPF) | VBP follows VDD within 2 % at 20 MHz |
+| 10 pF from VBPC to VDD (CBPCF), cascode M6C 40 um with RC 7 kohm | VBPC follows VDD within 1.5 %, the bleed's ripple halves |
+| mirror sinks fed from the filtered VBN | the bias tree no longer sees the IREF node's ripple |
+
+The filters first made the start-up 1242 ns at ss_cold. Their time constants were cut to 50 ns, which gives 700 to 750 ns on the schematic with nearly the same rejection. A longer M3 (0.2 um) was tried and gave only 0.4 dB, so it was not kept.
 
 ## Drawn core
 
@@ -51,19 +75,18 @@ The core `rf_core` is drawn by `layout/rf_core.tcl` (`make layout`), which place
 
 The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from `design/cells.py` and divides. A size change is one edit there, and positions follow from the generated cells' abutment boxes.
 
-The extraction names node X `xmix_x` inside `rf_core`. signoff rewrites `x1.n` to `x1_n` only for an instance placed in the deck itself, and the benches reach the core through `hoop_rx` (`v(xdut.xcore.xmix.x)`), so that probe is not found on the extraction and voids the run. The benches that print node X (match, noise, stability, supply, startup, convgain) therefore run on the schematic only, until their probe takes the extracted name. Copies of the match, stability and noise decks with `v(xdut.xcore.xmix_x)` (not kept) read, against the schematic (`--schematic`):
+The extraction names inner nets of the core `xmix_x` and the like, and a probe through `hoop_rx` (`v(xdut.xcore.xmix.x)`) is not found on it. Node X and M3's source S3 are therefore ports of the mixer and of `rf_core`, and every bench reads them as `v(xdut.x)` and `v(xdut.s3)`.
 
-| figure | corner | schematic | extracted rf_core (capacitance) |
-|---|---|---|---|
-| S11, worst over the band | tt | -13.18 dB | -13.68 dB |
-| | ss_hot | -11.06 dB | -11.51 dB |
-| noise figure, worst over the band | tt | 3.83 dB | 4.21 dB |
-| | ss_hot | 4.99 dB | 5.61 dB |
-| | ss_cold | 3.37 dB | 3.78 dB |
-| | ff_cold | 2.98 dB | 3.21 dB |
-| Rollett K, minimum | tt | 3.82 | 3.72 |
-| | ff_cold | 3.82 | 3.69 |
+## Conversion gain lost in the drawn core
 
-The drawn core costs 0.62 dB of noise figure at ss_hot, which takes the row over its 5.5 dB limit. Most of it is capacitance on D1 (214 fF, of which 132 fF is M1's own drain-to-source finger coupling) and on G1 (121 fF, mostly to VSS). Removing all wiring capacitance of D1 from the extracted netlist gives back 0.34 dB at ss_hot, and that of G1 0.24 dB. Drawing the input capacitor the other way round (bottom plate on RFI) changed nothing. The schematic must therefore hold more margin, as the design review asked for M1's wiring. The power bench, which probes no inner node, reads 13.82 mW on the extraction at tt, as on the schematic.
+The first extraction of the repaired core read 11.1 dB of conversion gain at ss_hot and 4.5 GHz against 15.6 dB on the schematic, and 2.3 dB less LNA gain at every frequency. Copies of the tt decks with the wiring capacitance of one net removed at a time (not kept) gave back, in conversion gain, 2.1 dB for G3, 1.8 dB for X and 0.8 dB for the LO lines, and in LNA gain 0.8 dB for D1 and 0.6 dB for OUT. The finger-by-finger devices of the extraction account for 0.5 dB more. G3 carries 80 fF of wiring in the drawn M3 quad, which with CC at 0.3 pF made a capacitive divider, so CC went back to 0.6 pF. The mixer rows were reordered so that M6C sits next to the switches, which took 10 fF off X. RLD went from 60 to 80 ohm. The same bench then read 15.7 dB.
 
-The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and the patched copy reads 29.39 mW. The start-up bench on the extraction is also much slower than on the schematic. Its first transient took about 15 minutes at tt (86 s for the whole bench on the schematic), before the probe of node X voided the run.
+The extracted record also showed the conversion gain still moving at 40 ns. A 200 ns copy at ss_hot and 4.5 GHz read 16.9 dB over 10 to 30 ns, 15.7 dB over 20 to 40 ns and 16.2 dB from 100 ns on. The cause is the baseband offset of LO self-mixing, which appears when the LO starts and decays through the bbamp's 8 MHz coupling, and which leaks into the tone's bin over one IF period. The conversion gain now fits the IF tone together with an offset and a slope, and the same record reads 16.28, 16.19 and 16.18 dB over those windows.
+
+## Benches too slow on the extraction
+
+The extracted core simulates finger by finger, about ten times as many devices as the schematic. The start-up bench took 16.5 minutes at tt at a 10 ps step, and reads the same figures (572 ns, no residual swing) in 4.5 minutes at 50 ps, so its step is now 50 ps. One supply run took 36 s at 5 ps and 24 s at 10 ps, with conversion gain within 0.02 dB, so that bench runs at 10 ps. The two-tone bench takes about 5 minutes a run there.
+
+## The planted power fault
+
+The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and a patched copy read 29.39 mW on the first drawn core.
