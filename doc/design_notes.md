@@ -60,6 +60,8 @@ Taking gain out of the LNA and degenerating M3 took the same share out of the re
 | 10 pF from VBPC to VDD (CBPCF), cascode M6C 40 um with RC 7 kohm | VBPC follows VDD within 1.5 %, the bleed's ripple halves |
 | mirror sinks fed from the filtered VBN | the bias tree no longer sees the IREF node's ripple |
 
+On the extracted core the same circuit reads 32.2 dB at ss_hot with no mismatch and 28.5 to 34.4 dB over 8 draws at 4.5 GHz (`signoff sim signoff/hoop.toml supply --corner ss_hot --samples 8 --at flo=4.5e9`), against 33.4 to 36.3 dB on the schematic. Three attempts are recorded for the row on the extraction: the filters of the table (30.8 dB without mismatch), then RB of 600 ohm with CBM and CBPCF of 10 pF (32.2 dB), then a longer M3 of 0.2 um on the schematic (0.4 dB better, not kept). M3's current follows node X through its output conductance, because the on switch of the held LO is in triode and X follows the IF common mode, which hangs from VDD through RL. The row stays in `signoff/pending` with its best figure.
+
 The filters first made the start-up 1242 ns at ss_cold. Their time constants were cut to 50 ns, which gives 700 to 750 ns on the schematic with nearly the same rejection. A longer M3 (0.2 um) was tried and gave only 0.4 dB, so it was not kept.
 
 ## Drawn core
