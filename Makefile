@@ -50,10 +50,10 @@ build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-convgain: all
+convgain: all layout
 	signoff sim signoff/hoop.toml convgain --corner tt
 
-signoff: all
+signoff: all layout
 	signoff run signoff/hoop.toml
 
 # Crossings of the supply and temperature ranges, outside CI. Each run has its own --out
@@ -63,7 +63,7 @@ CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := match noise stability convgain startup
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 
-crossings: all
+crossings: all layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd ' ' > build/crossings/commit

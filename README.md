@@ -2,11 +2,11 @@
 
 HOOP is the wake-up receiver front end of a UWB asset-tag chip in IHP SG13G2. It takes a 50 ohm antenna signal anywhere in 3.1 to 4.8 GHz and delivers a differential baseband with at least 14 dB of conversion gain, from one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C) that the tag's switching logic shares. It ports a published 0.18 um CMOS UWB front end to the kit's sg13_lv devices. The chain is a two-stage LNA with resistive shunt feedback and inductive source degeneration, a single-balanced active mixer with a cascoded PMOS bleed, a degenerated differential baseband stage and a bias mirror fed by a reference current.
 
-The LNA and the mixer are drawn as one core, `rf_core` (below), which passes DRC and LVS. The figures below still come from the schematic, from the CI run named under the table.
+The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC and LVS, and every figure below comes from its extraction (capacitance only) with the bbamp and bias schematics, the 150 fF pads and the lumped inductors around it.
 
 ```
           pad      Lg1        +----------------------- lna -----------------------+
- RFIN ---||---+---LLL--- RFI -| CIN  M1 (RF1, RD1 + PMOS assist, Ls1)  Lg2  M2 (RF2)|-- OUT --+
+ RFIN ---||---+---LLL--- RFI -| CIN  M1 (RF1, RD1 + PMOS assist, Ls1)  Lg2  M2 (RF2, RLD)|-- OUT --+
         150 fF                +------------ PMOS header (ENB), rail decoupling ------+         |
                                                                                              |
         +------------------------------ mixer ------------------------------------+         |
@@ -14,7 +14,7 @@ The LNA and the mixer are drawn as one core, `rf_core` (below), which passes DRC
  LON ---| RLO to VBLO   cascoded bleed M6/M6C into node X, gates decoupled to VDD |
         +----------------------------- IFP / IFN ---------------------------------+
                                     |
-        +--- bbamp: degenerated NMOS pair, rppd loads ----+--> BBP, BBN (1 pF each)
+        +--- bbamp: AC coupled, degenerated NMOS pair, rsil loads --+--> BBP, BBN (1 pF each)
         +--- bias: IREF mirrors, EN logic, replicas ------+<-- IREF, EN
 ```
 
@@ -41,9 +41,7 @@ Figures from the schematic, from `signoff run signoff/hoop.toml` in `.ci/run` on
 
 <!-- end of results table -->
 
-The iip3 and model_gain rows belong to the Python model, which is not built yet. Power is a row at tt alone. At ff_cold (1.32 V) the same bench reads 18.2 mW on the schematic (`signoff sim signoff/hoop.toml power --corner ff_cold`), above the 16 mW that holds at tt. Everything the specification asks for that is not built yet is listed in `signoff/pending`, which CI prints.
-
-The drawn core is 176.6 by 189.2 um (33,400 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture.
+@@AFTER_TABLE@@
 
 <p>
 <img src="doc/plots/rf_core.png" width="40%">
@@ -68,11 +66,19 @@ The plots are written by `tools/plots.py` from the same run.
 
 The figures in this table come from the schematic, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in `signoff sim` runs at tt and ss_hot of the design of the CI run above. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
 
+## What is not checked here
+
+- The substrate-tie distance (LU.b) and the wide-line spacing rules (M1.e and the like) are rules of the kit's KLayout deck, which the drc check of `signoff run signoff/rf_core.toml` runs on the drawn core. The project writes no copy of a check that signoff makes, so it has no script of its own for them (`kit_rule_scripts` in `signoff/pending`).
+- The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
+- The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
+- ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT).
+- The Python model, its intercept and agreement rows, and the datasheet are not built yet (`signoff/pending`).
+
 ## Getting started
 
-The project needs the `signoff` command (the project's sign-off, read `signoff help`), ngspice, xschem, GNU make, Python 3 with venv, and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything still failing is on the pending list.
+The project needs the `signoff` command (the project's sign-off, read `signoff help`), ngspice, xschem, Magic, netgen, KLayout with a Python that has its `klayout` module in `PYTHON_EXE`, GNU make, Python 3 with venv, and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything still failing is on the pending list.
 
-The main job, the conversion-gain bench at the typical corner (it makes the venv and the netlists first):
+The main job, the conversion-gain bench at the typical corner on the extracted core (it makes the venv, the netlists and the layout first):
 
     make convgain
 
@@ -80,7 +86,7 @@ The tests of the measurement code:
 
     make test
 
-CI runs `.ci/run`, which builds everything from source, runs the tests, then `signoff run signoff/hoop.toml` whole, and prints `signoff/pending`.
+CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` runs outside CI and writes `doc/crossings.md`.
 
 ## Layout of the repository
 
@@ -93,7 +99,7 @@ CI runs `.ci/run`, which builds everything from source, runs the tests, then `si
 | `layout/rf_core.tcl`, `layout/extblock.py` | Magic script that draws `rf_core` from the kit's generators, and the EXTBlock fix of its GDS (`make layout`) |
 | `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
-| `tests/` | pytest cases; `tests/faults/` holds the planted fault |
+| `tests/` | pytest cases; `tests/faults/` holds the planted faults (MA1's width in the circuit, M5's gate straps in the layout) |
 | `tools/` | bench times, plots, the results table above and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
 | `doc/design_review.rst`, `doc/design_notes.md` | review of the plan, and each design failure met with its fix |
@@ -103,24 +109,12 @@ CI runs `.ci/run`, which builds everything from source, runs the tests, then `si
 | bench | what it runs | figure |
 |---|---|---|
 | match | .ac of the whole front end, LO pins at their bias | S11 worst over 3.1 to 4.8 GHz |
-| stability | .ac of the LNA alone as a two-port, port 2 through a bench DC block, operating point compared with the whole front end | Rollett K, mu, delta over 0.1 to 20 GHz |
+| stability | .ac of the drawn core as a two-port from RFIN to OUT, the mixer attached, port 2 through a bench DC block, operating point compared with the whole front end | Rollett K, mu, delta over 0.1 to 20 GHz |
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
-| convgain | transient with RF at flo + 50 MHz, coherent FFT over one IF period | conversion gain |
-| supply | convgain transient, then .ac from VDD at 20 MHz with the LO held in each state | supply rejection |
-| twotone | transient with tones at flo + 50 MHz and flo + 70 MHz, -40 dBm each, coherent FFT over 100 ns from 110 ns, checked against the window from 60 ns | IIP3 of the chain, the LNA (at OUT) and the mixer output (IFP-IFN), all referred to the pin |
+| convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
+| supply | convgain transient, then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
+| twotone | transient with tones at flo + 50 MHz and flo + 70 MHz, -40 dBm each, coherent FFT over 100 ns from 160 ns, checked against the window from 110 ns | IIP3 of the chain, the LNA (at OUT) and the mixer output (IFP-IFN), all referred to the pin |
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck to the end of its post script, with the other runs sharing the cores). The whole `signoff run` took 418 s and `.ci/run` 7.5 minutes.
-
-| bench | runs | median s | longest s | sum s |
-|---|---|---|---|---|
-| convgain | 12 | 6.5 | 10.7 | 84 |
-| match | 4 | 0.5 | 0.6 | 2 |
-| noise | 4 | 0.5 | 0.7 | 2 |
-| power | 1 | 3.3 | 3.3 | 3 |
-| stability | 4 | 0.5 | 0.6 | 2 |
-| startup | 4 | 86.4 | 88.1 | 345 |
-| supply | 600 | 3.9 | 7.5 | 2473 |
-
-The supply row is 600 runs (50 mismatch draws, three LO frequencies, four corners), so its deck is kept under 8 s a run. The planted fault reruns the single-run power row.
+@@TIMES@@
