@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "crossings"
 
@@ -75,22 +77,15 @@ def test_missing_bench_log(tmp_path):
     assert "noise.log: file not found" in done.stderr
 
 
-def test_value_that_is_not_a_number(tmp_path):
+@pytest.mark.parametrize("garbled, message", [("-11.2.0", "value '-11.2.0' is not a number"),
+                                               ("nan", "value 'nan' is not finite")])
+def test_garbled_value(tmp_path, garbled, message):
     runs = copy_runs(tmp_path)
     values = runs / "ss_cold_1v32" / "match" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("-11.2,dB", "-11.2.0,dB", 1))
+    values.write_text(values.read_text().replace("-11.2,dB", f"{garbled},dB", 1))
     done, _ = generate(tmp_path, runs)
     assert done.returncode == 1
-    assert "value '-11.2.0' is not a number" in done.stderr
-
-
-def test_value_that_is_not_finite(tmp_path):
-    runs = copy_runs(tmp_path)
-    values = runs / "ss_cold_1v32" / "match" / "spec" / "values.csv"
-    values.write_text(values.read_text().replace("-11.2,dB", "nan,dB", 1))
-    done, _ = generate(tmp_path, runs)
-    assert done.returncode == 1
-    assert "value 'nan' is not finite" in done.stderr
+    assert message in done.stderr
 
 
 def test_table_that_disagrees_with_the_values(tmp_path):
