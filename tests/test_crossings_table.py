@@ -44,7 +44,7 @@ def test_met_and_missed_rows(tmp_path):
     assert "ss, 1.32 V, -40 C, wcs" in s11
 
     missed = line_of(text, "LO 4.5 GHz", "| gain |")
-    assert "| 13.2 dB | gain | at least 14 dB | **MISSED** | schematic |" in missed
+    assert "| 13.2 dB | gain | at least 14 dB | **MISSED** | extracted rf_core with the bbamp and bias schematics |" in missed
     assert "| met |" in line_of(text, "LO 3.5 GHz", "| gain |")
     assert "| met |" in line_of(text, "LO 4 GHz", "| gain |")
 
@@ -126,3 +126,11 @@ def test_refused_run(tmp_path):
     failed = line_of(text, "**could not run**")
     assert "| convgain | every row |" in failed
     assert "never uses {flo}" in failed
+
+
+def test_run_without_netlist_of_the_core(tmp_path):
+    runs = copy_runs(tmp_path)
+    shutil.rmtree(runs / "ss_cold_1v32" / "convgain" / "netlists")
+    done, _ = generate(tmp_path, runs)
+    assert done.returncode == 1
+    assert "no netlist of rf_core" in done.stderr

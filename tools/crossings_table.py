@@ -175,12 +175,23 @@ def bench_results(folder, corner, bench, rows):
             source = SOURCES[record["netlist"]]
             if ("on the schematic" in status) != (source == "schematic"):
                 raise InputError(f"{spec}: row {row['name']} is from the {source} in values.csv and '{status}' in table.md")
+            if source == "schematic":
+                source = core_source(spec.parent / "netlists")
             lines.append({
                 "bench": bench, "row": row, "record": record, "source": source,
                 "condition": condition_words(record["where"], corner, spec / "values.csv"),
                 "met": within(row, record["value"]),
             })
     return lines, failures
+
+
+def core_source(netlists):
+    """signoff calls a run "schematic" while any cell is; the drawn core may still be extracted."""
+    if (netlists / "rf_core.spice").is_file():
+        return "extracted rf_core with the bbamp and bias schematics"
+    if (netlists / "rf_core.schematic.spice").is_file():
+        return "schematic"
+    raise InputError(f"{netlists}: no netlist of rf_core")
 
 
 def status_words(line):

@@ -1,0 +1,1 @@
+* rf_core, extracted, made up for the test

@@ -92,3 +92,7 @@ The extracted core simulates finger by finger, about ten times as many devices a
 ## The planted power fault
 
 The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and a patched copy read 29.39 mW on the first drawn core.
+
+## Conversion gain short at the crossings with best-case resistors
+
+`make crossings` on the extracted core (doc/crossings.md, commit 291f8ab) meets every row except conversion gain at the three crossings whose resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, all at LO 4.5 GHz, against 14 dB. The gain of the mixer and of the bbamp is set by their load resistors (RL in rppd, RB1 and RB2 in rsil), and all of them are low at that corner while the transistors are slow or hot. It is not mended yet, and the case is listed in `signoff/pending` as `crossings_gain`.
