@@ -36,13 +36,13 @@ CBBN bbn 0 1p
 set wr_singlescale
 set wr_vecnames
 
-* The post script reads 100 ns windows from 110 ns and from 160 ns, which must agree. The
-* bias filters and the bbamp's AC coupling leave a tail that moves the window from 110 ns by
-* up to 1 dB at 4.5 GHz, and by 0.1 dB from 160 ns on.
+* The post script reads 100 ns windows from 210 ns and from 260 ns, which must agree. The
+* bias filters and the bbamp's AC coupling leave a tail after the LO starts. On the extracted
+* core at ss_hot and 4.5 GHz the windows from 110 ns and 160 ns still differ by 1.6 dB.
 * We keep the fixed step at 4 ps because of the numerical floor. With the tones 6 dB lower
 * at tt, the intercept moved by 0.04 dB at 4 ps and by 0.12 dB at 5 ps.
 save v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
-tran 4p 260n 0 4p
+tran 4p 360n 0 4p
 wrdata twotone_tran.txt v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
 .endc
 .end

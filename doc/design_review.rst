@@ -179,7 +179,7 @@ Cases of the review of the first whole circuit
      - ``twotone`` bench and the project's own row ``iip3_twotone`` at
        every corner and LO frequency. It prints the LNA's and the mixer
        output's intercepts beside the chain's, and fails a record whose
-       windows from 110 ns and 160 ns differ by more than 0.5 dB.
+       windows from 210 ns and 260 ns differ by more than 0.5 dB.
        ``tests/test_intercept.py`` holds the known answers.
    * - C2
      - With the LO held, the switch current steered the DC-coupled bbamp

@@ -9,8 +9,8 @@ from hoop import MeasurementError, spectrum
 
 TONE_OFFSETS = (50e6, 70e6)
 WINDOW = 100e-9
-LATE_START = 160e-9
-EARLY_START = 110e-9
+LATE_START = 260e-9
+EARLY_START = 210e-9
 SETTLED_DB = 0.5
 SOURCE_OHMS = 50.0
 

@@ -22,7 +22,7 @@ def two_tone(time, frequencies, amplitude=DRIVE):
     return sum(amplitude * np.cos(2 * np.pi * frequency * time) for frequency in frequencies)
 
 
-def record(a3, tones=TONES, stop=260e-9):
+def record(a3, tones=TONES, stop=360e-9):
     time = np.arange(0, stop + STEP / 2, STEP)
     baseband = two_tone(time, [tone - F_LO for tone in tones])
     return time, two_tone(time, tones), GAIN * baseband + a3 * baseband ** 3
@@ -37,9 +37,9 @@ def filtered_record(a3, response, tones=TONES):
     output = np.fft.irfft(spectrum * response(np.fft.rfftfreq(time.size, STEP)), time.size)
 
     # every product is a multiple of 10 MHz, so the period repeats exactly
-    whole = np.arange(0, 3 * time.size) * STEP
-    keep = whole <= 260e-9 + STEP / 2
-    return whole[keep], two_tone(whole[keep], tones), np.tile(output, 3)[keep]
+    whole = np.arange(0, 4 * time.size) * STEP
+    keep = whole <= 360e-9 + STEP / 2
+    return whole[keep], two_tone(whole[keep], tones), np.tile(output, 4)[keep]
 
 
 def chain(time, pin, output, tones=TONES, start=intercept.LATE_START):

@@ -360,7 +360,7 @@ def test_unknown_bench_and_folder(tmp_path):
     assert_failed(run, "not found")
 
 
-def twotone_record(tail=0.0, stop=260e-9):
+def twotone_record(tail=0.0, stop=360e-9):
     """Cubic stages with intercepts of -10 dBm (chain), -5 dBm (LNA) and -8 dBm (IF) at -40 dBm per tone."""
     time = np.arange(0, stop + 2.5e-12, 5e-12)
     drive = math.sqrt(2 * 50 * 1e-7)
@@ -396,12 +396,12 @@ def test_twotone(tmp_path):
 
 def test_twotone_unsettled(tmp_path):
     # a small tail moves the early window by a quarter of a dB and passes
-    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=2.4e-3))
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=0.36))
     run, figures = post("twotone", tmp_path)
     assert run.returncode == 0, run.stderr
     assert 0.1 < figures["iip3_dbm"] - figures["iip3_early_dbm"] < 0.5
 
-    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=60e-3))
+    write_wrdata(tmp_path / "twotone_tran.txt", twotone_record(tail=9.0))
     run, figures = post("twotone", tmp_path)
     assert figures["iip3_dbm"] - figures["iip3_early_dbm"] > 2
     assert_failed(run, "not settled")

@@ -113,7 +113,7 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
 | convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
 | supply | convgain transient, then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
-| twotone | transient with tones at flo + 50 MHz and flo + 70 MHz, -40 dBm each, coherent FFT over 100 ns from 160 ns, checked against the window from 110 ns | IIP3 of the chain, the LNA (at OUT) and the mixer output (IFP-IFN), all referred to the pin |
+| twotone | transient with tones at flo + 50 MHz and flo + 70 MHz, -40 dBm each, coherent FFT over 100 ns from 260 ns, checked against the window from 210 ns | IIP3 of the chain, the LNA (at OUT) and the mixer output (IFP-IFN), all referred to the pin |
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 

@@ -47,7 +47,7 @@ A cold corner with 3.5 GHz remains the worst case for the intercept, and ss_hot 
 
 ## Two-tone record not settled at 4.5 GHz
 
-With the bias filters below, the two-tone record at 4.5 GHz read about 1 dB lower from 60 ns than from 110 ns at every corner, and the post script failed the run as unsettled. A rerun at a 2 ps step and one at reltol 1e-5 read the same, so the tail is the circuit's. A 330 ns copy of the run at ss_hot settled to within 0.1 dB from 160 ns on. The record is now 260 ns, read from 160 ns and checked against the window from 110 ns.
+With the bias filters below, the two-tone record at 4.5 GHz read about 1 dB lower from 60 ns than from 110 ns at every corner, and the post script failed the run as unsettled. A rerun at a 2 ps step and one at reltol 1e-5 read the same, so the tail is the circuit's. A 330 ns copy of the run at ss_hot settled to within 0.1 dB from 160 ns on. The record was made 260 ns, read from 160 ns and checked against the window from 110 ns. On the extracted core the CI run of commit 291f8ab still failed that check at ss_hot and 4.5 GHz (-11.3 dBm from 160 ns, -12.9 dBm from 110 ns), because the tail there is longer. Fitting the products beside an offset and a slope, as the conversion gain does, made the windows disagree at other corners, since the slope is not orthogonal to the other mixing products. The record is now 360 ns, read from 260 ns and checked against the window from 210 ns.
 
 ## Supply rejection lost with the gain split
 
