@@ -49,7 +49,7 @@ def save(fig, axes, path, limit=None):
 
 
 def plot_match(spec, out):
-    fig, axes = figure("S11 at the RF pin (schematic)", "frequency (GHz)", "S11 (dB)")
+    fig, axes = figure("S11 at the RF pin (extracted core)", "frequency (GHz)", "S11 (dB)")
     for corner, folder in runs(spec, "match").items():
         data = wrdata.read(folder / "match_ac.txt", require=["v(rfin)", "v(rfemf)"])
         s11 = rf.reflection(data["v(rfin)"], data["v(rfemf)"])
@@ -58,7 +58,7 @@ def plot_match(spec, out):
 
 
 def plot_noise(spec, out):
-    fig, axes = figure("LNA noise figure (schematic)", "frequency (GHz)", "NF (dB)")
+    fig, axes = figure("LNA noise figure (extracted core)", "frequency (GHz)", "NF (dB)")
     for corner, folder in runs(spec, "noise").items():
         data = wrdata.read(folder / "noise.txt", require=["inoise_spectrum"])
         axes.plot(wrdata.scale(data) / 1e9, noise.noise_figure_db(data["inoise_spectrum"], 50.0), label=corner)
@@ -70,7 +70,7 @@ def plot_startup(spec, out):
     data = wrdata.read(folder / "startup_tran.txt", require=["i(vdd)"])
     edge = wrdata.read_scalars(folder / "run.log", ["t_enable"])["t_enable"]
     time = (wrdata.scale(data) - edge) * 1e9
-    fig, axes = figure("Start-up after EN at tt (schematic)", "time after EN (ns)", "voltage (V)")
+    fig, axes = figure("Start-up after EN at tt (extracted core)", "time after EN (ns)", "voltage (V)")
     for name in ("v(lop)", "v(xdut.vblo)", "v(xdut.d1)", "v(xdut.xmix.x)", "v(bbp)"):
         if name in data:
             axes.plot(time, np.real(data[name]), label=name, linewidth=1)

@@ -22,26 +22,38 @@ The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC 
 
 <!-- results table: written by tools/results_table.py -->
 
-Figures from the schematic, from `signoff run signoff/hoop.toml` in `.ci/run` on a clean clone of commit 0999bac, 2026-12-23 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, from `signoff run signoff/hoop.toml` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s11 | at most -8 dB | -13.12 | -11.04 | -12.62 | -15.4 | met |
-| s11_stretch | at most -10 dB | -13.12 | -11.04 | -12.62 | -15.4 | stretch, met |
-| gain | at least 14 dB | 22.52 | 18.76 | 23.89 | 25.01 | met |
-| gain_typical | at least 14 dB | 22.52 | - | - | - | met |
-| nf | at most 5.5 dB | 3.87 | 5.064 | 3.423 | 3.003 | met |
-| nf_stretch | at most 4 dB | 3.87 | - | - | - | stretch, met |
-| psr | at least 30 dB | 39.07 | 43.34 | 45.47 | 41.35 | met |
+| s11 | at most -8 dB | -13.83 | -11.16 | -12.71 | -16.89 | met |
+| s11_stretch | at most -10 dB | -13.83 | -11.16 | -12.71 | -16.89 | stretch, met |
+| gain | at least 14 dB | 17.23 | 16 | 17.63 | 16.52 | met |
+| gain_typical | at least 14 dB | 17.23 | - | - | - | met |
+| nf | at most 5.5 dB | 3.897 | 5.047 | 3.405 | 3.054 | met |
+| nf_stretch | at most 4 dB | 3.897 | - | - | - | stretch, met |
+| psr | at least 30 dB | 34.36 | **28.5** (unmet) | 35.32 | 40.63 | open, in signoff/pending |
 | iip3 | at least -16 dBm | - | - | - | - | open, in signoff/pending |
-| power | at most 16 mW | 13.82 | - | - | - | met |
+| power | at most 16 mW | 15.46 | - | - | - | met |
 | model_gain | at most 1 dB | - | - | - | - | open, in signoff/pending |
-| stability | at least 1 | 3.412 | 3.461 | 3.473 | 3.449 | met |
-| startup | at most 1000 ns | 350 | 384 | 380 | 330 | met |
+| stability | at least 1 | 5.688 | 5.853 | 5.618 | 5.675 | met |
+| startup | at most 1000 ns | 610 | 742 | 752 | 586 | met |
+| iip3_twotone | at least -16 dBm | -12.46 | -11.63 | -13.86 | -12.9 | met |
 
 <!-- end of results table -->
 
-@@AFTER_TABLE@@
+The iip3 and model_gain rows belong to the Python model, which is not built yet. The chain's intercept from the two-tone transient on the extracted core is the project's own row iip3_twotone. Supply rejection misses its row at ss_hot: 9 of the 600 runs (50 draws, three LO frequencies, four corners) read below 30 dB, the worst 28.5 dB. It stays in `signoff/pending` with its three recorded attempts (doc/design_notes.md). Power is a row at tt alone.
+
+The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --corner C --schematic` at commit 291f8ab, whose circuit is the one of the CI run.
+
+| corner | schematic | extracted core |
+|---|---|---|
+| tt | 3.69 dB | 3.90 dB |
+| ss_hot | 4.72 dB | 5.05 dB |
+| ss_cold | 3.20 dB | 3.41 dB |
+| ff_cold | 2.93 dB | 3.05 dB |
+
+The drawn core is 178.2 by 197.1 um (35,100 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core, are in doc/crossings.md. They meet every row except conversion gain with best-case resistors (down to 11.5 dB at ss_hot_bcs), which is listed in `signoff/pending`.
 
 <p>
 <img src="doc/plots/rf_core.png" width="40%">
@@ -57,14 +69,14 @@ The plots are written by `tools/plots.py` from the same run.
 
 | pin | direction | normal operation | EN low |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, 11.5 mA at tt (convgain operating point) | leakage only, 29 nA at tt and 186 nA at ss_hot |
+| VDD, VSS | supply | 1.08 to 1.32 V, 12.8 mA at tt (convgain operating point) | leakage only, 34 nA at tt and 222 nA at ss_hot |
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
-| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (1.09 V at tt) through RLO = 2 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
-| BBP, BBN | out | differential baseband, about 0.9 V common mode at tt, 1 pF load each | at VDD through the loads |
+| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (1.10 V at tt) through RLO = 2 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
+| BBP, BBN | out | differential baseband, about 0.95 V common mode at tt, 1 pF load each | at VDD through the loads |
 | IREF | in | 50 uA into the pin | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
-The figures in this table come from the schematic, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in `signoff sim` runs at tt and ss_hot of the design of the CI run above. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
+The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in `signoff sim` runs at tt and ss_hot of the design of the CI run above. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
 
 ## What is not checked here
 
@@ -117,4 +129,18 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-@@TIMES@@
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck to the end of its post script, with the other runs sharing the cores). The whole `signoff run signoff/hoop.toml` took 3847 s and `.ci/run` 65 minutes, over the 30 minutes that CI aims at, because the extracted core simulates finger by finger and the supply row is 600 runs.
+
+| bench | runs | median s | longest s | sum s |
+|---|---|---|---|---|
+| convgain | 12 | 68.7 | 93.5 | 875 |
+| match | 4 | 1.9 | 2.7 | 8 |
+| noise | 4 | 1.5 | 1.9 | 6 |
+| power | 1 | 35.1 | 35.1 | 35 |
+| stability | 4 | 3.9 | 5.1 | 16 |
+| startup | 4 | 372.9 | 421.7 | 1532 |
+| supply | 600 | 32.3 | 56.3 | 19878 |
+| twotone | 12 | 570.2 | 595.5 | 6792 |
+
+The supply deck runs at a 10 ps step and the start-up deck at 50 ps to keep that time down (doc/design_notes.md). The planted power fault reruns the single-run power row, and the planted layout fault is caught by LVS.
+
