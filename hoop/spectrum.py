@@ -56,31 +56,20 @@ def tone_amplitude(time, values, frequency, window, highest=None, points_per_per
     return 2 * abs(phasor) / samples.size
 
 
-def drifting_tone_amplitudes(time, values, frequencies, window, highest=None, points_per_period=32,
-                             start=None):
-    """Peak amplitudes of tones fitted together with a straight line over one window.
+def drifting_tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
+    """Peak amplitude of one tone fitted together with a straight line over the last window.
 
     The baseband carries a DC offset from LO self-mixing that decays through the bbamp's AC
-    coupling for tens of ns after the LO starts. Over a short window that decay leaks into the
-    tones' bins, so the tones are fitted by least squares beside an offset and a slope.
+    coupling for tens of ns after the LO starts. Over one IF period that decay leaks into the
+    tone's bin, so the tone is fitted by least squares beside an offset and a slope.
     """
-    for frequency in frequencies:
-        _check_whole_periods(window, frequency)
-    top = max(*frequencies, highest or 0)
-    grid, samples = resample(time, values, window, top, points_per_period, start)
-    columns = []
-    for frequency in frequencies:
-        phase = 2 * np.pi * frequency * grid
-        columns += [np.cos(phase), np.sin(phase)]
-    columns += [np.ones_like(grid), (grid - grid[0]) / window]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return [math.hypot(coefficients[2 * index], coefficients[2 * index + 1])
-            for index in range(len(frequencies))]
-
-
-def drifting_tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
-    """Peak amplitude of one tone fitted beside an offset and a slope over the last window."""
-    return drifting_tone_amplitudes(time, values, [frequency], window, highest, points_per_period)[0]
+    _check_whole_periods(window, frequency)
+    top = max(frequency, highest or frequency)
+    grid, samples = resample(time, values, window, top, points_per_period)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), (grid - grid[0]) / window])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(coefficients[0], coefficients[1])
 
 
 def conversion_gain_db(time, rf, bbp, bbn, f_rf, f_if, window):
