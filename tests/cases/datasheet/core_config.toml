@@ -1,0 +1,3 @@
+# The drawn core's configuration in the datasheet table's test case.
+include = "core_limits.toml"
+name = "rf_core"
