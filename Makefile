@@ -5,6 +5,7 @@
 #   make signoff    every check of signoff/hoop.toml
 #   make layout     GDS of the drawn core rf_core into build/layout
 #   make crossings  shortest benches at the corners of crossings/crossings.toml, then doc/crossings.md
+#   make datasheet  tables and plots of doc/datasheet.md from the sign-off runs in build/signoff
 
 CELLS := lna mixer bbamp bias
 PYTHON := .venv/bin/python
@@ -14,7 +15,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all schematics layout test convgain signoff crossings crossing-runs clean
+.PHONY: all schematics layout test convgain signoff crossings crossing-runs datasheet clean
 all: $(NETLISTS) $(VENV)
 
 # the post scripts and tests run in this venv
@@ -79,6 +80,17 @@ build/crossings/%.log:
 	@mkdir -p $(@D)
 	OMP_NUM_THREADS=1 signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@
+
+# Datasheet tables and plots from the runs of `signoff run` on signoff/hoop.toml and
+# signoff/rf_core.toml, outside CI. RUN names those runs in the captions, and SIGNOFF_OUT
+# may point at another clone's build/signoff.
+SIGNOFF_OUT ?= build/signoff
+
+# RUN is read from the environment, since its words may hold backquotes.
+datasheet: $(VENV)
+	@test -n "$$RUN" || { echo "name the sign-off run, e.g. make datasheet RUN='the CI run of commit 10fa168'" >&2; exit 1; }
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_OUT)/hoop --core $(SIGNOFF_OUT)/rf_core --run "$$RUN"
+	OMP_NUM_THREADS=1 $(PYTHON) tools/plots.py $(SIGNOFF_OUT)/hoop --run "$$RUN"
 
 clean:
 	rm -rf build
