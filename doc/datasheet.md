@@ -1,0 +1,242 @@
+# HOOP wake-up receiver front end
+
+HOOP is the wake-up receiver front end of a UWB asset-tag chip in IHP SG13G2. It takes a single-ended 50 ohm antenna signal anywhere in 3.1 to 4.8 GHz, converts it to a differential baseband with a differential LO, and drives 1 pF on each baseband output. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C), which the tag's switching logic shares. Every device of its four cells is an sg13_lv transistor, an rppd or rsil resistor or a cap_cmim capacitor. The four inductors are lumped models with a Q of 10 at 4 GHz and stay outside the drawn cell.
+
+The chain is a two-stage LNA with resistive shunt feedback and inductive source degeneration, a single-balanced active mixer whose switches are relieved by a cascoded PMOS bleed, an AC-coupled degenerated baseband stage (bbamp) and a bias block fed by a reference current. The LNA and the mixer are drawn together as one cell, `rf_core`. The bbamp and the bias block are schematics only and are not drawn.
+
+## Block diagram
+
+```
+                          +----------------------- rf_core (drawn) -----------------------+
+ RFIN --+-- Lg1 1.4 nH -->| RFI  LNA stage 1: CIN, M1, RF1, RD1 and assist MA1         S1 |-- Ls1 0.4 nH -- VSS
+        |                 |                                                            D1 |--+
+     pad 150 fF           |                                                            L2 |<-+ Lg2 2.2 nH
+                          |      LNA stage 2: CDC2, M2, RF2, RD2, assist MA2, RLD/CLD  S2 |-- Ls2 0.3 nH -- VSS
+                          |      PMOS header MH on the LNA rail, gate ENB                 |
+                          |      OUT --> CC, RB --> M3 with RS --> node X                 |
+ LOP ---+---------------->| LOP  RLO to VBLO    switches M4, M5 on X, bleed M6/M6C into X |
+ LON ---+---------------->| LON  RLO to VBLO    loads RL1, RL2 and CIF --> IFP, IFN       |
+     pads 150 fF          +-------------------------------------------|-------------------+
+                                                                      v
+                        bbamp: CAP, CAN (8 MHz), M7, M8, RDEG, rsil loads RB1, RB2 --> BBP, BBN
+ IREF, EN --> bias: enable inverter, IREF diode and mirrors, VBM and VBLO replicas --> ENB VBL VBM VBN VBP VBPC VBLO
+```
+
+The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/mixer.svg), [bbamp](schematics/bbamp.svg) and [bias](schematics/bias.svg). The device table with the reason for each size is `design/cells.py`, and the top level with the pads and inductors is `design/hoop_rx.spice`.
+
+## Operation
+
+The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor, so the current follows IREF and not the supply. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
+
+The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the 1 mA that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (2 kohm each), where VBLO comes from a replica of M3, RS and one switch. The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
+
+### Enable and power-down
+
+EN high runs the front end. EN drives the enable inverter in the bias block and the gates of the PMOS pull-ups on VBP, VBL and VBPC directly, so it must swing from VSS to VDD. With EN low:
+
+- the PMOS header MH cuts the LNA rail, and VBL is pulled to VDD, so both LNA stages draw nothing;
+- IREF is sunk to VSS by MSH, and VBN, VBM and VBLO go to VSS, so M3, the bbamp tails and every replica are off;
+- VBP and VBPC go to VDD, which turns the bleed off;
+- the LO pins and the SoC's coupling capacitors discharge to VSS through RLO, and BBP and BBN rise to VDD through the bbamp loads.
+
+The power-down state of every pin is in the pin table and, as simulated, in the table by corner. Note that the SoC's 50 uA keeps flowing into IREF while EN is low unless the SoC switches it off. The EN-low supply current in the tables leaves it out.
+
+### Start-up
+
+After EN rises, the bias filters settle first (their time constants are at most 50 ns), and then the LO pins and the SoC's coupling capacitors charge from VSS to VBLO through RLO. The VBLO replica runs at 400 uA to slew them, and node X, one switch gate-source voltage below the pins, settles last. The start-up time is measured from the EN edge until the supply current and every bias node are within 2 % of their final values, with the LO source idle behind 50 ohm and 22 pF of coupling on each LO pin. The charging time grows with RLO times the coupling capacitor, and 22 pF is the largest value simulated, so it is the largest that the SoC may use. A supply ramp with EN tied high is simulated as well and must end in the same state. The LNA is checked for ringing over the last windows of the start-up record.
+
+### What the SoC must provide
+
+| signal | requirement |
+|---|---|
+| VDD, VSS | 1.08 to 1.32 V. Ripple at 20 MHz reaches the baseband as the supply-rejection row says. |
+| IREF | 50 uA into the pin, sourced from VDD |
+| EN | CMOS level in the VDD domain, full swing |
+| LOP, LON | a 0.6 V peak differential sine (0.3 V peak on each pin, in antiphase) from 50 ohm, AC coupled with at most 22 pF per pin. The figures use 10 pF for the gain, two-tone and supply runs and 22 pF for the start-up. |
+| RFIN | 50 ohm source, DC level free (blocked on chip) |
+| BBP, BBN | 1 pF load each and no DC load. The common mode moves widely with the corner (table by corner), so the next stage should be AC coupled. |
+
+## Pins
+
+| pin | direction | EN high | EN low |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, supply current in the table by corner | leakage only |
+| RFIN | in | 50 ohm, 150 fF pad, DC blocked on chip | held by the source |
+| LOP, LON | in | self-biased to VBLO through RLO = 2 kohm, 150 fF pads | pulled to VSS through RLO |
+| BBP, BBN | out | differential baseband, common mode as in the table by corner | at VDD through the bbamp loads |
+| IREF | in | 50 uA into the pin | current sunk to VSS, the pin near 20 mV |
+| EN | in | high runs the front end | low powers every block down |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| RF band | 3.1 to 4.8 GHz |
+| LO frequency simulated | 3.5, 4.0 and 4.5 GHz, RF at LO plus 50 MHz |
+| reference current | 50 uA |
+| LO drive | 0.6 V peak differential |
+| baseband load | 1 pF on each output |
+
+The sign-off holds every row at four corners. The crossings of the supply and temperature ranges that these corners leave out are run outside CI, and their results are in doc/crossings.md. There every row holds except the conversion gain where the resistors are at their best case, which is on the pending list (`crossings_gain`).
+
+| corner | process | VDD | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 105 C | wcs |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+
+## Electrical characteristics
+
+The tables below and the plots are written by `make datasheet` (tools/datasheet.py and tools/plots.py) from one sign-off run, which the first line of each table names. Every row of the specification's limits is listed, with the project's own two-tone row, the drawn core's own S11 row and the figures that have no limit. A figure that the run did not make reads "not measured in this run".
+
+Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
+
+<!-- characteristics: written by make datasheet (tools/datasheet.py) -->
+
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24 (signoff verdict OPEN). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+
+| parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
+|---|---|---|---|---|---|---|---|---|
+| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | met |
+| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | stretch, met |
+| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 17.23 dB | 16 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
+| conversion gain at tt | gain_typical | at least 14 dB | 17.23 dB | 17.23 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
+| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.897 dB | 5.047 dB | ss_hot | extracted core | noise | met |
+| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.897 dB | 3.897 dB | tt | extracted core | noise | stretch, met |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 34.36 dB | 28.5 dB | ss_hot, LO 4.5 GHz, draw 6 | extracted core | supply | missed, open (pending) |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | not measured in this run | not measured in this run | - | - | model | not measured, open (pending) |
+| supply power, LO running | power | at most 16 mW | 15.46 mW | 15.46 mW | tt | extracted core | power | met |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | not measured in this run | not measured in this run | - | - | model | not measured, open (pending) |
+| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.688 | 5.618 | ss_cold | extracted core | stability | met |
+| start-up after EN | startup | at most 1000 ns | 610 ns | 752 ns | ss_cold | extracted core | startup | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.46 dBm | -13.86 dBm | ss_cold, LO 3.5 GHz | extracted core | twotone | met |
+| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
+| conversion gain, model | `model.gain_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| IIP3 of the chain, model at the two-tone bench's tones | `model.twotone_iip3_dbm` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| model IIP3 less the two-tone IIP3 | `model.iip3_error_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `twotone.iip3_lna_dbm` | none | -8.812 dBm | -10.43 dBm | ss_cold, LO 3.5 GHz | extracted core | twotone | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.39 mW | 20.12 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
+| supply current with EN low | `startup.off_vdd_na` | none | 33.76 nA | 222.4 nA | ss_hot | extracted core | startup | no limit |
+
+Rows on the pending list, each with its reason:
+
+- `hoop:spec:psr`: missed on the extracted core at ss_hot after three recorded attempts (design notes, supply rejection): the best, RB of 600 ohm with a 10 pF VBM and a 10 pF cascode gate, reads 32.2 dB without mismatch at ss_hot and 28.5 dB at its worst of 8 draws at 4.5 GHz; the README names the 50-draw figure of the CI run
+- `hoop:spec:iip3`: the model bench is not built yet, so there is no figure at any corner; the two-tone transient (row iip3_twotone) stands beside it
+- `hoop:spec:model_gain`: the model bench is not built yet, so there is no figure at any corner
+- `rf_core:spec:s11`: tool: signoff counts the row as unmeasured because the match bench also holds bbamp and bias, listed with layout = "" as the tool notes advise, and reports "bbamp, bias has no layout yet" although the row's cell rf_core is drawn; its own item s11/schematic simulates the extracted rf_core with the bbamp and bias schematics and stands in
+
+<!-- end of characteristics -->
+
+### By corner
+
+<!-- corners: written by make datasheet (tools/datasheet.py) -->
+
+Each cell is the worst over the LO frequencies and draws of that corner, from `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24. A dash is a corner at which the figure was not run.
+
+| quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
+|---|---|---|---|---|---|---|
+| VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
+| conversion gain, worst LO (dB) | 17.23 | 16 | 17.63 | 16.52 | extracted core | convgain |
+| conversion gain, model, worst LO (dB) | not measured | not measured | not measured | not measured | - | model |
+| IIP3, two-tone transient, worst LO (dBm) | -12.46 | -11.63 | -13.86 | -12.9 | extracted core | twotone |
+| IIP3, model (dBm) | not measured | not measured | not measured | not measured | - | model |
+| LNA noise figure, worst in band (dB) | 3.897 | 5.047 | 3.405 | 3.054 | extracted core | noise |
+| chain noise figure, estimate (dB) | not measured | not measured | not measured | not measured | - | model |
+| supply rejection, worst draw (dB) | 34.36 | 28.5 | 35.32 | 40.63 | extracted core | supply |
+| offset, mean of 50 draws (mV) | not measured | not measured | not measured | not measured | - | model |
+| offset, standard deviation (mV) | not measured | not measured | not measured | not measured | - | model |
+| offset from LO self-mixing (mV) | not measured | not measured | not measured | not measured | - | model |
+| power, LO running (mW) | 15.46 | - | - | - | extracted core | power |
+| power at the operating point (mW) | 15.39 | 11.46 | 10.88 | 20.12 | extracted core | convgain |
+| supply current, EN high (mA) | 12.83 | 10.61 | 10.08 | 15.24 | extracted core | convgain |
+| LO pin bias VBLO (V) | 1.097 | 1.023 | 1.069 | 1.131 | extracted core | convgain |
+| baseband common mode (V) | 0.9466 | 0.7553 | 0.872 | 1.135 | extracted core | convgain |
+| start-up after EN (ns) | 610 | 742 | 752 | 586 | extracted core | startup |
+| settling after a supply ramp with EN high (ns) | 346 | 474 | 474 | 340 | extracted core | startup |
+| supply current, EN low (nA) | 33.76 | 222.4 | 0.1123 | 6.984 | extracted core | startup |
+| IREF pin, EN low (mV) | 16.73 | 24.64 | 20.15 | 13.26 | extracted core | startup |
+| LOP and LON, EN low (uV) | 0.2746 | 4.929 | 0.01263 | 0.2478 | extracted core | startup |
+| BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted core | startup |
+
+<!-- end of corners -->
+
+## Curves
+
+Each plot names its run at its foot and whether it comes from the extracted core or the schematic.
+
+![S11 at the RF pin at each corner](plots/s11.png) ![LNA noise figure at each corner](plots/nf.png)
+
+![Conversion gain against LO frequency at each corner](plots/gain.png) ![Two-tone baseband spectrum at tt](plots/twotone.png)
+
+![Start-up after EN at tt](plots/startup.png)
+
+The two-tone spectrum is the differential baseband over the same 100 ns window that the intercept is read from. The tones sit at 50 and 70 MHz and the third-order products at 30 and 90 MHz, and the product at 20 MHz is second order. In the start-up plot node X first rises to VDD, because the bleed charges it while the LO pins are still low and the switches are off.
+
+## Layout
+
+![Drawn core rf_core](plots/rf_core.png)
+
+The drawn core is 178.2 by 197.1 um. It holds the LNA's capacitors on the left, one column of devices with the LNA at the bottom and the mixer above it, a channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors on the right. `signoff run signoff/rf_core.toml` checks it against the kit's DRC deck and its schematic (LVS) and extracts it (capacitance only), and every RF figure above comes from that extraction. The picture is drawn by `tools/layout_png.py` from the GDS that `make layout` writes.
+
+<!-- layout: written by make datasheet (tools/datasheet.py) -->
+
+From `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24, the sign-off of the drawn core (signoff verdict OPEN).
+
+| check | status | signoff reports |
+|---|---|---|
+| drc rf_core | pass | no violation |
+| lvs rf_core | pass | 29 devices and 20 ports match |
+| pex rf_core | pass | 1396 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/rf_core.spice |
+| faults lo_gate_swap | pass | caught by lvs:rf_core: in the layout, port LOP also has 1 sg13_lv_nmos gate; in the layout, port LON lacks 1 sg13_lv_nmos gate |
+| area of rf_core | figure rf_core.area_um2 | 35126 um2 |
+
+<!-- end of layout -->
+
+## What is not checked here
+
+- The substrate-tie distance (LU.b) and the wide-line spacing rules (M1.e and the like) are left to the kit's KLayout deck, which the DRC of `signoff run signoff/rf_core.toml` runs on the drawn core. The project has no script of its own for them.
+- There are no ESD devices on any pin, and the pads are 150 fF capacitors.
+- The inductors are lumped models with a Q of 10 at 4 GHz outside the core. The kit has no inductor model, and none is drawn.
+- The bbamp and the bias block are simulated as schematics, with no wiring capacitance.
+- Noise in transient is not simulated, so no record carries noise, and the chain's noise figure is the model's estimate.
+- The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
+- The rows open in the run are listed under the electrical characteristics. The other open items of signoff/pending are these:
+
+<!-- open items: written by make datasheet (tools/datasheet.py) -->
+
+- `model`: the Python model (gain, noise estimate, IIP3, LO self-mixing offset, supply coupling) and its command bench, which takes block parameters from simulations at each corner, are not built yet
+- `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
+- `fault_model`: the second planted circuit fault, one that must move a figure of the model, comes with the model and is not built yet
+- `crossings_gain`: the crossings run (doc/crossings.md, extracted core) misses the 14 dB conversion-gain row where the resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, LO 4.5 GHz; the bbamp's rsil loads and the mixer's rppd loads both fall with the resistor corner, and it is not mended yet
+
+<!-- end of open items -->
+
+## Porting note
+
+HOOP ports the LNA and the mixer of *Design of Low Noise Amplifier and Mixer for Ultra-Wideband Application* (master's thesis, National Chiao Tung University, 2005). There the LNA of chapter 3 and the direct-conversion mixer of chapter 4 are two separate chips in 0.18 um CMOS, the LNA at 1.8 V (16.2 mW, section 3.3.2 and Table 3.1) and the mixer at 1.6 V (11.8 mW, section 4.3.4). The technique that HOOP keeps is the LNA's input match of section 3.2.1, where the shunt feedback resistor sets the input resistance at low frequency and the source inductor at resonance, so that both ends of the band sit near 50 ohm. Each change and its reason:
+
+| change | original | HOOP | reason |
+|---|---|---|---|
+| supply | 1.8 V for the LNA, 1.6 V for the mixer | one 1.2 V supply, 1.08 to 1.32 V | the tag's own supply, shared with its switching logic, and the rating of the sg13_lv devices. Supply rejection became a row of its own. |
+| devices | 0.18 um RF CMOS with on-chip inductors | sg13_lv transistors, rppd and rsil resistors, cap_cmim, lumped inductors with a Q of 10 | the kit of this chip. It has no inductor model. |
+| band and inductors | LNA from 0.1 to 10 GHz, Lg1 0.85 nH, Ls1 0.7 nH, Lg2 1.2 nH, Ls2 0.4 nH tuned to 10 GHz (section 3.2.2) | 3.1 to 4.8 GHz, Lg1 1.4 nH, Ls1 0.4 nH, Lg2 2.2 nH, Ls2 0.3 nH | the wake-up band alone. Lg1 moves the match down to the lower band edge, and Lg2 lifts the top of the band for the wider M2. |
+| current assist | resistor loads alone | a PMOS assist from VBL beside RD1 and RD2, about half of each stage's current, and M1 widened to 400 um | at 1.2 V a self-biased stage draws (VDD - VGS)/RD, which falls by a quarter at ss_hot and 1.08 V and takes about 4 dB of gain with it. The wider M1 (gm1 times 50 ohm near 3) holds the noise figure at ss_hot. |
+| header | no enable pin | PMOS header on the LNA rail, driven by ENB, and pull-downs and pull-ups on every bias | the specification makes enable a pin, and a self-biased stage has no current source to turn off |
+| second-stage gain cut | stage 2 drives the 50 ohm output (its S22 is matched) | AC load RLD with CLD at OUT, feedback RF2 kept | the wider M1 raised the LNA gain, and the mixer then set an intercept below the specification's limit. A lighter stage 2 also lifts stage 1's gain, which lowers the noise figure. |
+| mixer type | double-balanced Gilbert mixer for 3 to 8 GHz with a Chebyshev input match (section 4.2.1) | single-balanced mixer, driven through CC and RB from the on-chip LNA, with CIF across the loads | the LNA output is single-ended and on chip, so there is no 50 ohm input to match, and CIF removes the LO feedthrough that a single-balanced mixer leaves |
+| inductive peaking | an inductor between the transconductor and the switches (section 4.2.2) | none | with the bleed at most half of M3 and cascoded, node X stays small enough for the gain row, and the inductor stays the fallback |
+| bleed cascode | PMOS current source into the switching stage, switches at about 500 uA (section 4.2.3) | bleed of 1 mA, half of M3, cascoded by M6C, with both gates referred and decoupled to VDD | with the LO held, the on switch ties node X to a ground-referred level and the supply ripple lands across the bleed. The cascode also keeps the device on node X small. |
+| M3 degeneration | none described | RS of 40 ohm in rppd | linearity of M3 at the same mixer gain, and rppd holds its value at -40 C |
+| LO self-bias | bias voltages from pads (Vb1 and Vb2 in the photograph of section 4.3.1) | LO pins biased to VBLO through RLO from a replica of M3, RS and a switch, LO AC coupled | a fixed LO common mode pushes M3 out of saturation at ss_cold. Every bias comes from IREF on chip. |
+| AC-coupled bbamp | an op amp on the test board as the output buffer (section 4.3.2) | on-chip degenerated NMOS pair, AC coupled at 8 MHz and biased from a replica, rsil loads | with the LO held, a DC-coupled pair is steered to the edge of triode and the supply row would read better than the circuit is. The rsil loads rise with temperature against the transistors' loss of gain. |
+| pad | bond pads of the measured chips | a 150 fF pad model on RFIN, LOP and LON | the kit's bond pad cell has no capacitance, so the pad is modelled, and every RF figure carries it |
+| drawn core | two chips, the LNA and the mixer measured apart | LNA and mixer in one drawn cell, every RF figure on its extraction | the wire from the LNA to the mixer lies in the extraction, and OUT is a port so that the model reaches each block on the drawn core |
