@@ -65,6 +65,8 @@ The drawn core is 178.2 by 197.1 um (35,100 um2). From left to right it holds th
 
 The plots are written by `tools/plots.py` from the same run.
 
+The datasheet for the SoC team, with its porting note from the 0.18 um original, is [doc/datasheet.md](doc/datasheet.md), and `make datasheet` rewrites its tables and plots from a sign-off run.
+
 ## Pins
 
 | pin | direction | normal operation | EN low |
@@ -84,7 +86,8 @@ The figures in this table come from the extracted core, from the operating point
 - The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT).
-- The Python model, its intercept and agreement rows, and the datasheet are not built yet (`signoff/pending`).
+- The Python model and its intercept and agreement rows are not built yet (`signoff/pending`).
+- The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
 
 ## Getting started
 
@@ -112,7 +115,7 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
 | `tests/` | pytest cases; `tests/faults/` holds the planted faults (MA1's width in the circuit, M5's gate straps in the layout) |
-| `tools/` | bench times, plots, the results table above and the layout picture |
+| `tools/` | bench times, plots, the results table above, the datasheet's tables and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
 | `doc/design_review.rst`, `doc/design_notes.md` | review of the plan, and each design failure met with its fix |
 
