@@ -9,6 +9,9 @@ from hoop import MeasurementError
 SOURCE_OHMS = 50.0
 REFERENCE_KELVIN = 290.0
 
+# Less gain change than this over a sweep is no curvature but the numerical floor.
+CURVATURE_FLOOR = 1e-6
+
 
 def db(ratio):
     if ratio <= 0:
@@ -49,8 +52,9 @@ def sweep_intercept(amplitudes, outputs):
         basis = np.column_stack([basis, amplitudes ** 4])
     coefficients, *_ = np.linalg.lstsq(basis, gains, rcond=None)
     b1, b3 = coefficients[0], coefficients[1]
-    if b1 <= 0 or b3 == 0:
-        raise MeasurementError(f"sweep fit has b1 = {b1:.4g} and b3 = {b3:.4g}, no intercept")
+    if b1 <= 0 or abs(b3) * amplitudes[-1] ** 2 < CURVATURE_FLOOR * b1:
+        raise MeasurementError(
+            f"sweep fit has b1 = {b1:.4g} and b3 = {b3:.4g}, no curvature to give an intercept")
     return b1, math.sqrt(b1 / abs(b3))
 
 

@@ -198,7 +198,8 @@ def startup(folder, flo):
         raise MeasurementError("; ".join(problems))
 
 
-def twotone(folder, flo):
+def twotone_figures(folder, flo):
+    """Intercepts of a two-tone record, the chain's checked for settling, by figure name."""
     flo = _need_flo(flo)
     path = folder / "twotone_tran.txt"
     data = wrdata.read(path)
@@ -216,18 +217,26 @@ def twotone(folder, flo):
     at_out = intercept.intercept(time, pin, lna, tones, 0.0, intercept.LATE_START, what="OUT")
     at_if = intercept.intercept(time, pin, mixer, tones, flo, intercept.LATE_START,
                                 what="IFP-IFN")
+    figures = {
+        "iip3_dbm": chain.iip3_dbm,
+        "iip3_early_dbm": early.iip3_dbm,
+        "iip3_lna_dbm": at_out.iip3_dbm,
+        "iip3_if_dbm": at_if.iip3_dbm,
+        "pin_dbm": chain.pin_dbm,
+        "gain_db": chain.gain_db,
+        "gain_lna_db": at_out.gain_db,
+        "gain_if_db": at_if.gain_db,
+        "im3_dbc": chain.im3_dbc,
+    }
+    return figures, chain.im3_frequency
 
-    _show("iip3_dbm", chain.iip3_dbm)
-    _show("iip3_early_dbm", early.iip3_dbm)
-    _show("iip3_lna_dbm", at_out.iip3_dbm)
-    _show("iip3_if_dbm", at_if.iip3_dbm)
-    _show("pin_dbm", chain.pin_dbm)
-    _show("gain_db", chain.gain_db)
-    _show("gain_lna_db", at_out.gain_db)
-    _show("gain_if_db", at_if.gain_db)
-    _show("im3_dbc", chain.im3_dbc)
-    print(f"# larger third-order product at {chain.im3_frequency / 1e6:g} MHz")
-    intercept.check_settled(chain.iip3_dbm, early.iip3_dbm)
+
+def twotone(folder, flo):
+    figures, im3_frequency = twotone_figures(folder, flo)
+    for name, value in figures.items():
+        _show(name, value)
+    print(f"# larger third-order product at {im3_frequency / 1e6:g} MHz")
+    intercept.check_settled(figures["iip3_dbm"], figures["iip3_early_dbm"])
 
 
 BENCHES = {

@@ -60,9 +60,9 @@ class Figure:
 FIGURES = [
     Figure("model.gain_db", "conversion gain, model", "dB", "low"),
     Figure("model.layout_loss_db", "conversion gain lost in the drawn core, model", "dB", "high"),
-    Figure("model.twotone_iip3_dbm", "IIP3 of the chain, model at the two-tone bench's tones", "dBm", "low"),
-    Figure("model.iip3_error_db", "model IIP3 less the two-tone IIP3", "dB", "magnitude"),
-    Figure("twotone.iip3_lna_dbm", "IIP3 of the LNA at OUT, pin-referred, two-tone transient", "dBm", "low"),
+    Figure("model.iip3_lo_dbm", "IIP3 of the chain, model, at each LO frequency", "dBm", "low"),
+    Figure("model.lna_iip3_dbm", "IIP3 of the LNA alone, model from its sweep", "dBm", "low"),
+    Figure("model.twotone_lna_iip3_dbm", "IIP3 of the LNA at OUT, pin-referred, two-tone transient", "dBm", "low"),
     Figure("model.nf_estimate_db", "noise figure of the chain, estimate from .noise", "dB", "high"),
     Figure("model.offset_mean_mv", "baseband offset, mean of 50 draws, untrimmed", "mV", "magnitude"),
     Figure("model.offset_sigma_mv", "baseband offset, standard deviation of 50 draws", "mV", "high"),

@@ -101,9 +101,10 @@ class Plots:
         self.save(fig, axes, "gain.png", limit=14)
 
     def twotone(self):
-        folder = lo_runs(self.spec, "twotone", "tt").get(TWOTONE_LO)
+        # the model bench keeps the two-tone record of each run at an LO frequency
+        folder = lo_runs(self.spec, "model", "tt").get(TWOTONE_LO)
         if folder is None:
-            raise MeasurementError(f"{self.spec / 'twotone'}: no run at tt with the LO at {TWOTONE_LO:g} Hz")
+            raise MeasurementError(f"{self.spec / 'model'}: no run at tt with the LO at {TWOTONE_LO:g} Hz")
         path = folder / "twotone_tran.txt"
         data = wrdata.read(path, require=["v(bbp)", "v(bbn)"])
         baseband = data["v(bbp)"] - data["v(bbn)"]

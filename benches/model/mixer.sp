@@ -50,9 +50,10 @@ let i_switch = (2 * v(vdd) - v(ifp) - v(ifn)) / r_rl
 let v_if_cm = (v(ifp) + v(ifn)) / 2
 print r_rs r_rl i_m3 i_switch v_if_cm
 
-* 10 ns of settling and one IF period, at the step of the supply bench
+* 3 ns of settling and one IF period, at the step of the supply bench. The run without RF
+* takes the LO's own settling out of the tones, so the RF alone must settle.
 save v(out) v(s3) v(ifp) v(ifn)
-tran 10p 30n 9.9n 10p
+tran 10p 23n 2.9n 10p
 wrdata mixer_tran.txt v(out) v(s3) v(ifp) v(ifn)
 .endc
 .end

@@ -94,27 +94,38 @@ def flattened():
     return "\n".join(lines)
 
 
+def _as_subcircuit(text):
+    """xschem writes a leaf netlisted on its own as a top level, with its .subckt lines commented."""
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"^\*\*\.(subckt|ends)\b", line, re.IGNORECASE):
+            line = line[2:]
+        if line.strip().lower() != ".end":
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def schematic_netlist(netlist, folder):
     """signoff's cells with rf_core swapped for its schematic, for the layout's gain loss."""
     missing = [str(path) for path in SCHEMATIC_CORE if not path.is_file()]
     if missing:
         raise MeasurementError(f"schematic netlists not found (run make): {', '.join(missing)}")
     _, others = _subcircuit(netlist.read_text(), "rf_core")
-    parts = [others] + [_without_includes(path.read_text()) for path in SCHEMATIC_CORE]
+    parts = [others] + [_as_subcircuit(_without_includes(path.read_text())) for path in SCHEMATIC_CORE]
     path = folder / "cells_schematic.spice"
     path.write_text("\n".join(parts) + "\n")
     return path
 
 
 def body(deck):
-    """A deck of benches/model without its title line."""
+    """A deck of benches/model (or a path) without its title line or its includes."""
     path = DECKS / deck
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{path}: no title line")
-    return "\n".join(lines[1:])
+    return _without_includes("\n".join(lines[1:]))
 
 
 def with_parameters(deck_text, params):

@@ -86,7 +86,6 @@ The figures in this table come from the extracted core, from the operating point
 - The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT).
-- The Python model and its intercept and agreement rows are not built yet (`signoff/pending`).
 - The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
 
 ## Getting started
@@ -128,7 +127,7 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
 | convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
 | supply | convgain transient, then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
-| twotone | transient with tones at flo + 50 MHz and flo + 70 MHz, -40 dBm each, coherent FFT over 100 ns from 260 ns, checked against the window from 210 ns | IIP3 of the chain, the LNA (at OUT) and the mixer output (IFP-IFN), all referred to the pin |
+| model | command bench (`python3 -m hoop.modelbench`): each block alone (the LNA from the pin to OUT and the mixer from OUT to IFP-IFN on the extracted core, the bbamp on its schematic), small-signal gains and single-tone sweeps with a polynomial fit, then the model; beside it the chain's conversion-gain transient and the two-tone transient of `benches/model/twotone.sp` (tones at flo + 50 and flo + 70 MHz, -40 dBm each, 100 ns from 260 ns, checked against the window from 210 ns) | model gain and its error, model intercept (lowest of the three LO frequencies) and its error against the two-tone transient, the two-tone intercept, layout gain loss, noise figure estimate, offset, supply coupling |
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
