@@ -4,79 +4,139 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=ENB}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=VBL}
-C {ipin.sym} -200 160 0 0 {name=p5 lab=RFI}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=S1}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=D1}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=L2}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=S2}
-C {opin.sym} -200 360 0 0 {name=p10 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MH l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1_0 lab=VDDL}
-C {lab_pin.sym} -20 0 0 0 {name=l1_1 lab=ENB}
-C {lab_pin.sym} 20 -30 0 1 {name=l1_2 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l1_3 lab=VDD}
-T {header, 25 mV drop at the 4.8 mA that RD1 and RD2 draw} 40 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDL model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l2_0 lab=VDDL}
-C {lab_pin.sym} 520 30 0 1 {name=l2_1 lab=VSS}
-T {4 pF LNA rail decoupling} 560 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CIN model=cap_cmim w=5.774e-05 l=5.774e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 1 {name=l3_0 lab=RFI}
-C {lab_pin.sym} 1040 30 0 1 {name=l3_1 lab=G1}
-T {5 pF input DC block, 8 ohm at 4 GHz} 1080 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M1 l=0.13u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 1 {name=l4_0 lab=D1}
-C {lab_pin.sym} 1540 0 0 0 {name=l4_1 lab=G1}
-C {lab_pin.sym} 1580 30 0 1 {name=l4_2 lab=S1}
-C {lab_pin.sym} 1580 0 0 1 {name=l4_3 lab=VSS}
-T {gm1 near 60 mS at 5 mA, so gm1 x 50 ohm is 3 (at 240u it was 52 mS)} 1600 45 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RF1 w=4e-06 l=7.74e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 230 0 1 {name=l5_0 lab=D1}
-C {lab_pin.sym} 0 290 0 1 {name=l5_1 lab=G1}
-T {520 ohm sets Rin near 50 ohm with gm1, and the self-bias. Large for its noise (NF 6.2 dB at ss_hot with 280 ohm)} 40 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=RD1 w=4e-06 l=2.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 230 0 1 {name=l6_0 lab=VDDL}
-C {lab_pin.sym} 520 290 0 1 {name=l6_1 lab=D1}
-T {210 ohm half of the stage current} 560 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MA1 l=0.26u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 1 {name=l7_0 lab=D1}
-C {lab_pin.sym} 1020 260 0 0 {name=l7_1 lab=VBL}
-C {lab_pin.sym} 1060 230 0 1 {name=l7_2 lab=VDD}
-C {lab_pin.sym} 1060 260 0 1 {name=l7_3 lab=VDD}
-T {assist, 60 x the VBL diode, 3 mA, holds gm1 and the noise figure at ss_hot} 1080 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 260 0 0 {name=CDC2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 230 0 1 {name=l8_0 lab=L2}
-C {lab_pin.sym} 1560 290 0 1 {name=l8_1 lab=G2}
-T {2 pF inter-stage DC block, each stage self-biases} 1600 305 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M2 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l9_0 lab=OUT}
-C {lab_pin.sym} -20 520 0 0 {name=l9_1 lab=G2}
-C {lab_pin.sym} 20 550 0 1 {name=l9_2 lab=S2}
-C {lab_pin.sym} 20 520 0 1 {name=l9_3 lab=VSS}
-T {3.9 mA stage, wide so that stage 2 adds little noise once its gain is cut} 40 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RF2 w=2e-06 l=4.36e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 490 0 1 {name=l10_0 lab=OUT}
-C {lab_pin.sym} 520 550 0 1 {name=l10_1 lab=G2}
-T {600 ohm shunt feedback, sets the self-bias and the gain flatness} 560 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 490 0 1 {name=l11_0 lab=VDDL}
-C {lab_pin.sym} 1040 550 0 1 {name=l11_1 lab=OUT}
-T {360 ohm two fifths of the stage current} 1080 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1560 520 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1560 490 0 1 {name=l12_0 lab=OUT}
-C {lab_pin.sym} 1560 550 0 1 {name=l12_1 lab=LD}
-T {80 ohm AC load, takes the excess gain out of stage 2 with no DC drop, LNA about 12.5 dB at tt} 1600 565 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CLD model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 750 0 1 {name=l13_0 lab=LD}
-C {lab_pin.sym} 0 810 0 1 {name=l13_1 lab=VSS}
-T {2 pF DC block of RLD, 20 ohm at 4 GHz} 40 825 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=MA2 l=0.26u w=90u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 810 0 1 {name=l14_0 lab=OUT}
-C {lab_pin.sym} 500 780 0 0 {name=l14_1 lab=VBL}
-C {lab_pin.sym} 540 750 0 1 {name=l14_2 lab=VDD}
-C {lab_pin.sym} 540 780 0 1 {name=l14_3 lab=VDD}
-T {assist, 45 x the VBL diode, 2.25 mA} 560 825 0 0 0.18 0.18 {}
+L 3 -160 -1060 1820 -1060 {}
+L 3 1820 -1060 1820 620 {}
+L 3 1820 620 -160 620 {}
+L 3 -160 620 -160 -1060 {}
+T {lna: two-stage LNA with resistive shunt feedback and inductive source degeneration} -100 -1010 0 0 0.5 0.5 {}
+T {Lg1, Ls1, Lg2 and Ls2 are lumped models in hoop_rx, outside this cell. The text beside each device gives the reason for its size.} -100 -950 0 0 0.25 0.25 {}
+T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from a .op of hoop_rx set up as the convgain bench sets it
+(EN high, LO pins at their bias, no RF). Stage 1 draws 5.63 mA and stage 2 3.69 mA. Voltage gain from the RFIN pin
+to OUT is 13.7 dB at 4 GHz in .ac.
+EN low: ENB at VDD turns MH off, VDDL, D1 and OUT fall to 27 mV, VBL goes to VDD and the assists are off.
+Every device then leaks a few nA.} -100 380 0 0 0.25 0.25 {layer=10}
+N 0 -800 1340 -800 {}
+N 0 300 1580 300 {}
+N 160 -640 1580 -640 {}
+N 40 -720 120 -720 {}
+N 160 -800 160 -750 {}
+N 160 -720 160 -750 {}
+N 160 -690 160 -640 {}
+N 1580 -640 1580 -590 {}
+N 1580 -530 1580 300 {}
+N 40 -60 130 -60 {}
+N 130 0 400 0 {}
+N 280 -130 280 0 {}
+N 280 -190 280 -240 {}
+N 280 -240 440 -240 {}
+N 440 -640 440 -610 {}
+N 440 -550 440 -30 {}
+N 40 -480 560 -480 {}
+N 600 -510 600 -800 {}
+N 600 -480 600 -510 {}
+N 600 -450 600 -400 {}
+N 600 -400 440 -400 {}
+N 440 -300 700 -300 {}
+N 440 30 440 120 {}
+N 440 120 380 120 {}
+N 440 0 460 0 {}
+N 460 0 460 300 {}
+N 800 -60 880 -60 {}
+N 880 0 1140 0 {}
+N 1020 -130 1020 0 {}
+N 1020 -190 1020 -240 {}
+N 1020 -240 1180 -240 {}
+N 1180 -640 1180 -610 {}
+N 1180 -550 1180 -30 {}
+N 1260 -480 1300 -480 {}
+N 1340 -510 1340 -800 {}
+N 1340 -480 1340 -510 {}
+N 1340 -450 1340 -400 {}
+N 1340 -400 1180 -400 {}
+N 1180 -300 1480 -300 {}
+N 1340 -300 1340 -230 {}
+N 1340 -170 1340 -110 {}
+N 1340 -50 1340 300 {}
+N 1180 30 1180 120 {}
+N 1180 120 1120 120 {}
+N 1180 0 1200 0 {}
+N 1200 0 1200 300 {}
+C {iopin.sym} 0 -800 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 300 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 40 -720 0 0 {name=p3 lab=ENB}
+C {ipin.sym} 40 -480 0 0 {name=p4 lab=VBL}
+C {ipin.sym} 40 -60 0 0 {name=p5 lab=RFI}
+C {iopin.sym} 380 120 0 1 {name=p6 lab=S1}
+C {iopin.sym} 700 -300 0 0 {name=p7 lab=D1}
+C {iopin.sym} 800 -60 0 1 {name=p8 lab=L2}
+C {iopin.sym} 1120 120 0 1 {name=p9 lab=S2}
+C {opin.sym} 1480 -300 0 0 {name=p10 lab=OUT}
+C {lab_pin.sym} 1580 -640 0 1 {name=l1 lab=VDDL}
+C {lab_pin.sym} 1260 -480 0 0 {name=l2 lab=VBL}
+T {VDDL 1.143 V} 700 -670 0 0 0.2 0.2 {layer=10}
+T {VBL 0.424 V} 80 -510 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -720 0 0 {name=MH l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MH  rail header, off while ENB is high.
+160u keeps the drop small at the 4.4 mA
+of RD1 and RD2.} 270 -780 0 0 0.18 0.18 {}
+T {4.40 mA} 170 -680 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/cap_cmim.sym} 1580 -560 0 0 {name=CDL model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
+T {CDL  4 pF, decouples
+the LNA rail} 1600 -500 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 130 -30 0 0 {name=CIN model=cap_cmim w=5.774e-05 l=5.774e-05 m=1 spiceprefix=X}
+T {CIN  5 pF input DC block,
+8 ohm at 4 GHz} 40 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 280 -160 0 0 {name=RF1 w=4e-06 l=7.74e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=520}
+T {RF1  sets Rin near 50 ohm with gm1,
+and the self-bias. Large for its
+noise (280 ohm gave NF 6.2 dB
+at ss_hot).} 40 -330 0 0 0.18 0.18 {}
+T {G1 0.553 V} 300 -30 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M1 l=0.13u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M1  80 fingers for gm1 near 60 mS,
+so that gm1 x 50 ohm is 3
+(240u gave 52 mS).} 500 40 0 0 0.18 0.18 {}
+T {5.63 mA} 450 -110 0 0 0.2 0.2 {layer=10}
+T {S1 6 mV} 330 140 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/rppd.sym} 440 -580 0 0 {name=RD1 w=4e-06 l=2.97e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=210}
+T {RD1  half of the
+stage current} 330 -600 0 0 0.18 0.18 {}
+T {2.81 mA} 370 -540 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -480 0 0 {name=MA1 l=0.26u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MA1  current assist, 60 x
+the VBL diode. Holds gm1 and
+the noise figure at ss_hot.} 700 -530 0 0 0.18 0.18 {}
+T {2.82 mA} 610 -440 0 0 0.2 0.2 {layer=10}
+T {D1 0.553 V} 560 -330 0 0 0.2 0.2 {layer=10}
+T {Lg2, 2.2 nH,
+outside} 700 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 -30 0 0 {name=CDC2 model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+T {CDC2  2 pF inter-stage DC
+block, so that each stage
+self-biases} 800 40 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1020 -160 0 0 {name=RF2 w=2e-06 l=4.36e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=600}
+T {RF2  shunt feedback, sets
+the self-bias and the
+gain flatness} 860 -330 0 0 0.18 0.18 {}
+T {G2 0.572 V} 1040 -30 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=M2 l=0.13u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M2  wide, so that stage 2 adds
+little noise once its gain is cut} 1240 40 0 0 0.18 0.18 {}
+T {3.69 mA} 1190 -110 0 0 0.2 0.2 {layer=10}
+T {S2 3 mV} 1070 140 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/rppd.sym} 1180 -580 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=360}
+T {RD2  two fifths of
+the stage current} 1060 -600 0 0 0.18 0.18 {}
+T {1.58 mA} 1110 -540 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -480 0 0 {name=MA2 l=0.26u w=90u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MA2  current assist,
+45 x the VBL diode} 1440 -530 0 0 0.18 0.18 {}
+T {2.11 mA} 1350 -440 0 0 0.2 0.2 {layer=10}
+T {OUT 0.572 V} 1380 -330 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/rppd.sym} 1340 -200 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 value=80}
+T {RLD  AC load, takes the
+excess gain out of stage 2
+with no DC drop} 1480 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1340 -80 0 0 {name=CLD model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+T {CLD  2 pF DC block
+of RLD, 20 ohm at 4 GHz} 1480 -100 0 0 0.18 0.18 {}

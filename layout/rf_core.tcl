@@ -1,7 +1,7 @@
 # HOOP drawn core rf_core: the LNA and the mixer, drawn from the kit's device generators.
 # Run from an empty folder: magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc rf_core.tcl
 
-# Device table, sizes as in design/cells.py.
+# Device table, sizes as in design/lna.sch and design/mixer.sch.
 # MOS: total width (um), fingers, length (um), units it is split into
 # Resistors: ohms, width (um), units in parallel. Capacitors: pF.
 set mos {

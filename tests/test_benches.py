@@ -71,15 +71,19 @@ def copy_sizes(text):
     return found
 
 
-def design_sizes():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("cells", ROOT / "design" / "cells.py")
-    cells = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(cells)
+def schematic(cell):
+    return (ROOT / "design" / f"{cell}.sch").read_text()
+
+
+def design_sizes(read=schematic):
+    """{instance: (model, w, l)} of the copied devices, from the device lines of their schematics."""
     sizes = {}
     for instance, (cell, name) in COPIES.items():
-        device = next(device for device in cells.CELLS[cell]()[1] if device.name == name)
-        sizes[instance] = (device.kind, device.values["w"], device.values["l"])
+        match = re.search(rf"^C {{sg13g2_pr/\w+\.sym}} .*{{name={name} (.*)}}$", read(cell), re.MULTILINE)
+        if not match:
+            raise ValueError(f"no {name} in design/{cell}.sch")
+        attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+        sizes[instance] = (attributes["model"], float(attributes["w"]), float(attributes["l"]))
     return sizes
 
 
@@ -97,3 +101,10 @@ def test_convgain_copy_drift_is_caught():
     text = (ROOT / "benches" / "convgain.sp").read_text().replace("XRLREF rlref 0 0 rppd w=2e-06", "XRLREF rlref 0 0 rppd w=4e-06")
     assert copy_sizes(text)["XRLREF"][1] == pytest.approx(4e-6)
     assert copy_sizes(text)["XRLREF"][1] != pytest.approx(design_sizes()["XRLREF"][1], rel=1e-3)
+
+
+def test_copied_device_missing_from_the_schematic():
+    mixer = (ROOT / "design" / "mixer.sch").read_text()
+    assert design_sizes(lambda cell: mixer)["XRSREF"] == ("rppd", pytest.approx(8e-6), pytest.approx(0.96e-6))
+    with pytest.raises(ValueError, match="no RS"):
+        design_sizes(lambda cell: mixer.replace("name=RS ", "name=RSX "))

@@ -75,7 +75,7 @@ The core `rf_core` is drawn by `layout/rf_core.tcl` (`make layout`), which place
 | DRC M2.b (Metal2 space 0.21 um), 124 hits in M6 | at l = 0.5 um with `conn_gates 1`, full-length source and drain vias end 0.15 um from the joined gate bar | devices longer than 0.3 um take 90 % via coverage (`viasrc`, `viadrn`), and the straps shrink with it |
 | DRC M2.b, 42 hits in the switching pair's dummies | Metal2 drops from each strip through the gate bar left notches beside the gate contacts | one Metal2 plate joins a dummy's strips and gate bar down to its guard-ring strap |
 
-The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from `design/cells.py` and divides. A size change is one edit there, and positions follow from the generated cells' abutment boxes.
+The generators' `w` is the width of one finger, so the table in the script holds each device's total width and finger count from the leaf schematics and divides. A size change is one edit there and one in the schematic, and positions follow from the generated cells' abutment boxes.
 
 The extraction names inner nets of the core `xmix_x` and the like, and a probe through `hoop_rx` (`v(xdut.xcore.xmix.x)`) is not found on it. Node X and M3's source S3 are therefore ports of the mixer and of `rf_core`, and every bench reads them as `v(xdut.x)` and `v(xdut.s3)`.
 
