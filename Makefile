@@ -1,5 +1,6 @@
 # HOOP: build the leaf-cell netlists, run the tests and the sign-off.
 #   make            netlists of the four leaf cells into build/xschem
+#   make schematics pictures of the leaf schematics into doc/schematics
 #   make test       pytest cases of the measurement code
 #   make convgain   conversion-gain bench at the typical corner
 #   make signoff    every check of signoff/hoop.toml
@@ -13,6 +14,7 @@ VENV := .venv/installed
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SCHEMATICS := $(CELLS:%=doc/schematics/%.svg)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all schematics layout test convgain signoff crossings crossing-runs datasheet clean
@@ -31,6 +33,17 @@ build/xschem/%.spice: design/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@grep -qiE '^\**\.subckt $* ' $@ || { echo "$@: no .subckt $* in the netlist" >&2; rm -f $@; exit 1; }
+
+# doc/schematics/CELL.svg is generated from design/CELL.sch by `make schematics` and committed
+# for the datasheet. The light colour scheme prints on white.
+schematics: $(SCHEMATICS)
+
+doc/schematics/%.svg: design/%.sch
+	@test -f $(XSCHEMRC) || { echo "$(XSCHEMRC) not found" >&2; exit 1; }
+	@mkdir -p doc/schematics $(HOME)/.xschem
+	xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg --plotfile $@ $<
+	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
+	sed -i '1a <!-- generated from design/$*.sch by make schematics -->' $@
 
 # Magic reads .mag files left in its folder, so every run starts from an empty one.
 layout: build/layout/rf_core.gds
