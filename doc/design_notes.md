@@ -96,3 +96,16 @@ The planted power fault (a slipped zero in MA1's width) used to patch the schema
 ## Conversion gain short at the crossings with best-case resistors
 
 `make crossings` on the extracted core (doc/crossings.md, commit 291f8ab) meets every row except conversion gain at the three crossings whose resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, all at LO 4.5 GHz, against 14 dB. The gain of the mixer and of the bbamp is set by their load resistors (RL in rppd, RB1 and RB2 in rsil), and all of them are low at that corner while the transistors are slow or hot. It is not mended yet, and the case is listed in `signoff/pending` as `crossings_gain`.
+
+## Leaf schematics redrawn by hand
+
+The four leaf schematics used to be typed out by a script, with every device joined to the others by labels alone, which made them hard to read. They are now drawn by hand with wires, and the script is gone. A wire drawn one grid step off can join or split a net without any complaint from xschem, so we netlisted the generated schematics of commit 99e3f08 and the drawn ones with the Makefile's xschem command and compared the two netlists of each cell with a short script (not kept). The comparison covered the subcircuit's ports and their order, every device's model and parameters (w, l, ng, m, b) and the net on each of its pins. Net names were mapped from the old netlist to the new one along the device pins, and the mapping had to be one to one. All four cells match.
+
+| cell | devices | inner nets that xschem now numbers |
+|---|---|---|
+| lna | 14 | G1, G2, LD |
+| mixer | 15 | G3, Y |
+| bbamp | 14 | GP, GN, SP, SN, SR |
+| bias | 32 | VBPD, VC, VBMD, SM, XR, SX |
+
+These nets used to be named by their labels and are now carried by wires alone. VDDL keeps its name through a supply label. No bench probes them, and `signoff run signoff/rf_core.toml --only drc,lvs` still passes on the drawn core. Each resistor shows its value in a `value` attribute, because the kit's symbol computes it with `expr_eng`, which this xschem prints unevaluated. The netlist does not use that attribute, and tests/test_schematics.py holds each value to within 1 % of its w and l.
