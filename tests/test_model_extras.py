@@ -1,9 +1,16 @@
 import math
 
+import numpy as np
 import pytest
 
 from hoop import MeasurementError, model
-from hoop.modelbench import supply
+from hoop.modelbench import noise, running, supply
+from hoop.noise import BOLTZMANN, T0
+
+F_LO = 4.0e9
+F_IF = 50e6
+F_RF = F_LO + F_IF
+SOURCE = 4 * BOLTZMANN * T0 * 50
 
 
 # supply paths
@@ -77,3 +84,76 @@ def test_split_without_a_bleed_fails():
 def test_missing_supply_record(tmp_path):
     with pytest.raises(MeasurementError, match="not found"):
         supply.baseband(tmp_path / "supply_lo_high_loads.txt")
+
+
+# noise figure
+
+def test_friis_worked_by_hand():
+    # 3 dB and 10 dB gain, then 10 dB: F = 2 + 9 / 10
+    assert model.friis_nf_db([(10 * math.log10(2), 10.0), (10.0, 0.0)]) == pytest.approx(10 * math.log10(2.9))
+
+
+def held_noise(lo_high, lo_low):
+    """Noise at OUT and at the IF with an LNA of F = 2 and 10 dB, the mixer adding the given powers."""
+    lna = math.sqrt(SOURCE)
+    at_out = {state: (lna, lna * math.sqrt(10)) for state in noise.STATES}
+    at_if = {"lo_high": (math.sqrt(SOURCE + lo_high), 1e-9), "lo_low": (math.sqrt(SOURCE + lo_low), 1e-9)}
+    return at_out, at_if
+
+
+def test_friis_over_the_blocks():
+    # The mixer adds 0.9 x 8/pi^2 of the source noise referred to the pin, averaged over unequal
+    # states, so its double-sideband F is 1 + 0.9 x 10. The bbamp's F is 2 and the mixer's
+    # gain of 10 dB makes its Friis gain 2 x 10 x 50/1000 = 1, so the total is 2 + 0.9 + 0.1.
+    mean_added = 0.9 * 8 / math.pi ** 2 * SOURCE
+    bbamp = math.sqrt(4 * BOLTZMANN * T0 * 1000)
+    for added in ((0.5 * mean_added, 1.5 * mean_added), (1.5 * mean_added, 0.5 * mean_added)):
+        result = noise.figures(*held_noise(*added), bbamp, 10.0)
+        assert result["nf_lna_db"] == pytest.approx(10 * math.log10(2))
+        assert result["gain_lna_db"] == pytest.approx(10.0)
+        assert result["nf_mixer_dsb_db"] == pytest.approx(10.0)
+        assert result["nf_bbamp_db"] == pytest.approx(10 * math.log10(2))
+        assert result["nf_estimate_db"] == pytest.approx(10 * math.log10(3.0))
+        assert result["share_lna_pct"] == pytest.approx(50.0)
+        assert result["share_mixer_pct"] == pytest.approx(45.0)
+        assert result["share_bbamp_pct"] == pytest.approx(5.0)
+        held = {state: 10 * math.log10(1 + 10 * power / SOURCE) for state, power in zip(noise.STATES, added)}
+        assert result["nf_mixer_held_lo_high_db"] == pytest.approx(held["lo_high"])
+        assert result["nf_mixer_held_lo_low_db"] == pytest.approx(held["lo_low"])
+
+
+def test_mixer_that_adds_no_noise_fails():
+    at_out, at_if = held_noise(SOURCE, -0.1 * SOURCE)
+    with pytest.raises(MeasurementError, match="adds none"):
+        noise.figures(at_out, at_if, 1e-9, 10.0)
+
+
+def test_noise_needs_both_states():
+    at_out, at_if = held_noise(SOURCE, SOURCE)
+    del at_if["lo_low"]
+    with pytest.raises(MeasurementError, match="lo_low"):
+        noise.figures(at_out, at_if, 1e-9, 10.0)
+
+
+def test_missing_noise_record(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        noise.density(tmp_path / "noise_lo_high_if.txt")
+
+
+# LO running
+
+def uniform_time(stop, step):
+    return np.arange(0, stop + step / 2, step)
+
+
+def test_running_readings():
+    time = uniform_time(30e-9, 2e-12)
+    out = 0.016 * np.sin(2 * np.pi * F_RF * time + 0.3) + 0.0004 * np.cos(2 * np.pi * F_LO * time)
+    # an IF settling 0.5 mV over the window, and the LO at twice the tone, as the extracted core shows
+    difference = (0.004 + 0.5e-3 * (time - 20e-9) / 20e-9 + 0.032 * np.sin(2 * np.pi * F_IF * time + 1.0)
+                  + 0.07 * np.sin(2 * np.pi * F_LO * time) + 0.01 * np.cos(4 * np.pi * F_LO * time))
+    result = running.readings(time, out, 1 + difference / 2, 1 - difference / 2, F_LO)
+    assert result["conversion_gain_db"] == pytest.approx(20 * math.log10(2.0), abs=0.005)
+    assert result["leakage_v"] == pytest.approx(0.0004, rel=0.01)
+    assert result["if_dc_v"] == pytest.approx(0.004, abs=1e-5)
+    assert model.self_mixing_offset(result["leakage_v"], result["conversion_gain_db"]) == pytest.approx(0.0008, rel=0.01)
