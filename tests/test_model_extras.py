@@ -110,13 +110,14 @@ def test_friis_over_the_blocks():
     for added in ((0.5 * mean_added, 1.5 * mean_added), (1.5 * mean_added, 0.5 * mean_added)):
         result = noise.figures(*held_noise(*added), bbamp, 10.0)
         assert result["nf_lna_db"] == pytest.approx(10 * math.log10(2))
-        assert result["gain_lna_db"] == pytest.approx(10.0)
+        assert result["friis_gain_lna_db"] == pytest.approx(10.0)
+        assert result["friis_gain_mixer_db"] == pytest.approx(0.0)
         assert result["nf_mixer_dsb_db"] == pytest.approx(10.0)
         assert result["nf_bbamp_db"] == pytest.approx(10 * math.log10(2))
         assert result["nf_estimate_db"] == pytest.approx(10 * math.log10(3.0))
-        assert result["share_lna_pct"] == pytest.approx(50.0)
-        assert result["share_mixer_pct"] == pytest.approx(45.0)
-        assert result["share_bbamp_pct"] == pytest.approx(5.0)
+        assert result["nf_share_lna_pct"] == pytest.approx(50.0)
+        assert result["nf_share_mixer_pct"] == pytest.approx(45.0)
+        assert result["nf_share_bbamp_pct"] == pytest.approx(5.0)
         held = {state: 10 * math.log10(1 + 10 * power / SOURCE) for state, power in zip(noise.STATES, added)}
         assert result["nf_mixer_held_lo_high_db"] == pytest.approx(held["lo_high"])
         assert result["nf_mixer_held_lo_low_db"] == pytest.approx(held["lo_low"])

@@ -80,14 +80,15 @@ def figures(at_out, at_if, bbamp_inoise, mixer_gain_db):
     shares = [lna - 1, (mixer - 1) / lna_gain, (bbamp - 1) / (lna_gain * mixer_power_gain)]
     return {
         "nf_lna_db": stages[0][0],
-        "gain_lna_db": stages[0][1],
+        "friis_gain_lna_db": stages[0][1],
         **{f"nf_mixer_held_{state}_db": 10 * math.log10(held[state]) for state in STATES},
         "nf_mixer_dsb_db": stages[1][0],
-        "gain_mixer_db": mixer_gain_db,
+        "nf_mixer_conversion_db": mixer_gain_db,
+        "friis_gain_mixer_db": stages[1][1],
         "nf_bbamp_db": stages[2][0],
-        "share_lna_pct": 100 * shares[0] / (total - 1),
-        "share_mixer_pct": 100 * shares[1] / (total - 1),
-        "share_bbamp_pct": 100 * shares[2] / (total - 1),
+        "nf_share_lna_pct": 100 * shares[0] / (total - 1),
+        "nf_share_mixer_pct": 100 * shares[1] / (total - 1),
+        "nf_share_bbamp_pct": 100 * shares[2] / (total - 1),
         "nf_estimate_db": 10 * math.log10(total),
     }
 
