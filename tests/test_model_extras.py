@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hoop import MeasurementError, model
-from hoop.modelbench import noise, running, supply
+from hoop.modelbench import noise, offset, running, supply
 from hoop.noise import BOLTZMANN, T0
 
 F_LO = 4.0e9
@@ -158,3 +158,80 @@ def test_running_readings():
     assert result["leakage_v"] == pytest.approx(0.0004, rel=0.01)
     assert result["if_dc_v"] == pytest.approx(0.004, abs=1e-5)
     assert model.self_mixing_offset(result["leakage_v"], result["conversion_gain_db"]) == pytest.approx(0.0008, rel=0.01)
+
+
+# offset
+
+def test_mean_and_sigma_of_known_draws():
+    mean, sigma = offset.statistics([1.0, 2.0, 3.0, 6.0])
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(math.sqrt(14 / 3))
+    with pytest.raises(MeasurementError, match="no standard deviation"):
+        offset.statistics([1.0])
+    with pytest.raises(MeasurementError, match="not a number"):
+        offset.statistics([1.0, math.nan])
+
+
+HEADER = """* run at ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.include /kit/models/sg13g2_bondpad.lib
+.option seed=1 
+.temp 105
+.param vdd=1.08
+"""
+
+
+def test_mismatch_header():
+    lines = offset.mismatch_header(HEADER, 17).splitlines()
+    assert lines == [
+        "* run at ss, 1.08 V, 105 C, res wcs, cap wcs, hbt wcs",
+        ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch",
+        ".lib /kit/models/cornerMOShv.lib mos_ss_mismatch",
+        ".lib /kit/models/cornerRES.lib res_wcs_mismatch",
+        ".lib /kit/models/cornerCAP.lib cap_wcs_mismatch",
+        ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch",
+        ".lib /kit/models/cornerDIO.lib dio_ss",
+        ".include /kit/models/sg13g2_bondpad.lib",
+        ".option seed=17",
+        ".temp 105",
+        ".param vdd=1.08",
+    ]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace(".lib /kit/models/cornerRES.lib res_wcs\n", ""), "cornerRES.lib 0 times"),
+    (lambda text: text.replace("mos_ss\n.lib /kit/models/cornerMOShv", "mos_ss_mismatch\n.lib /kit/models/cornerMOShv"),
+     "not a mos_ corner section"),
+    (lambda text: text.replace("hbt_wcs", "res_wcs"), "not a hbt_ corner section"),
+    (lambda text: text.replace(".option seed=1 \n", ""), "seed line 0 times"),
+    (lambda text: text + ".option seed=2\n", "seed line 2 times"),
+    (lambda text: text + ".lib /kit/models/cornerCAP.lib cap_typ\n", "cornerCAP.lib 2 times"),
+])
+
+
+def test_garbled_header_fails(garble, message):
+    with pytest.raises(MeasurementError, match=message):
+        offset.mismatch_header(garble(HEADER), 3)
+
+
+def test_if_level_over_whole_lo_periods(tmp_path):
+    time = uniform_time(5e-9, 10e-12)
+    ripple = 0.05 * np.sin(2 * np.pi * F_LO * time) + 0.01 * np.cos(4 * np.pi * F_LO * time)
+    ifp = 1.0 + 0.002 + ripple
+    ifn = 1.0 - 0.001 - ripple
+    rows = "\n".join(f" {t:.12e} {p:.12e} {n:.12e}" for t, p, n in zip(time, ifp, ifn))
+    path = tmp_path / "offset_tran.txt"
+    path.write_text(" time v(ifp) v(ifn)\n" + rows + "\n")
+    assert offset.if_level(path, F_LO) == pytest.approx(0.003, abs=2e-6)
+    with pytest.raises(MeasurementError, match="periods"):
+        offset.if_level(path, F_LO, window=2.1e-9)
+
+
+def test_missing_offset_record(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        offset.if_level(tmp_path / "offset_tran.txt", F_LO)
