@@ -85,6 +85,35 @@ The first extraction of the repaired core read 11.1 dB of conversion gain at ss_
 
 The extracted record also showed the conversion gain still moving at 40 ns. A 200 ns copy at ss_hot and 4.5 GHz read 16.9 dB over 10 to 30 ns, 15.7 dB over 20 to 40 ns and 16.2 dB from 100 ns on. The cause is the baseband offset of LO self-mixing, which appears when the LO starts and decays through the bbamp's 8 MHz coupling, and which leaks into the tone's bin over one IF period. The conversion gain now fits the IF tone together with an offset and a slope, and the same record reads 16.28, 16.19 and 16.18 dB over those windows.
 
+## Offset readings of the model bench
+
+The model bench reads the untrimmed offset over seeds 1 to 50 at tt and ss_hot with the LO at 4 GHz. Each draw is an operating point for the baseband and a 5 ns transient with the LO running for the IF, whose level is the mean of IFP-IFN over 3 to 5 ns (eight LO periods). A 20 ps step reads the IF within 4 uV of a 10 ps step in three quarters of the time, and a draw took 9 to 11 s on the extracted core with other runs sharing the machine.
+
+The baseband can't be read from such a short transient. When the LO starts, the IF's DC steps up, the bbamp's coupling passes the step on, and it decays with the 8 MHz corner. To see how far the short readings lie from the settled ones, we ran seed 1 once at each corner for 200 ns (`benches/model/offset_draw.sp` with tstop = 200 ns, outside CI, not kept).
+
+| seed 1 | tt | ss_hot |
+|---|---|---|
+| baseband, .op | 1.28 mV | 1.35 mV |
+| baseband, mean over 3 to 5 ns | 2.34 mV | 4.69 mV |
+| baseband, mean over 198 to 200 ns | 1.20 mV | 1.24 mV |
+| IF, mean over 3 to 5 ns | 6.92 mV | 7.71 mV |
+| IF, mean over 198 to 200 ns | 7.76 mV | 8.55 mV |
+
+The short transient's baseband lies 1.1 mV (tt) and 3.5 mV (ss_hot) above the settled level, so the bench takes the .op, which lies 0.08 and 0.12 mV above it. We take that remainder to be the LO at the bbamp's gates (about 80 mV of it at the IF at tt) rectified by the pair, but no run has confirmed it. The IF's step settles within 4 ns, and a slower tail then adds 0.85 mV at both corners over about 100 ns, so the IF figures read that much low. The cause of the tail has not been looked into.
+
+Over the 50 draws the bench reads:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| baseband offset, mean and sigma | -0.13 and 3.02 mV | -0.18 and 3.35 mV |
+| IF offset over 3 to 5 ns, mean and sigma | 3.35 and 4.82 mV | 4.19 and 4.80 mV |
+| IF offset without mismatch, 10 to 30 ns | 4.33 mV | 5.11 mV |
+| LO at OUT, peak | 0.22 mV | 0.25 mV |
+| conversion gain from OUT to IFP-IFN in the chain | 3.64 dB | 2.66 dB |
+| model's self-mixing share at the IF | 0.34 mV | 0.34 mV |
+
+The model's share, the LO at OUT times the conversion gain, is less than a tenth of the IF's DC without mismatch, so most of the LO must reach the mixer some other way. The extraction couples the two LO lines unevenly, with 9.2 fF from LON and 1.9 fF from LOP to node X, and 10.0 fF from LOP to IFN against 1.4 fF from LON to IFP. We take that to be the likely route, though it has not been checked. None of the IF's DC reaches the baseband in steady state, because the bbamp is AC coupled.
+
 ## Benches too slow on the extraction
 
 The extracted core simulates finger by finger, about ten times as many devices as the schematic. The start-up bench took 16.5 minutes at tt at a 10 ps step, and reads the same figures (572 ns, no residual swing) in 4.5 minutes at 50 ps, so its step is now 50 ps. One supply run took 36 s at 5 ps and 24 s at 10 ps, with conversion gain within 0.02 dB, so that bench runs at 10 ps. The two-tone bench takes about 5 minutes a run there.
