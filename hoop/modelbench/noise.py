@@ -115,6 +115,6 @@ def estimate(corner, mixer_gain_db=None):
 
     for name, value in results.items():
         _show(name, value)
-    print(f"# estimate at {(corner.flo + running.IF_FREQUENCY) / 1e9:g} GHz, mixer held in each LO state "
-          "and taken double-sideband; ngspice has no periodic noise analysis")
+    print(f"# estimate at {(corner.flo + running.IF_FREQUENCY) / 1e9:g} GHz, the mixer held in each LO state "
+          "and taken double-sideband, because ngspice has no periodic noise analysis")
     return results

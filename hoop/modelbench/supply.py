@@ -30,7 +30,7 @@ def _show(name, value):
 
 
 def split_supplies(text, cells=("rf_core", "mixer")):
-    """The cells with the mixer's loads on vdd_loads and its bleed on vdd_bleed; also both counts.
+    """The cells with the mixer's loads on vdd_loads and its bleed on vdd_bleed, and how many of each.
 
     The loads are every rppd between VDD and IFP or IFN, the bleed every PMOS whose gate is
     VBP or VBPC (M6 and M6C, bulk included). Both nets are global, so that a deck drives them
@@ -168,6 +168,6 @@ def coupling(corner):
         _show(f"supply_{name}_db", results[f"supply_{name}_db"])
         _show(f"supply_{name}_deg", results[f"supply_{name}_deg"])
     _show("supply_rest_db", results["supply_rest_db"])
-    print(f"# paths with {model_state}; rest is the chain of the same deck less the paths")
+    print(f"# paths with {model_state}, rest is the chain of the same deck less the paths")
     print(f"# {loads} load resistors and {bleed} bleed devices on their own supplies")
     return results
