@@ -13,7 +13,7 @@ VRF rfemf 0 dc 0 sin(0 {arf} {flo + fif})
 RRF rfemf rfin 50
 
 * LO drivers idle behind 50 ohm and the DC blocks
-* Without the LO the record needs whole periods of the RF tone alone, about 7 ns (twindow).
+* Without the LO the record needs whole periods of the RF tone alone, about 7 ns.
 VLOP lopemf 0 0
 VLON lonemf 0 0
 RLOP lopemf lopc 50

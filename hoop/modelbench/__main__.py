@@ -4,9 +4,14 @@ import sys
 import tomllib
 
 from hoop import MeasurementError, model
-from hoop.modelbench import blocks, spice
+from hoop.modelbench import blocks, noise, offset, spice, supply
 
 LIMITS = spice.ROOT / "signoff" / "hoop.limits.toml"
+
+# The mismatch draws of the offset run at the typical corner and at the worst one, ss_hot with
+# the LO at 4 GHz, in the runs of the gain rows there.
+OFFSET_CORNERS = ("tt", "ss_hot")
+OFFSET_LO = 4e9
 
 
 def _show(name, value):
@@ -65,8 +70,7 @@ def lo_run(corner, flo):
     # the same two blocks on the schematic, at the mixer's gain point
     schematic = spice.schematic_netlist(corner.netlist, corner.folder)
     lna_schematic = blocks.lna_gain(corner, flo, netlist=schematic, tag="_schematic")
-    mixer_schematic = blocks.mixer(corner, flo, sweep=(blocks.MIXER_GAIN_POINT,),
-                                   netlist=schematic, tag="_schematic")
+    mixer_schematic = blocks.mixer(corner, flo, sweep=False, netlist=schematic, tag="_schematic")
     loss = (model.db(lna_schematic) + model.db(mixer_schematic.gain_at_point)
             - model.db(lna_gain) - model.db(mixer.gain_at_point))
     _show("layout_loss_db", loss)
@@ -78,6 +82,11 @@ def lo_run(corner, flo):
     _show("twotone_iip3_dbm", twotone["iip3_dbm"])
     _show("twotone_lna_iip3_dbm", twotone["iip3_lna_dbm"])
     _show("iip3_error_db", abs(iip3_dbm - twotone["iip3_dbm"]))
+
+    noise.estimate(corner, mixer_gain_db=model.db(mixer.gain))
+    supply.coupling(corner)
+    if corner.name in OFFSET_CORNERS and flo == OFFSET_LO:
+        offset.offset(corner)
 
 
 def main():

@@ -14,13 +14,13 @@ RF_WINDOW = 7e-9
 
 # EMF of the bench sources; the fits use the amplitudes measured at each block's input
 LNA_SWEEP = (0.02, 0.05, 0.08, 0.11)
-MIXER_SWEEP = (0.02, 0.05, 0.12, 0.2)
-MIXER_GAIN_POINT = 0.05
 BBAMP_SWEEP = (0.02, 0.1, 0.2, 0.3)
 
-# The largest mixer drive must stay below the level at which the switches clip, or the
-# fit no longer describes the small-signal curvature that a two-tone test sees.
-CLIP_MARGIN = 0.9
+# The mixer is probed with a small tone first. Its sweep then runs up to 0.6 of the level at
+# which the RF current equals the switch current, so that the fit holds the onset of clipping
+# wherever the switch current sits, and stops short of hard clipping.
+MIXER_PROBE = 0.02
+MIXER_SHARES = (0.15, 0.35, 0.6)
 
 
 @dataclass
@@ -60,8 +60,14 @@ def lna(corner, flo):
         time = wrdata.scale(data)
         inputs.append(spectrum.tone_amplitude(time, wrdata.vector(data, "v(rfin)"), frf, window))
         outputs.append(spectrum.tone_amplitude(time, wrdata.vector(data, "v(out)"), frf, window))
+    _sweep_line(f"LNA at LO {flo / 1e9:g} GHz", inputs, outputs)
     gain, amplitude = model.sweep_intercept(inputs, outputs)
     return Block(gain, amplitude)
+
+
+def _sweep_line(what, inputs, outputs):
+    points = ", ".join(f"{1e3 * a:.1f} mV {20 * math.log10(b / a):.3f} dB" for a, b in zip(inputs, outputs))
+    print(f"# {what}: {points}")
 
 
 def _tone(grid, samples, frequency):
@@ -70,14 +76,14 @@ def _tone(grid, samples, frequency):
 
 def _mixer_run(corner, flo, emf, netlist, tag):
     scalars = ["r_rs", "i_switch", "v_if_cm"]
-    data, values = spice.simulate(corner, f"mixer{tag}_{flo:.4g}_{emf:g}", "mixer.sp",
+    data, values = spice.simulate(corner, f"mixer{tag}_{flo:.4g}_{emf:.4g}", "mixer.sp",
                                   {"flo": flo, "aout": emf}, netlist=netlist,
                                   record="mixer_tran.txt", scalars=scalars)
     return data, values
 
 
 def _mixer_tones(data, reference, flo):
-    """RF at OUT, RF current in M3's source and IF tone, less the run without RF.
+    """RF at OUT, RF current in M3's source and IF tone, less the run with no RF.
 
     The LO alone leaves a decaying DC and LO residue at the IF and at S3. It does not
     depend on the RF drive, so subtracting the run with no RF takes it out of the tones.
@@ -98,32 +104,29 @@ def _mixer_tones(data, reference, flo):
             _tone(grid, less_reference("v(ifp)", "v(ifn)"), IF_FREQUENCY))
 
 
-def mixer(corner, flo, sweep=MIXER_SWEEP, netlist=None, tag=""):
+def mixer(corner, flo, sweep=True, netlist=None, tag=""):
     """The mixer's conversion gain from OUT to IFP-IFN, its intercept at OUT and its clipping level."""
-    if MIXER_GAIN_POINT not in sweep:
-        raise MeasurementError(f"the mixer sweep {sweep} lacks its gain point {MIXER_GAIN_POINT}")
     reference, values = _mixer_run(corner, flo, 0.0, netlist, tag)
-    inputs, currents, outputs = [], [], []
-    for emf in sweep:
-        data, _ = _mixer_run(corner, flo, emf, netlist, tag)
-        at_out, at_s3, at_if = _mixer_tones(data, reference, flo)
-        inputs.append(at_out)
-        currents.append(at_s3 / values["r_rs"])
-        outputs.append(at_if)
-
-    point = sweep.index(MIXER_GAIN_POINT)
-    gain_at_point = outputs[point] / inputs[point]
-    transconductance = currents[0] / inputs[0]
+    data, _ = _mixer_run(corner, flo, MIXER_PROBE, netlist, tag)
+    at_out, at_s3, at_if = _mixer_tones(data, reference, flo)
+    transconductance = at_s3 / values["r_rs"] / at_out
     clip = model.clip_amplitude(values["i_switch"], transconductance)
-    if len(sweep) < 3:
-        return Mixer(gain_at_point, math.nan, gain_at_point, clip, values["i_switch"], values["v_if_cm"])
+    probe_gain = at_if / at_out
+    if not sweep:
+        return Mixer(probe_gain, math.nan, probe_gain, clip, values["i_switch"], values["v_if_cm"])
 
-    if max(inputs) > CLIP_MARGIN * clip:
-        raise MeasurementError(
-            f"mixer sweep reaches {max(inputs) * 1e3:.3g} mV at OUT, beyond {CLIP_MARGIN:g} of "
-            f"the {clip * 1e3:.3g} mV where the switches clip at {values['i_switch'] * 1e3:.3g} mA")
-    gain, amplitude = model.sweep_intercept(inputs, outputs)
-    return Mixer(gain, amplitude, gain_at_point, clip, values["i_switch"], values["v_if_cm"])
+    # OUT sees the bench source through the LNA's output impedance
+    drive = at_out / MIXER_PROBE
+    inputs, outputs = [at_out], [at_if]
+    for share in MIXER_SHARES:
+        data, _ = _mixer_run(corner, flo, share * clip / drive, netlist, tag)
+        at_out, _, at_if = _mixer_tones(data, reference, flo)
+        inputs.append(at_out)
+        outputs.append(at_if)
+    _sweep_line(f"mixer at LO {flo / 1e9:g} GHz{tag}", inputs, outputs)
+    order = np.argsort(inputs)
+    gain, amplitude = model.sweep_intercept(np.take(inputs, order), np.take(outputs, order))
+    return Mixer(gain, amplitude, probe_gain, clip, values["i_switch"], values["v_if_cm"])
 
 
 def bbamp(corner, if_common_mode):
@@ -138,6 +141,7 @@ def bbamp(corner, if_common_mode):
         differential_out = wrdata.vector(data, "v(bbp)") - wrdata.vector(data, "v(bbn)")
         inputs.append(spectrum.tone_amplitude(time, differential_in, IF_FREQUENCY, IF_WINDOW))
         outputs.append(spectrum.tone_amplitude(time, differential_out, IF_FREQUENCY, IF_WINDOW))
+    _sweep_line("bbamp", inputs, outputs)
     gain, amplitude = model.sweep_intercept(inputs, outputs)
     return Block(gain, amplitude)
 

@@ -173,6 +173,11 @@ def simulate(corner, name, deck, params=None, flat=True, netlist=None, header=No
              record=None, scalars=()):
     """Write, run and read one deck: its wrdata record and its printed scalars."""
     log = run(write(corner, name, body(deck), params, flat, netlist, header))
-    data = wrdata.read(corner.folder / record) if record else None
+    data = None
+    if record:
+        # each run keeps its own record, since the decks write under one name
+        kept = corner.folder / f"{name}.txt"
+        (corner.folder / record).replace(kept)
+        data = wrdata.read(kept)
     values = wrdata.read_scalars(log, list(scalars)) if scalars else {}
     return data, values
