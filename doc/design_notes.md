@@ -85,6 +85,14 @@ The first extraction of the repaired core read 11.1 dB of conversion gain at ss_
 
 The extracted record also showed the conversion gain still moving at 40 ns. A 200 ns copy at ss_hot and 4.5 GHz read 16.9 dB over 10 to 30 ns, 15.7 dB over 20 to 40 ns and 16.2 dB from 100 ns on. The cause is the baseband offset of LO self-mixing, which appears when the LO starts and decays through the bbamp's 8 MHz coupling, and which leaks into the tone's bin over one IF period. The conversion gain now fits the IF tone together with an offset and a slope, and the same record reads 16.28, 16.19 and 16.18 dB over those windows.
 
+## Model intercept against the two-tone transient
+
+The model takes each block's intercept from a single-tone sweep at the block's input, fitted as gain = b1 + b3 A^2 + b5 A^4 and read as A = sqrt(b1 / |b3|). The first mixer sweep at tt and 4 GHz read its gain 0.2 dB lower at 8 mV than at 20 mV, which no compression explains. When the LO starts, it leaves a decaying DC and LO residue at the IF that leaks into the tone's bin over one IF period, and that residue is the same with or without RF. Each mixer sweep now subtracts a run without RF from the others, and the same points read 3.704, 3.683, 3.620 and 3.465 dB at 8, 21, 49 and 82 mV. Because of that subtraction the run can also be shorter, 3 ns of settling in place of 10, which moved the mixer's intercept from 522 to 498 mV.
+
+A sweep with the IF at 250 MHz (4 ns records) was tried to save time. Its fits moved between 0.54 and 0.99 V as points were left out, so the sweep stays at 50 MHz.
+
+At tt, the three blocks alone gave -12.45, -12.04 and -10.32 dBm at LO 3.5, 4.0 and 4.5 GHz, against -12.46, -11.88 and -11.19 dBm from the two-tone transient (hand runs of the bench's decks on the extraction of commit 10fa168's core, beside that commit's CI run). ss_hot, ss_cold and ff_cold agree within 0.5 dB at 3.5 and 4 GHz, and read 0.5 to 0.9 dB high at 4.5 GHz. Referred back through the LNA, the transient's mixer intercept at 4.5 GHz is about 0.52 V at OUT, while the sweep reads 0.64 to 0.72 V. A two-tone run of the mixer alone (tones 100 and 150 MHz above the LO, not kept) showed why. Its third-order products grow faster than the cube of the drive, from 20 to 40 mV per tone, and read intercepts of 0.55 to 0.69 V at the lower drive and 0.47 to 0.51 V at the higher. So the mixer is not a cubic near its clipping level, and a sweep and a two-tone test weigh its higher orders differently. The model's own row allows 1.5 dB, and the locked intercept row takes the lowest LO frequency, 3.5 GHz, where the two agree best.
+
 ## Offset readings of the model bench
 
 The model bench reads the untrimmed offset over seeds 1 to 50 at tt and ss_hot with the LO at 4 GHz. Each draw is an operating point for the baseband and a 5 ns transient with the LO running for the IF, whose level is the mean of IFP-IFN over 3 to 5 ns (eight LO periods). A 20 ps step reads the IF within 4 uV of a 10 ps step in three quarters of the time, and a draw took 9 to 11 s on the extracted core with other runs sharing the machine.
@@ -121,6 +129,10 @@ The extracted core simulates finger by finger, about ten times as many devices a
 ## The planted power fault
 
 The planted power fault (a slipped zero in MA1's width) used to patch the schematic alone. With `rf_core` simulated from its layout, that slip no longer reached the power bench, which read 13.82 mW in a patched copy (`signoff sim signoff/hoop.toml power --corner tt`). The patch now makes the same slip in the layout's device table too, and a patched copy read 29.39 mW on the first drawn core.
+
+## The planted model fault
+
+The second planted circuit fault must move a figure of the model until one of its rows fails, and the intercept row is the one whose runs are short. A slip in a resistor of the LNA's second stage was the first choice, but none we tried moved the model's intercept far enough (hand runs at 3.5 GHz on edited copies of the extraction, not kept). RF2 at 6000 ohm in place of 600 raised the LNA's gain by about 1 dB. RLD at 800 ohm in place of 80 raised it by 4.2 dB and took the model's intercept at tt from -12.45 to -15.20 dBm, and to -16.15 and -15.99 dBm at ss_cold and ff_cold, too close to the row to count as a catch. The layout's table gives resistors in ohms, so a slip in a resistor's width, such as RS ten times too wide, does not reach the extraction. The fault that stays (`tests/faults/bbamp_tail.patch`) enters the bbamp's tail devices at a tenth of their width. At ss_cold the bbamp's own intercept falls from 1.13 V to 0.26 V at its input, its gain from 2.0 to -8.9 dB, and the model's intercept, worked by hand from the block figures, to about -19.6 dBm.
 
 ## Conversion gain short at the crossings with best-case resistors
 
