@@ -84,7 +84,7 @@ def cascade_intercept(blocks):
 
 
 def power_dbm(amplitude, ohms=SOURCE_OHMS):
-    """Power of a sine of peak amplitude into ohms, in dBm, as the two-tone bench refers its pin."""
+    """Power of a sine of peak amplitude into ohms, in dBm, as the two-tone transient refers its pin."""
     if amplitude <= 0:
         raise MeasurementError(f"amplitude {amplitude:g} V has no power")
     return 10 * math.log10(amplitude ** 2 / (2 * ohms) / 1e-3)

@@ -32,6 +32,23 @@ def test_bench_times(tmp_path):
     assert "| noise | 2 | 4.0 | 6.0 | 8 |" in done.stdout
 
 
+def test_bench_times_of_a_command_bench(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cd x && python3 -m hoop.modelbench\n")
+    (folder / "command.log").write_text("iip3_dbm = -12\n")
+    start = 1_700_000_000
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (start + 300, start + 300))
+    done = run("tools/bench_times.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "| model | 1 | 300.0 | 300.0 | 300 |" in done.stdout
+    (folder / "command.log").unlink()
+    done = run("tools/bench_times.py", tmp_path)
+    assert done.returncode == 1
+    assert "no command.log" in done.stderr
+
+
 def test_bench_times_without_runs(tmp_path):
     done = run("tools/bench_times.py", tmp_path)
     assert done.returncode == 1

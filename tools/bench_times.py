@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wall time of each bench run of a signoff out folder, from its deck to the end of its post script."""
+"""Wall time of each bench run of a signoff out folder, from its deck or command to the end of its log."""
 
 import argparse
 import statistics
@@ -8,13 +8,13 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    end = folder / "post.log"
-    if not end.is_file():
-        end = folder / "run.log"
-    if not deck.is_file() or not end.is_file():
-        raise FileNotFoundError(f"{folder}: no run.sp with a run.log or post.log")
-    return (end.stat().st_mtime_ns - deck.stat().st_mtime_ns) / 1e9
+    # a deck's run, or a command bench's, whose command line is written as it starts
+    for start, ends in (("run.sp", ("post.log", "run.log")), ("command.log.cmd", ("command.log",))):
+        start = folder / start
+        end = next((folder / name for name in ends if (folder / name).is_file()), None)
+        if start.is_file() and end:
+            return (end.stat().st_mtime_ns - start.stat().st_mtime_ns) / 1e9
+    raise FileNotFoundError(f"{folder}: no run.sp with a run.log or post.log, and no command.log")
 
 
 def main(argv=None):

@@ -198,9 +198,12 @@ def folder_place(name, corners, path):
 
 
 def printed_figures(folder):
-    """{name: text} of the `name = value` lines of a run, the post script's over the deck's."""
+    """{name: text} of the `name = value` lines of a run, the post script's over the deck's.
+
+    A command bench (the model) prints into command.log.
+    """
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         if (folder / log).is_file():
             found |= {name: (text, folder / log) for name, text in PRINTED.findall((folder / log).read_text())}
     return found

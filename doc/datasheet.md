@@ -22,7 +22,7 @@ The chain is a two-stage LNA with resistive shunt feedback and inductive source 
  IREF, EN --> bias: enable inverter, IREF diode and mirrors, VBM and VBLO replicas --> ENB VBL VBM VBN VBP VBPC VBLO
 ```
 
-The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/mixer.svg), [bbamp](schematics/bbamp.svg) and [bias](schematics/bias.svg). The device table with the reason for each size is `design/cells.py`, and the top level with the pads and inductors is `design/hoop_rx.spice`.
+The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/mixer.svg), [bbamp](schematics/bbamp.svg) and [bias](schematics/bias.svg). Each schematic gives the reason for each size beside its device and the typical operating point beside its nodes. The top level with the pads and inductors is `design/hoop_rx.spice`.
 
 ## Operation
 

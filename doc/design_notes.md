@@ -132,7 +132,7 @@ The planted power fault (a slipped zero in MA1's width) used to patch the schema
 
 ## The planted model fault
 
-The second planted circuit fault must move a figure of the model until one of its rows fails, and the intercept row is the one whose runs are short. A slip in a resistor of the LNA's second stage was the first choice, but none we tried moved the model's intercept far enough (hand runs at 3.5 GHz on edited copies of the extraction, not kept). RF2 at 6000 ohm in place of 600 raised the LNA's gain by about 1 dB. RLD at 800 ohm in place of 80 raised it by 4.2 dB and took the model's intercept at tt from -12.45 to -15.20 dBm, and to -16.15 and -15.99 dBm at ss_cold and ff_cold, too close to the row to count as a catch. The layout's table gives resistors in ohms, so a slip in a resistor's width, such as RS ten times too wide, does not reach the extraction. The fault that stays (`tests/faults/bbamp_tail.patch`) enters the bbamp's tail devices at a tenth of their width. At ss_cold the bbamp's own intercept falls from 1.13 V to 0.26 V at its input, its gain from 2.0 to -8.9 dB, and the model's intercept, worked by hand from the block figures, to about -19.6 dBm.
+The second planted circuit fault must move a figure of the model until one of its rows fails, and the intercept row is the one whose runs are short. A slip in a resistor of the LNA's second stage was the first choice, but none we tried moved the model's intercept far enough (hand runs at 3.5 GHz on edited copies of the extraction, not kept). RF2 at 6000 ohm in place of 600 raised the LNA's gain by about 1 dB. RLD at 800 ohm in place of 80 raised it by 4.2 dB and took the model's intercept at tt from -12.45 to -15.20 dBm, and to -16.15 and -15.99 dBm at ss_cold and ff_cold, too close to the row to count as a catch. The layout's table gives resistors in ohms, so a slip in a resistor's width, such as RS ten times too wide, does not reach the extraction. The fault that stays (`tests/faults/bbamp_tail.patch`) enters the bbamp's tail devices at a tenth of their width. At ss_cold the bbamp's own intercept falls from 1.13 V to 0.26 V at its input, its gain from 2.0 to -8.9 dB, and the model's intercept at 3.5 GHz to -19.59 dBm (a hand run of the model bench's intercept on an edited copy of the ss_cold extraction).
 
 ## Conversion gain short at the crossings with best-case resistors
 
