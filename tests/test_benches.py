@@ -57,7 +57,8 @@ def test_stability_bench_drift_is_caught():
     assert differences(top, cut) == ["XLS2 not in the bench"]
 
 
-# The conversion-gain bench reads the mixer's currents through bench copies of RS and RL1.
+# The conversion-gain bench and the model's mixer deck read the mixer's currents through
+# bench copies of RS and RL1.
 COPIES = {"XRSREF": ("mixer", "RS"), "XRLREF": ("mixer", "RL1")}
 
 
@@ -87,10 +88,11 @@ def design_sizes(read=schematic):
     return sizes
 
 
-def test_convgain_copies_follow_the_mixer():
-    bench = copy_sizes((ROOT / "benches" / "convgain.sp").read_text())
+@pytest.mark.parametrize("deck", ["convgain.sp", "model/mixer.sp"])
+def test_bench_copies_follow_the_mixer(deck):
+    bench = copy_sizes((ROOT / "benches" / deck).read_text())
     for instance, (kind, width, length) in design_sizes().items():
-        assert instance in bench, f"{instance} not in the convgain bench"
+        assert instance in bench, f"{instance} not in benches/{deck}"
         model, bench_width, bench_length = bench[instance]
         assert model == kind
         assert bench_width == pytest.approx(width, rel=1e-3) and bench_length == pytest.approx(length, rel=1e-3), \

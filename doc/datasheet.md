@@ -222,7 +222,7 @@ From `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24, 
 
 ## Porting note
 
-HOOP ports the LNA and the mixer of *Design of Low Noise Amplifier and Mixer for Ultra-Wideband Application* (master's thesis, National Chiao Tung University, 2005). There the LNA of chapter 3 and the direct-conversion mixer of chapter 4 are two separate chips in 0.18 um CMOS, the LNA at 1.8 V (16.2 mW, section 3.3.2 and Table 3.1) and the mixer at 1.6 V (11.8 mW, section 4.3.4). The technique that HOOP keeps is the LNA's input match of section 3.2.1, where the shunt feedback resistor sets the input resistance at low frequency and the source inductor at resonance, so that both ends of the band sit near 50 ohm. Each change and its reason:
+HOOP ports the LNA and the mixer of *Design of Low Noise Amplifier and Mixer for Ultra-Wideband Application* (master's thesis in Chinese, cited by its title in translation, National Chiao Tung University, 2005). There the LNA of chapter 3 and the direct-conversion mixer of chapter 4 are two separate chips in 0.18 um CMOS, the LNA at 1.8 V (16.2 mW, section 3.3.2 and Table 3.1) and the mixer at 1.6 V (11.8 mW, section 4.3.4). The technique that HOOP keeps is the LNA's input match of section 3.2.1, where the shunt feedback resistor sets the input resistance at low frequency and the source inductor at resonance, so that both ends of the band sit near 50 ohm. Each change and its reason:
 
 | change | original | HOOP | reason |
 |---|---|---|---|
