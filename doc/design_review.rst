@@ -226,9 +226,10 @@ Cases of the review of the first whole circuit
      - blocks model_gain
      - OUT is a port, so the model bench can drive the LNA and the mixer
        apart on the extraction and print the layout's loss.
-     - The model bench, not built yet (``model`` in ``signoff/pending``).
-       The two-tone bench already prints the LNA and mixer gains on the
-       extraction.
+     - ``model_gain`` row. The model bench simulates the LNA from the pin
+       to OUT and the mixer from OUT to IFP-IFN on the extraction, and the
+       same two on the schematic, and prints the difference as
+       ``model.layout_loss_db``.
    * - C7
      - The noise figure at ss_hot had 0.44 dB left on the schematic, and
        the drawn M1 and its wiring add capacitance and resistance.

@@ -141,3 +141,11 @@ def test_missing_markers_fail(case):
     done, _ = generate(case)
     assert done.returncode == 1
     assert "needs one pair of corners markers" in done.stderr
+
+
+def test_transistor_figures_of_the_model_bench():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import datasheet
+    assert datasheet.origin("model.iip3_dbm", "extracted core") == "model"
+    assert datasheet.origin("model.twotone_iip3_dbm", "extracted core") == "extracted core"
+    assert datasheet.origin("convgain.gain_db", "schematic") == "schematic"

@@ -209,6 +209,19 @@ def printed_figures(folder):
     return found
 
 
+# The model bench runs the whole chain's transients beside the model, so these figures of
+# it come from the transistors.
+TRANSISTOR_FIGURES = {"model.twotone_iip3_dbm", "model.twotone_lna_iip3_dbm",
+                      "model.transistor_gain_db", "model.supply_gain_db"}
+
+
+def origin(figure, simulated):
+    """model, or what the run simulated, for one figure."""
+    if figure.startswith("model.") and figure not in TRANSISTOR_FIGURES:
+        return "model"
+    return simulated
+
+
 class Run:
     """One signoff out folder with its configuration."""
 
@@ -238,8 +251,7 @@ class Run:
             if record["row"] not in self.rows:
                 raise TableError(f"{path}: row {record['row']} is not in the limits")
             corner, place = csv_place(record["where"], self.vdd, path)
-            bench = self.rows[record["row"]]["figure"].partition(".")[0]
-            made_by = "model" if bench == "model" else NETLISTS.get(record["netlist"], self.short)
+            made_by = origin(self.rows[record["row"]]["figure"], NETLISTS.get(record["netlist"], self.short))
             records.setdefault(record["row"], []).append(Value(corner, place, record["value"], made_by))
         return records
 
@@ -267,7 +279,7 @@ class Run:
             if not math.isfinite(number):
                 raise TableError(f"{log}: {printed} is '{text}', not a number")
             corner, place = folder_place(folder.name, self.vdd, folder)
-            made_by = "model" if bench == "model" else self.short
+            made_by = origin(figure.figure, self.short)
             values.append(scaled(Value(corner, place, number, made_by), figure, self.vdd))
         return values
 

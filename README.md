@@ -22,7 +22,7 @@ The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC 
 
 <!-- results table: written by tools/results_table.py -->
 
-Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, from `signoff run signoff/hoop.toml` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, `.ci/run` on a clean clone of commit db26fe5, 2026-12-24 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -32,17 +32,18 @@ Figures from the extracted rf_core (capacitance only) with the bbamp and bias sc
 | gain_typical | at least 14 dB | 17.23 | - | - | - | met |
 | nf | at most 5.5 dB | 3.897 | 5.047 | 3.405 | 3.054 | met |
 | nf_stretch | at most 4 dB | 3.897 | - | - | - | stretch, met |
-| psr | at least 30 dB | 34.36 | **28.5** (unmet) | 35.32 | 40.63 | open, in signoff/pending |
-| iip3 | at least -16 dBm | - | - | - | - | open, in signoff/pending |
+| psr | at least 30 dB | 34.85 | **28.86** (unmet) | 35.67 | 41.28 | open, in signoff/pending |
+| iip3 | at least -16 dBm | -12.44 | -11.23 | -13.74 | -12.95 | met |
 | power | at most 16 mW | 15.46 | - | - | - | met |
-| model_gain | at most 1 dB | - | - | - | - | open, in signoff/pending |
+| model_gain | at most 1 dB | 0.08187 | 0.07808 | 0.06229 | 0.1495 | met |
 | stability | at least 1 | 5.688 | 5.853 | 5.618 | 5.675 | met |
 | startup | at most 1000 ns | 610 | 742 | 752 | 586 | met |
 | iip3_twotone | at least -16 dBm | -12.46 | -11.63 | -13.86 | -12.9 | met |
+| iip3_agreement | at most 1.5 dB | 0.801 | 0.92 | 0.8636 | 0.6275 | met |
 
 <!-- end of results table -->
 
-The iip3 and model_gain rows belong to the Python model, which is not built yet. The chain's intercept from the two-tone transient on the extracted core is the project's own row iip3_twotone. Supply rejection misses its row at ss_hot: 9 of the 600 runs (50 draws, three LO frequencies, four corners) read below 30 dB, the worst 28.5 dB. It stays in `signoff/pending` with its three recorded attempts (doc/design_notes.md). Power is a row at tt alone.
+The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept is the lowest of the three LO frequencies, always 3.5 GHz in this run. It lies within 0.42 dB of the two-tone transient at 3.5 and 4 GHz and reads 0.63 to 0.92 dB high at 4.5 GHz, where the mixer is not a cubic near its clipping level (doc/design_notes.md). The model's conversion gain lies within 0.15 dB of the transistors' at every corner and LO frequency. The same runs print the layout's gain loss (3.2 to 3.8 dB, LNA and mixer on the schematic against the extraction), the front end's noise figure as an estimate (7.7 to 13.2 dB by Friis over .noise of each block, the mixer held in each LO state) and the baseband offset over 50 draws at tt (mean 0.20 mV, sigma 3.64 mV) and ss_hot, untrimmed. Supply rejection misses its row at ss_hot: 14 of the 600 runs (50 draws, three LO frequencies, four corners) read below 30 dB, the worst 28.86 dB. It stays in `signoff/pending` with its three recorded attempts (doc/design_notes.md). Power is a row at tt alone.
 
 The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --corner C --schematic` at commit 291f8ab, whose circuit is the one of the CI run.
 
@@ -111,8 +112,10 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | `design/hoop_rx.spice` | hand-written top level with the pads and the lumped inductors (Q = 10 at 4 GHz) |
 | `design/rf_core.spice` | hand-written level of the drawn core, which places `lna` and `mixer` |
 | `layout/rf_core.tcl`, `layout/extblock.py` | Magic script that draws `rf_core` from the kit's generators, and the EXTBlock fix of its GDS (`make layout`) |
-| `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` |
+| `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` with a deck |
+| `benches/model/*.sp` | the model bench's decks: each block alone, the whole chain's conversion-gain and two-tone transients, noise, supply paths and the offset draw |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
+| `hoop/model.py`, `hoop/modelbench/` | the model's equations, and the model bench that runs the block decks and prints the model beside the transistors (`python -m hoop.modelbench`) |
 | `tests/` | pytest cases; `tests/faults/` holds the planted faults (MA1's width and the bbamp's tail width in the circuits, M5's gate straps in the layout) |
 | `tools/` | bench times, plots, the results table above, the datasheet's tables and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
@@ -132,18 +135,18 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck to the end of its post script, with the other runs sharing the cores). The whole `signoff run signoff/hoop.toml` took 3847 s and `.ci/run` 65 minutes, over the 30 minutes that CI aims at, because the extracted core simulates finger by finger and the supply row is 600 runs.
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). The whole `signoff run signoff/hoop.toml` took 4576 s and `.ci/run` 77 minutes, over the 30 minutes that CI aims at, because the extracted core simulates finger by finger, the supply row is 600 runs and the model bench runs the two-tone transient of the whole chain at every corner and LO frequency. The faults took 502 s of it, and both circuit faults and the layout fault were caught.
 
 | bench | runs | median s | longest s | sum s |
 |---|---|---|---|---|
-| convgain | 12 | 68.7 | 93.5 | 875 |
-| match | 4 | 1.9 | 2.7 | 8 |
-| noise | 4 | 1.5 | 1.9 | 6 |
-| power | 1 | 35.1 | 35.1 | 35 |
-| stability | 4 | 3.9 | 5.1 | 16 |
-| startup | 4 | 372.9 | 421.7 | 1532 |
-| supply | 600 | 32.3 | 56.3 | 19878 |
-| twotone | 12 | 570.2 | 595.5 | 6792 |
+| convgain | 12 | 76.3 | 95.1 | 951 |
+| match | 4 | 1.9 | 2.4 | 8 |
+| model | 16 | 663.8 | 1087.1 | 10650 |
+| noise | 4 | 1.6 | 1.9 | 6 |
+| power | 1 | 32.4 | 32.4 | 32 |
+| stability | 4 | 3.6 | 6.6 | 16 |
+| startup | 4 | 285.7 | 295.2 | 1146 |
+| supply | 600 | 27.8 | 55.2 | 17272 |
 
 The supply deck runs at a 10 ps step and the start-up deck at 50 ps to keep that time down (doc/design_notes.md). The planted power fault reruns the single-run power row, the planted bbamp fault reruns the model's intercept row (the model bench's runs without an LO frequency, which hold no transient of the whole chain), and the planted layout fault is caught by LVS.
 

@@ -96,7 +96,7 @@ Some definitions hold for every row. S11 is taken at the RF pin with the pad. Th
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24 (signoff verdict OPEN). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+Figures from the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24) (signoff verdict OPEN). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
 
 | parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
@@ -106,32 +106,31 @@ Figures from `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026
 | conversion gain at tt | gain_typical | at least 14 dB | 17.23 dB | 17.23 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
 | LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.897 dB | 5.047 dB | ss_hot | extracted core | noise | met |
 | LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.897 dB | 3.897 dB | tt | extracted core | noise | stretch, met |
-| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 34.36 dB | 28.5 dB | ss_hot, LO 4.5 GHz, draw 6 | extracted core | supply | missed, open (pending) |
-| IIP3 of the chain, model | iip3 | at least -16 dBm | not measured in this run | not measured in this run | - | - | model | not measured, open (pending) |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 34.85 dB | 28.86 dB | ss_hot, LO 4.5 GHz, draw 39 | extracted core | supply | missed, open (pending) |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.44 dBm | -13.74 dBm | ss_cold | model | model | met |
 | supply power, LO running | power | at most 16 mW | 15.46 mW | 15.46 mW | tt | extracted core | power | met |
-| model conversion gain less the transistors' | model_gain | at most 1 dB | not measured in this run | not measured in this run | - | - | model | not measured, open (pending) |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.08187 dB | 0.1495 dB | ff_cold, LO 3.5 GHz | model | model | met |
 | Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.688 | 5.618 | ss_cold | extracted core | stability | met |
 | start-up after EN | startup | at most 1000 ns | 610 ns | 752 ns | ss_cold | extracted core | startup | met |
-| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.46 dBm | -13.86 dBm | ss_cold, LO 3.5 GHz | extracted core | twotone | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.46 dBm | -13.86 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
+| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.801 dB | 0.92 dB | ss_hot, LO 4.5 GHz | model | model | met |
 | S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
-| conversion gain, model | `model.gain_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| IIP3 of the chain, model at the two-tone bench's tones | `model.twotone_iip3_dbm` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| model IIP3 less the two-tone IIP3 | `model.iip3_error_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `twotone.iip3_lna_dbm` | none | -8.812 dBm | -10.43 dBm | ss_cold, LO 3.5 GHz | extracted core | twotone | no limit |
-| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | not measured in this run | not measured in this run | - | - | model | no limit |
-| supply coupling to the baseband, model | `model.supply_coupling_db` | none | not measured in this run | not measured in this run | - | - | model | no limit |
+| conversion gain, model | `model.gain_db` | none | 17.47 dB | 16.21 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 3.552 dB | 3.821 dB | ss_hot, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.44 dBm | -13.74 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.091 dBm | -10.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.812 dBm | -10.43 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 10.15 dB | 13.21 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | 0.2044 mV | 0.2044 mV | tt, LO 4 GHz | model | model | no limit |
+| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | 3.644 mV | 4.089 mV | ss_hot, LO 4 GHz | model | model | no limit |
+| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | 0.3377 mV | 0.3388 mV | ss_hot, LO 4 GHz | model | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -22.82 dB | -16.11 dB | ss_hot, LO 3.5 GHz | model | model | no limit |
 | supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.39 mW | 20.12 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
 | supply current with EN low | `startup.off_vdd_na` | none | 33.76 nA | 222.4 nA | ss_hot | extracted core | startup | no limit |
 
 Rows on the pending list, each with its reason:
 
 - `hoop:spec:psr`: missed on the extracted core at ss_hot after three recorded attempts (design notes, supply rejection): the best, RB of 600 ohm with a 10 pF VBM and a 10 pF cascode gate, reads 32.2 dB without mismatch at ss_hot and 28.5 dB at its worst of 8 draws at 4.5 GHz; the README names the 50-draw figure of the CI run
-- `hoop:spec:iip3`: the model bench is not built yet, so there is no figure at any corner; the two-tone transient (row iip3_twotone) stands beside it
-- `hoop:spec:model_gain`: the model bench is not built yet, so there is no figure at any corner
 - `rf_core:spec:s11`: tool: signoff counts the row as unmeasured because the match bench also holds bbamp and bias, listed with layout = "" as the tool notes advise, and reports "bbamp, bias has no layout yet" although the row's cell rf_core is drawn; its own item s11/schematic simulates the extracted rf_core with the bbamp and bias schematics and stands in
 
 <!-- end of characteristics -->
@@ -140,21 +139,21 @@ Rows on the pending list, each with its reason:
 
 <!-- corners: written by make datasheet (tools/datasheet.py) -->
 
-Each cell is the worst over the LO frequencies and draws of that corner, from `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24. A dash is a corner at which the figure was not run.
+Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24). A dash is a corner at which the figure was not run.
 
 | quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
 |---|---|---|---|---|---|---|
 | VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
 | conversion gain, worst LO (dB) | 17.23 | 16 | 17.63 | 16.52 | extracted core | convgain |
-| conversion gain, model, worst LO (dB) | not measured | not measured | not measured | not measured | - | model |
-| IIP3, two-tone transient, worst LO (dBm) | -12.46 | -11.63 | -13.86 | -12.9 | extracted core | twotone |
-| IIP3, model (dBm) | not measured | not measured | not measured | not measured | - | model |
+| conversion gain, model, worst LO (dB) | 17.47 | 16.21 | 17.84 | 16.86 | model | model |
+| IIP3, two-tone transient, worst LO (dBm) | -12.46 | -11.63 | -13.86 | -12.9 | extracted core | model |
+| IIP3, model (dBm) | -12.44 | -11.23 | -13.74 | -12.95 | model | model |
 | LNA noise figure, worst in band (dB) | 3.897 | 5.047 | 3.405 | 3.054 | extracted core | noise |
-| chain noise figure, estimate (dB) | not measured | not measured | not measured | not measured | - | model |
-| supply rejection, worst draw (dB) | 34.36 | 28.5 | 35.32 | 40.63 | extracted core | supply |
-| offset, mean of 50 draws (mV) | not measured | not measured | not measured | not measured | - | model |
-| offset, standard deviation (mV) | not measured | not measured | not measured | not measured | - | model |
-| offset from LO self-mixing (mV) | not measured | not measured | not measured | not measured | - | model |
+| chain noise figure, estimate (dB) | 10.15 | 13.21 | 9.008 | 8.106 | model | model |
+| supply rejection, worst draw (dB) | 34.85 | 28.86 | 35.67 | 41.28 | extracted core | supply |
+| offset, mean of 50 draws (mV) | 0.2044 | 0.1134 | - | - | model | model |
+| offset, standard deviation (mV) | 3.644 | 4.089 | - | - | model | model |
+| offset from LO self-mixing (mV) | 0.3377 | 0.3388 | - | - | model | model |
 | power, LO running (mW) | 15.46 | - | - | - | extracted core | power |
 | power at the operating point (mW) | 15.39 | 11.46 | 10.88 | 20.12 | extracted core | convgain |
 | supply current, EN high (mA) | 12.83 | 10.61 | 10.08 | 15.24 | extracted core | convgain |
@@ -189,7 +188,7 @@ The drawn core is 178.2 by 197.1 um. It holds the LNA's capacitors on the left, 
 
 <!-- layout: written by make datasheet (tools/datasheet.py) -->
 
-From `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24, the sign-off of the drawn core (signoff verdict OPEN).
+From the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24), the sign-off of the drawn core (signoff verdict OPEN).
 
 | check | status | signoff reports |
 |---|---|---|
@@ -213,10 +212,9 @@ From `signoff run` in `.ci/run` on a clean clone of commit 10fa168, 2026-12-24, 
 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
-- `model`: the Python model (gain, noise estimate, IIP3, LO self-mixing offset, supply coupling) and its command bench, which takes block parameters from simulations at each corner, are not built yet
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `fault_model`: the second planted circuit fault, one that must move a figure of the model, comes with the model and is not built yet
 - `crossings_gain`: the crossings run (doc/crossings.md, extracted core) misses the 14 dB conversion-gain row where the resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, LO 4.5 GHz; the bbamp's rsil loads and the mixer's rppd loads both fall with the resistor corner, and it is not mended yet
+- `offset_goal`: tool: a [[goal]] takes only the figures of rows (spec.NAME), and signoff reports "this run measured no figure" for a bench figure such as model.offset_mean_mv, so the baseband offset, which has no limit and so no row, can't be a recorded goal; the model bench prints its mean and sigma over 50 draws at tt and ss_hot in its log, and the datasheet quotes them
 
 <!-- end of open items -->
 

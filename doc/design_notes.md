@@ -109,12 +109,12 @@ The baseband can't be read from such a short transient. When the LO starts, the 
 
 The short transient's baseband lies 1.1 mV (tt) and 3.5 mV (ss_hot) above the settled level, so the bench takes the .op, which lies 0.08 and 0.12 mV above it. We take that remainder to be the LO at the bbamp's gates (about 80 mV of it at the IF at tt) rectified by the pair, but no run has confirmed it. The IF's step settles within 4 ns, and a slower tail then adds 0.85 mV at both corners over about 100 ns, so the IF figures read that much low. The cause of the tail has not been looked into.
 
-Over the 50 draws the bench reads:
+Over the 50 draws, the CI run of commit db26fe5 (`.ci/run` on a clean clone, extracted core) read:
 
 | figure | tt | ss_hot |
 |---|---|---|
-| baseband offset, mean and sigma | -0.13 and 3.02 mV | -0.18 and 3.35 mV |
-| IF offset over 3 to 5 ns, mean and sigma | 3.35 and 4.82 mV | 4.19 and 4.80 mV |
+| baseband offset, mean and sigma | 0.20 and 3.64 mV | 0.11 and 4.09 mV |
+| IF offset over 3 to 5 ns, mean and sigma | 3.31 and 4.82 mV | 4.17 and 4.79 mV |
 | IF offset without mismatch, 10 to 30 ns | 4.33 mV | 5.11 mV |
 | LO at OUT, peak | 0.22 mV | 0.25 mV |
 | conversion gain from OUT to IFP-IFN in the chain | 3.64 dB | 2.66 dB |
