@@ -11,7 +11,7 @@ XLG1 p1 rfi hoop_inductor l=1.4n
 XLS1 s1 0 hoop_inductor l=0.4n
 XLG2 d1 l2 hoop_inductor l=2.2n
 XLS2 s2 0 hoop_inductor l=0.3n
-XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn x s3 rf_core
+XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn x s3 y rf_core
 XPLOP lop1 0 hoop_pad
 XPLON lon1 0 hoop_pad
 XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo bias

@@ -26,7 +26,9 @@ N 420 30 420 170 {}
 N 420 0 440 0 {}
 N 440 0 440 60 {}
 N 420 100 630 100 {}
+N 340 100 420 100 {}
 N 690 100 900 100 {}
+N 900 100 980 100 {}
 N 0 200 380 200 {}
 N 420 200 420 230 {}
 N 420 230 420 400 {}
@@ -62,9 +64,11 @@ C {ipin.sym} 560 -60 0 0 {name=p4 lab=INN}
 C {ipin.sym} 0 200 0 0 {name=p5 lab=VBN}
 C {opin.sym} 980 -400 0 0 {name=p6 lab=OUTP}
 C {opin.sym} 500 -400 0 0 {name=p7 lab=OUTN}
+C {iopin.sym} 340 100 0 1 {name=p9 lab=SP}
+C {iopin.sym} 980 100 0 0 {name=p10 lab=SN}
 C {lab_pin.sym} 280 -180 0 0 {name=l1 lab=VBG}
 C {lab_pin.sym} 740 -180 0 0 {name=l2 lab=VBG}
-C {lab_pin.sym} 1280 -420 0 1 {name=l3 lab=VBG}
+C {iopin.sym} 1280 -420 0 0 {name=p8 lab=VBG}
 C {lab_pin.sym} 440 60 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} 920 60 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} 820 200 0 0 {name=l6 lab=VBN}

@@ -25,6 +25,7 @@ N 700 -420 700 -450 {}
 N 700 -450 700 -480 {}
 N 700 -390 700 -290 {}
 N 700 -260 720 -260 {}
+N 700 -340 640 -340 {}
 N 720 -260 720 -210 {}
 N 700 -230 700 0 {}
 N 520 -420 660 -420 {}
@@ -73,6 +74,7 @@ C {opin.sym} 1500 -640 0 0 {name=p10 lab=IFP}
 C {opin.sym} 1500 -580 0 0 {name=p11 lab=IFN}
 C {iopin.sym} 520 60 0 0 {name=p12 lab=X}
 C {iopin.sym} 620 245 0 1 {name=p13 lab=S3}
+C {iopin.sym} 640 -340 0 1 {name=p14 lab=Y}
 C {lab_pin.sym} 700 -480 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 720 -210 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 520 -420 0 0 {name=l3 lab=VBP}

@@ -41,7 +41,7 @@ set tracks {
     S1 2  D1 1  ENB 0.6  VBL 0.6  S2 1  VBM 0.6  S3 1  X 0.6  LOP 0.6  LON 0.6  VBLO 0.6  Y 0.6
     OUT 1  G3 0.6  VBP 0.6  VBPC 0.6  IFP 0.6  IFN 0.6  VDD 3
 }
-set ports {VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN X S3}
+set ports {VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN X S3 Y}
 
 # Spacing between device rows and between channel tracks (um)
 set row_gap 2.0

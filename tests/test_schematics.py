@@ -10,8 +10,8 @@ DESIGN = Path(__file__).resolve().parent.parent / "design"
 # ports in the order design/rf_core.spice and design/hoop_rx.spice place them, and device counts
 CELLS = {
     "lna": ("VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT", 14),
-    "mixer": ("VDD VSS RF LOP LON VBM VBP VBPC VBLO IFP IFN X S3", 15),
-    "bbamp": ("VDD VSS INP INN VBN OUTP OUTN", 14),
+    "mixer": ("VDD VSS RF LOP LON VBM VBP VBPC VBLO IFP IFN X S3 Y", 15),
+    "bbamp": ("VDD VSS INP INN VBN OUTP OUTN SP SN VBG", 14),
     "bias": ("VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO", 32),
 }
 
