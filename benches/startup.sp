@@ -28,7 +28,7 @@ CBBN bbn 0 1p
 
 .save i(vdd) v(vdd) v(rfin) v(lop) v(lon) v(bbp) v(bbn) v(iref) v(en)
 + v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm) v(xdut.vbl)
-+ v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn)
++ v(xdut.vbn) v(xdut.vbt) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn)
 .options reltol=1e-4
 .control
 set wr_singlescale
@@ -53,7 +53,7 @@ print off_rfin_v off_lop_v off_lon_v off_bbp_v off_bbn_v off_iref_v off_en_v off
 * extracted core took 16 minutes a corner and read the same figures.
 tran 50p 1820n 0 50p
 wrdata startup_tran.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
-+ v(xdut.vbl) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
++ v(xdut.vbl) v(xdut.vbn) v(xdut.vbt) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_enable = @ven[pwl][2]
 print t_enable
 
@@ -64,7 +64,7 @@ alter @ven[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @iref[pwl] = [ 0 0 20n 0 520n 50u ]
 tran 50p 1820n 0 50p
 wrdata startup_ramp.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
-+ v(xdut.vbl) v(xdut.vbn) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
++ v(xdut.vbl) v(xdut.vbn) v(xdut.vbt) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_ramp_end = @vdd[pwl][4]
 print t_ramp_end
 .endc

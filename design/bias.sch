@@ -4,286 +4,351 @@ K {}
 V {}
 S {}
 E {}
-L 3 -160 -960 3400 -960 {}
-L 3 3400 -960 3400 760 {}
-L 3 3400 760 -160 760 {}
-L 3 -160 760 -160 -960 {}
-T {bias: enable inverter, IREF mirror tree and the VBM and VBLO replicas} -100 -910 0 0 0.5 0.5 {}
-T {Every NMOS bias is a diode referred to VSS, every PMOS bias a diode referred to VDD and decoupled to VDD. The text beside each device gives the reason for its size.} -100 -850 0 0 0.25 0.25 {}
-T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from a .op of hoop_rx set up as the convgain bench sets it (EN high, LO pins at their bias, no RF), with 50 uA into IREF.
-MNC and MPX run below saturation at this point (VDS of 0.16 V and VSD of 0.10 V), so their branches carry 38 uA and 250 uA in place of 50 uA and 400 uA.
-EN low: ENB rises to VDD, MSH sinks IREF (IREF and VBN at 17 mV), MUP, MUL and MUC pull VBP, VBL and VBPC to VDD, and MDM and MDX pull VBM and VBLO to VSS.
-Every branch is then off.} -100 530 0 0 0.25 0.25 {layer=10}
-N 0 -700 2900 -700 {}
-N 0 400 3160 400 {}
-N 220 -210 220 -700 {}
-N 220 -180 220 -210 {}
-N 220 -150 220 -90 {}
-N 220 -120 300 -120 {}
-N 220 -60 220 -30 {}
-N 220 -30 220 0 {}
-N 180 -180 140 -180 {}
-N 180 -60 140 -60 {}
-N 140 -180 140 -60 {}
-N 0 -120 140 -120 {}
-N 0 100 560 100 {}
-N 280 220 280 100 {}
-N 280 250 280 280 {}
-N 280 280 280 400 {}
-N 200 250 240 250 {}
-N 440 100 440 220 {}
-N 440 250 440 280 {}
-N 440 280 440 400 {}
-N 400 250 380 250 {}
-N 380 250 380 180 {}
-N 380 180 440 180 {}
-N 560 40 560 20 {}
-N 560 20 760 20 {}
-N 660 20 660 220 {}
-N 660 280 660 400 {}
-N 900 -590 900 -700 {}
-N 900 -560 900 -590 {}
-N 860 -560 840 -560 {}
-N 840 -560 840 -500 {}
-N 840 -500 900 -500 {}
-N 900 -530 900 170 {}
-N 900 200 900 230 {}
-N 900 230 900 400 {}
-N 820 200 860 200 {}
-N 900 -420 950 -420 {}
-N 1010 -420 1200 -420 {}
-N 1060 -470 1060 -420 {}
-N 1060 -530 1060 -700 {}
-N 1140 -590 1140 -700 {}
-N 1140 -560 1140 -590 {}
-N 1140 -530 1140 -420 {}
-N 1080 -560 1100 -560 {}
-N 1300 -590 1300 -700 {}
-N 1300 -560 1300 -590 {}
-N 1260 -560 1240 -560 {}
-N 1240 -560 1240 -500 {}
-N 1240 -500 1300 -500 {}
-N 1300 -530 1300 170 {}
-N 1300 200 1300 230 {}
-N 1300 230 1300 400 {}
-N 1220 200 1260 200 {}
-N 1440 -590 1440 -700 {}
-N 1440 -560 1440 -590 {}
-N 1440 -530 1440 -420 {}
-N 1380 -560 1400 -560 {}
-N 1300 -420 1640 -420 {}
-N 1560 -510 1560 -700 {}
-N 1560 -450 1560 -420 {}
-N 1780 -700 1780 -650 {}
-N 1780 -590 1780 -530 {}
-N 1780 -500 1800 -500 {}
-N 1800 -500 1800 -450 {}
-N 1740 -500 1720 -500 {}
-N 1720 -500 1720 -440 {}
-N 1720 -440 1780 -440 {}
-N 1780 -470 1780 170 {}
-N 1780 200 1780 230 {}
-N 1780 230 1780 400 {}
-N 1700 200 1740 200 {}
-N 1980 -590 1980 -700 {}
-N 1980 -560 1980 -590 {}
-N 1980 -530 1980 -380 {}
-N 1920 -560 1940 -560 {}
-N 1780 -380 2180 -380 {}
-N 2100 -470 2100 -700 {}
-N 2100 -410 2100 -380 {}
-N 2300 -590 2300 -700 {}
-N 2300 -560 2300 -590 {}
-N 2220 -560 2260 -560 {}
-N 2300 -530 2300 -230 {}
-N 2260 -200 2240 -200 {}
-N 2240 -200 2240 -260 {}
-N 2240 -260 2300 -260 {}
-N 2300 -200 2320 -200 {}
-N 2320 -200 2320 -150 {}
-N 2300 -170 2300 -110 {}
-N 2300 -50 2300 400 {}
-N 2300 -420 2370 -420 {}
-N 2430 -420 2760 -420 {}
-N 2500 -420 2500 -330 {}
-N 2500 -270 2500 400 {}
-N 2680 -420 2680 -230 {}
-N 2680 -200 2680 -170 {}
-N 2680 -170 2680 400 {}
-N 2600 -200 2640 -200 {}
-N 2900 -590 2900 -700 {}
-N 2900 -560 2900 -590 {}
-N 2820 -560 2860 -560 {}
-N 2900 -530 2900 -330 {}
-N 2860 -300 2840 -300 {}
-N 2840 -300 2840 -360 {}
-N 2840 -360 2900 -360 {}
-N 2900 -300 2920 -300 {}
-N 2920 -300 2920 -250 {}
-N 2900 -270 2900 -130 {}
-N 2860 -100 2840 -100 {}
-N 2840 -100 2840 -160 {}
-N 2840 -160 2900 -160 {}
-N 2900 -100 2920 -100 {}
-N 2920 -100 2920 -50 {}
-N 2900 -70 2900 -10 {}
-N 2900 50 2900 400 {}
-N 2900 -440 3260 -440 {}
-N 3080 -440 3080 -230 {}
-N 3080 -200 3080 -170 {}
-N 3080 -170 3080 400 {}
-N 3000 -200 3040 -200 {}
-N 3160 -440 3160 -330 {}
-N 3160 -270 3160 400 {}
-C {iopin.sym} 0 -700 0 1 {name=p1 lab=VDD}
-C {iopin.sym} 0 400 0 1 {name=p2 lab=VSS}
-C {ipin.sym} 0 100 0 0 {name=p3 lab=IREF}
-C {ipin.sym} 0 -120 0 0 {name=p4 lab=EN}
-C {opin.sym} 300 -120 0 0 {name=p5 lab=ENB}
-C {opin.sym} 1640 -420 0 0 {name=p6 lab=VBL}
-C {opin.sym} 2760 -420 0 0 {name=p7 lab=VBM}
-C {opin.sym} 760 20 0 0 {name=p8 lab=VBN}
-C {opin.sym} 1200 -420 0 0 {name=p9 lab=VBP}
-C {opin.sym} 2180 -380 0 0 {name=p10 lab=VBPC}
-C {opin.sym} 3260 -440 0 0 {name=p11 lab=VBLO}
-C {lab_pin.sym} 220 0 0 1 {name=l1 lab=VSS}
-C {lab_pin.sym} 200 250 0 0 {name=l2 lab=ENB}
-C {lab_pin.sym} 820 200 0 0 {name=l3 lab=VBN}
-C {lab_pin.sym} 1080 -560 0 0 {name=l4 lab=EN}
-C {lab_pin.sym} 1220 200 0 0 {name=l5 lab=VBN}
-C {lab_pin.sym} 1380 -560 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 1800 -450 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 1700 200 0 0 {name=l8 lab=VBN}
-C {lab_pin.sym} 1920 -560 0 0 {name=l9 lab=EN}
-C {lab_pin.sym} 2220 -560 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 2320 -150 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 2600 -200 0 0 {name=l12 lab=ENB}
-C {lab_pin.sym} 2820 -560 0 0 {name=l13 lab=VBP}
-C {lab_pin.sym} 2920 -250 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 2920 -50 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 3000 -200 0 0 {name=l16 lab=ENB}
-T {ENB 0 V} 240 -110 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MIP  enable inverter} 240 -260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -60 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MIN  enable inverter} 320 -40 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 250 0 0 {name=MSH l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+L 3 -300 -960 5400 -960 {}
+L 3 5400 -960 5400 760 {}
+L 3 5400 760 -300 760 {}
+L 3 -300 760 -300 -960 {}
+T {bias: enable inverter, IREF mirror, constant-gm reference, the VBM, VBLO and VBT copies and the cascode reference} -250 -910 0 0 0.5 0.5 {}
+T {Each branch is wired in its own column, VDD devices in the top row and VSS devices in the bottom row, and nets between branches join by label.
+The text beside each device gives the reason for its size. M3, the bleed, the VBLO copy and the bbamp tails take their current from the
+constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist.} -250 -860 0 0 0.25 0.25 {}
+T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from the headroom bench with the LO pins at their bias and 50 uA into IREF:
+VBN 0.47 V, VBL 0.42 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.88 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
+EN low: ENB rises to VDD, MSH sinks IREF, MS1 leaves the start-up idle, MDN holds NG at VSS, MUG, MUP, MUL and MUC pull PG, VBP, VBL and VBPC to VDD,
+MNS opens RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
+N 120 -270 120 70 {lab=ENB}
+N 80 -300 80 100 {lab=EN}
+N 520 100 520 70 {lab=IREF}
+N 520 70 560 70 {lab=IREF}
+N 1000 -270 1000 70 {lab=VBL}
+N 960 -300 960 -270 {lab=VBL}
+N 960 -270 1000 -270 {lab=VBL}
+N 1460 -270 1460 70 {lab=NG}
+N 1420 100 1420 70 {lab=NG}
+N 1420 70 1460 70 {lab=NG}
+N 1420 100 1420 170 {lab=NG}
+N 1420 170 1640 170 {lab=NG}
+N 1640 170 1640 100 {lab=NG}
+N 1680 -270 1680 70 {lab=PG}
+N 1640 -300 1640 -270 {lab=PG}
+N 1640 -270 1680 -270 {lab=PG}
+N 1420 -300 1420 -360 {lab=PG}
+N 1420 -360 1640 -360 {lab=PG}
+N 1640 -360 1640 -300 {lab=PG}
+N 1680 130 1680 270 {lab=NR}
+N 1900 -270 1900 70 {lab=SU}
+N 2120 -270 2120 70 {lab=PG}
+N 2780 -270 2780 70 {lab=VMD}
+N 2740 100 2740 70 {lab=VMD}
+N 2740 70 2780 70 {lab=VMD}
+N 2780 130 2780 270 {lab=SMD}
+N 3440 -270 3440 -130 {lab=VBLO}
+N 3440 -70 3440 70 {lab=XR}
+N 3400 100 3400 70 {lab=XR}
+N 3400 70 3440 70 {lab=XR}
+N 3440 130 3440 270 {lab=SX}
+N 4100 -270 4100 70 {lab=VBT}
+N 4060 100 4060 70 {lab=VBT}
+N 4060 70 4100 70 {lab=VBT}
+N 4760 -270 4760 -130 {lab=VBPC}
+N 4720 -300 4720 -270 {lab=VBPC}
+N 4720 -270 4760 -270 {lab=VBPC}
+N 4760 -70 4760 70 {lab=NC}
+C {iopin.sym} -200 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -200 -200 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -200 -100 0 0 {name=p4 lab=EN}
+C {opin.sym} -200 -600 0 0 {name=p5 lab=ENB}
+C {opin.sym} -200 -560 0 0 {name=p6 lab=VBL}
+C {opin.sym} -200 -520 0 0 {name=p7 lab=VBM}
+C {opin.sym} -200 -480 0 0 {name=p8 lab=VBN}
+C {opin.sym} -200 -440 0 0 {name=p9 lab=VBP}
+C {opin.sym} -200 -400 0 0 {name=p10 lab=VBPC}
+C {opin.sym} -200 -360 0 0 {name=p11 lab=VBLO}
+C {opin.sym} -200 -320 0 0 {name=p12 lab=VBT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=EN}
+C {lab_pin.sym} 120 -270 0 1 {name=l3 lab=ENB}
+C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VDD}
+T {MIP  enable inverter} 20 -390 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MIN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 1 {name=l5 lab=ENB}
+C {lab_pin.sym} 80 100 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 120 130 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 100 0 1 {name=l8 lab=VSS}
+T {MIN  enable inverter} 20 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 100 0 0 {name=MSH l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 70 0 1 {name=l9 lab=IREF}
+C {lab_pin.sym} 300 100 0 0 {name=l10 lab=ENB}
+C {lab_pin.sym} 340 130 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 340 100 0 1 {name=l12 lab=VSS}
 T {MSH  sinks IREF
-while EN is low} 100 320 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 250 0 0 {name=MREF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+when disabled} 260 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 70 0 1 {name=l13 lab=IREF}
+C {lab_pin.sym} 520 100 0 0 {name=l14 lab=IREF}
+C {lab_pin.sym} 560 130 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 560 100 0 1 {name=l16 lab=VSS}
 T {MREF  IREF diode, 50 uA.
-Also the reference of
-the bbamp tails.} 460 320 0 0 0.18 0.18 {}
-T {IREF 0.564 V} 300 70 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 560 70 2 0 {name=RBN w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
-T {RBN  filter with CBN. The
-mirror gates take VBN, so
-the tree sees no supply ripple.} 590 -90 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 660 250 0 0 {name=CBN model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
-T {CBN  VBN decoupling,
-4 MHz corner with RBN} 640 320 0 0 0.18 0.18 {}
-T {VBN 0.564 V} 600 30 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -560 0 0 {name=MDP l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MDP  VBP diode, reference of the bleed
-and the replicas. Wide, so that MNP
-keeps 0.4 V at ss_hot and VBP
-follows VDD.} 700 -670 0 0 0.18 0.18 {}
-T {VBPD 0.568 V} 910 -490 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 200 0 0 {name=MNP l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNP  50 uA into
-the VBP diode} 920 260 0 0 0.18 0.18 {}
-T {50 uA} 910 130 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 980 -420 3 1 {name=RBP w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
-T {RBP  filter, so that
-VBP follows VDD
-at 20 MHz} 1020 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 -500 2 0 {name=CBPF model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
-T {CBPF  4 MHz corner with RBP,
-settles within the start-up time} 1020 -260 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -560 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MUP  pulls VBP to
-VDD while EN is low} 1120 -650 0 0 0.18 0.18 {}
-T {VBP 0.568 V} 1070 -450 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -560 0 0 {name=MDL l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+4 um keeps its overdrive low
+for MNL at 1.08 V} 480 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=RBN w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
+C {lab_pin.sym} 540 -130 0 1 {name=l17 lab=IREF}
+C {lab_pin.sym} 540 -70 0 1 {name=l18 lab=VBN}
+T {RBN  filter with CBN} 580 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 760 300 0 0 {name=CBN model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 760 270 0 1 {name=l19 lab=VBN}
+C {lab_pin.sym} 760 330 0 1 {name=l20 lab=VSS}
+T {CBN  VBN decoupling} 790 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=MDL l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1000 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 960 -300 0 0 {name=l22 lab=VBL}
+C {lab_pin.sym} 1000 -270 0 1 {name=l23 lab=VBL}
+C {lab_pin.sym} 1000 -300 0 1 {name=l24 lab=VDD}
 T {MDL  VBL diode,
-one assist finger} 1310 -660 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 200 0 0 {name=MNL l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+reference of the
+LNA assists} 900 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MNL l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 70 0 1 {name=l25 lab=VBL}
+C {lab_pin.sym} 960 100 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 1000 130 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1000 100 0 1 {name=l28 lab=VSS}
 T {MNL  50 uA into
-the VBL diode} 1320 260 0 0 0.18 0.18 {}
-T {48 uA} 1310 130 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -560 0 0 {name=MUL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MUL  pulls VBL to
-VDD while EN is low} 1450 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 -480 2 0 {name=CBL model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-T {CBL  VBL decoupling
-to VDD} 1450 -270 0 0 0.18 0.18 {}
-T {VBL 0.424 V} 1450 -450 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 1780 -620 0 0 {name=RC w=1e-06 l=2.681e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=7k}
-T {RC  0.35 V at 50 uA,
-so that M6 keeps
-its VSD} 1640 -690 0 0 0.18 0.18 {}
-T {VC 0.936 V} 1790 -570 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -500 0 0 {name=MDC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MDC  VBPC diode, half
-a finger of M6C} 1600 -320 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 200 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNC  50 uA into
-the VBPC diode} 1800 260 0 0 0.18 0.18 {}
-T {38 uA} 1790 130 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -560 0 0 {name=MUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MUC  pulls VBPC to
-VDD while EN is low} 1960 -650 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -440 2 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-T {CBPCF  holds the cascode gate
-to VDD at 20 MHz, so the
-bleed sees no ripple} 1900 -320 0 0 0.18 0.18 {}
-T {VBPC 0.158 V} 1990 -410 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -560 0 0 {name=MPM l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPM  100 uA into the M3
-replica, 2 x the VBP diode} 2290 -660 0 0 0.18 0.18 {}
-T {98 uA} 2310 -500 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -200 0 0 {name=M3D l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3D  M3 replica, one
-of its 20 fingers} 2120 -130 0 0 0.18 0.18 {}
-T {VBMD 0.723 V} 2160 -300 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 2300 -80 0 0 {name=RSD w=1e-06 l=2.82e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=800}
-T {RSD  RS replica, 20 x RS,
-rppd like RS} 2320 10 0 0 0.18 0.18 {}
-T {SM 78 mV} 2210 -110 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 2400 -420 3 1 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
-T {RBF  filter, the replica follows
-the ripple of VBP. 50 ns with
-CBM keeps the start-up short.} 2400 -520 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 -300 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-T {CBM  VBM decoupling,
-3 MHz corner with RBF,
-stiff against RB} 2520 -160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -200 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MDM  pulls VBM to
-VSS while EN is low} 2700 -80 0 0 0.18 0.18 {}
-T {VBM 0.723 V} 2540 -450 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -560 0 0 {name=MPX l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPX  8 x the VBP diode, so that
-400 uA slews the LO coupling
-capacitors at start-up} 2880 -670 0 0 0.18 0.18 {}
-T {250 uA} 2910 -500 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -300 0 0 {name=M4R l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M4R  switch replica, 8 of
-the 10 fingers of M4} 2700 -340 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -100 0 0 {name=M3X l=0.13u w=96u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3X  node X replica at 1/8 of
-the current density of M3 (at
-the design currents), so that
-M3 keeps its margin} 2940 -30 0 0 0.18 0.18 {}
-T {XR 0.477 V} 2780 -210 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 2900 20 0 0 {name=RSX w=8e-06 l=2.81e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=100}
-T {RSX  RS replica,
-40 mV at 400 uA} 2760 70 0 0 0.18 0.18 {}
-T {SX 25 mV} 2800 -30 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3060 -200 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MDX  pulls VBLO to
-VSS while EN is low} 3100 -130 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3160 -300 0 0 {name=CBLO model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-T {CBLO  VBLO decoupling,
-holds the LO common mode} 3180 -250 0 0 0.18 0.18 {}
-T {VBLO 1.097 V} 3000 -470 0 0 0.2 0.2 {layer=10}
+MDL, as MREF} 920 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MUL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=EN}
+C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=VBL}
+C {lab_pin.sym} 1220 -300 0 1 {name=l32 lab=VDD}
+T {MUL  pulls VBL
+to VDD when
+disabled} 1140 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=CBL model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -530 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1200 -470 0 1 {name=l34 lab=VBL}
+T {CBL  VBL decoupling to VDD} 1230 -510 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=MGP1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 -330 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1420 -300 0 0 {name=l36 lab=PG}
+C {lab_pin.sym} 1460 -270 0 1 {name=l37 lab=NG}
+C {lab_pin.sym} 1460 -300 0 1 {name=l38 lab=VDD}
+T {MGP1  mirror of the reference
+with MGP2. 16 um at 0.5 um keeps the
+PMOS overdrive near 0.15 V at ss_hot,
+so every PMOS copy of VBP saturates} 1380 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -300 0 0 {name=MGP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -330 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 1640 -300 0 0 {name=l40 lab=PG}
+C {lab_pin.sym} 1680 -270 0 1 {name=l41 lab=PG}
+C {lab_pin.sym} 1680 -300 0 1 {name=l42 lab=VDD}
+T {MGP2  matched to MGP1} 1620 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=MGN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 70 0 1 {name=l43 lab=NG}
+C {lab_pin.sym} 1420 100 0 0 {name=l44 lab=NG}
+C {lab_pin.sym} 1460 130 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1460 100 0 1 {name=l46 lab=VSS}
+T {MGN1  reference diode at M3's
+length and current density,
+so gm tracks M3's} 1380 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=MGN2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 70 0 1 {name=l47 lab=PG}
+C {lab_pin.sym} 1640 100 0 0 {name=l48 lab=NG}
+C {lab_pin.sym} 1680 130 0 1 {name=l49 lab=NR}
+C {lab_pin.sym} 1680 100 0 1 {name=l50 lab=VSS}
+T {MGN2  4 x MGN1, so that
+gm of MGN1 is 1/RGM} 1620 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1680 300 0 0 {name=RGM w=2e-06 l=1.5932e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.1k}
+C {lab_pin.sym} 1680 270 0 1 {name=l51 lab=NR}
+C {lab_pin.sym} 1680 330 0 1 {name=l52 lab=VSS}
+T {RGM  rppd, as RL and RS.
+Sets M3's gm: 2.1 kohm puts
+M3 at 1.9 mA at tt} 1720 280 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -330 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1860 -300 0 0 {name=l54 lab=ENB}
+C {lab_pin.sym} 1900 -270 0 1 {name=l55 lab=SU}
+C {lab_pin.sym} 1900 -300 0 1 {name=l56 lab=VDD}
+T {MS1  weak pull-up of SU,
+off when disabled} 1830 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 100 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 70 0 1 {name=l57 lab=SU}
+C {lab_pin.sym} 1860 100 0 0 {name=l58 lab=NG}
+C {lab_pin.sym} 1900 130 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1900 100 0 1 {name=l60 lab=VSS}
+T {MS2  drops SU once NG
+is up. Wide, so that it
+wins over MS1 at ss_cold} 1840 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l61 lab=PG}
+C {lab_pin.sym} 2080 100 0 0 {name=l62 lab=SU}
+C {lab_pin.sym} 2120 130 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2120 100 0 1 {name=l64 lab=VSS}
+T {MS3  start-up kick: pulls PG
+to VSS until the loop runs,
+out of the zero-current state} 2060 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 70 0 1 {name=l65 lab=NG}
+C {lab_pin.sym} 2300 100 0 0 {name=l66 lab=ENB}
+C {lab_pin.sym} 2340 130 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2340 100 0 1 {name=l68 lab=VSS}
+T {MDN  holds NG at VSS
+when disabled} 2300 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MUG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 2080 -300 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 2120 -270 0 1 {name=l71 lab=PG}
+C {lab_pin.sym} 2120 -300 0 1 {name=l72 lab=VDD}
+T {MUG  pulls PG to VDD
+when disabled} 2060 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2320 -100 0 0 {name=RBP w=1e-06 l=1.1337e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=3k}
+C {lab_pin.sym} 2320 -130 0 1 {name=l73 lab=PG}
+C {lab_pin.sym} 2320 -70 0 1 {name=l74 lab=VBP}
+T {RBP  filter with CBPF. 3 kohm holds VBP
+to VDD at 20 MHz. More would keep
+the gates from settling in the
+start-up time with CBPF at 4 pF} 2360 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2320 -500 0 0 {name=CBPF model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 -530 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 2320 -470 0 1 {name=l76 lab=VBP}
+T {CBPF  holds VSG of every
+VBP copy against VDD} 2350 -510 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2560 -330 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 2520 -300 0 0 {name=l78 lab=EN}
+C {lab_pin.sym} 2560 -270 0 1 {name=l79 lab=VBP}
+C {lab_pin.sym} 2560 -300 0 1 {name=l80 lab=VDD}
+T {MUP  pulls VBP to VDD
+when disabled} 2500 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -300 0 0 {name=MPM l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 -330 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 2740 -300 0 0 {name=l82 lab=VBP}
+C {lab_pin.sym} 2780 -270 0 1 {name=l83 lab=VMD}
+C {lab_pin.sym} 2780 -300 0 1 {name=l84 lab=VDD}
+T {MPM  8 x the reference into M3D,
+so M3D runs at MGN1's density} 2700 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 100 0 0 {name=M3D l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 70 0 1 {name=l85 lab=VMD}
+C {lab_pin.sym} 2740 100 0 0 {name=l86 lab=VMD}
+C {lab_pin.sym} 2780 130 0 1 {name=l87 lab=SMD}
+C {lab_pin.sym} 2780 100 0 1 {name=l88 lab=VSS}
+T {M3D  M3 replica at 1:5, four
+3 um fingers at M3's length,
+so its mismatch moves M3 little} 2700 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2780 300 0 0 {name=RSD w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
+C {lab_pin.sym} 2780 270 0 1 {name=l89 lab=SMD}
+C {lab_pin.sym} 2780 330 0 1 {name=l90 lab=VSS}
+T {RSD  5 x RS} 2820 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2980 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
+C {lab_pin.sym} 2980 -130 0 1 {name=l91 lab=VMD}
+C {lab_pin.sym} 2980 -70 0 1 {name=l92 lab=VBM}
+T {RBF  filter with CBM} 3020 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2980 300 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2980 270 0 1 {name=l93 lab=VBM}
+C {lab_pin.sym} 2980 330 0 1 {name=l94 lab=VSS}
+T {CBM  VBM decoupling} 3010 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 70 0 1 {name=l95 lab=VBM}
+C {lab_pin.sym} 3180 100 0 0 {name=l96 lab=ENB}
+C {lab_pin.sym} 3220 130 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 3220 100 0 1 {name=l98 lab=VSS}
+T {MDM  pulls VBM to VSS
+when disabled} 3160 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -300 0 0 {name=MPX l=0.5u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3440 -330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 3400 -300 0 0 {name=l100 lab=VBP}
+C {lab_pin.sym} 3440 -270 0 1 {name=l101 lab=VBLO}
+C {lab_pin.sym} 3440 -300 0 1 {name=l102 lab=VDD}
+T {MPX  VBLO source, 7 x the reference.
+Saturated, since VBLO stays 0.2 V
+below VDD at ss_hot, and large enough
+to charge 22 pF on each LO pin} 3360 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3440 -100 0 0 {name=ROFF w=2e-06 l=3.433e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=480}
+C {lab_pin.sym} 3440 -130 0 1 {name=l103 lab=VBLO}
+C {lab_pin.sym} 3440 -70 0 1 {name=l104 lab=XR}
+T {ROFF  rppd shift above the M3 copy.
+Its drop follows the overdrive of the
+reference and stands for the switch's
+VGS above M3's threshold plus margin} 3480 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 100 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3440 70 0 1 {name=l105 lab=XR}
+C {lab_pin.sym} 3400 100 0 0 {name=l106 lab=XR}
+C {lab_pin.sym} 3440 130 0 1 {name=l107 lab=SX}
+C {lab_pin.sym} 3440 100 0 1 {name=l108 lab=VSS}
+T {M3X  M3 copy as M3D, a diode,
+so VBLO is a low-impedance node
+that settles fast} 3360 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3440 300 0 0 {name=RSX w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
+C {lab_pin.sym} 3440 270 0 1 {name=l109 lab=SX}
+C {lab_pin.sym} 3440 330 0 1 {name=l110 lab=VSS}
+T {RSX  as RSD} 3480 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 100 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 70 0 1 {name=l111 lab=VBLO}
+C {lab_pin.sym} 3620 100 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} 3660 130 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 3660 100 0 1 {name=l114 lab=VSS}
+T {MDX  pulls VBLO to VSS
+when disabled} 3600 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3860 300 0 0 {name=CBLO model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 3860 270 0 1 {name=l115 lab=VBLO}
+C {lab_pin.sym} 3860 330 0 1 {name=l116 lab=VSS}
+T {CBLO  VBLO decoupling} 3890 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -300 0 0 {name=MPT l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4100 -330 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 4060 -300 0 0 {name=l118 lab=VBP}
+C {lab_pin.sym} 4100 -270 0 1 {name=l119 lab=VBT}
+C {lab_pin.sym} 4100 -300 0 1 {name=l120 lab=VDD}
+T {MPT  copy of the reference for
+the bbamp tails, so their gm
+also follows 1/RGM} 4020 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 100 0 0 {name=MTD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4100 70 0 1 {name=l121 lab=VBT}
+C {lab_pin.sym} 4060 100 0 0 {name=l122 lab=VBT}
+C {lab_pin.sym} 4100 130 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 4100 100 0 1 {name=l124 lab=VSS}
+T {MTD  VBT diode, 1:12
+of each bbamp tail} 4020 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 100 0 0 {name=MDT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 70 0 1 {name=l125 lab=VBT}
+C {lab_pin.sym} 4280 100 0 0 {name=l126 lab=ENB}
+C {lab_pin.sym} 4320 130 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 4320 100 0 1 {name=l128 lab=VSS}
+T {MDT  pulls VBT to VSS
+when disabled} 4260 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4520 300 0 0 {name=CBT model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 4520 270 0 1 {name=l129 lab=VBT}
+C {lab_pin.sym} 4520 330 0 1 {name=l130 lab=VSS}
+T {CBT  VBT decoupling} 4550 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4740 -300 0 0 {name=MBC l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4760 -330 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 4720 -300 0 0 {name=l132 lab=VBPC}
+C {lab_pin.sym} 4760 -270 0 1 {name=l133 lab=VBPC}
+C {lab_pin.sym} 4760 -300 0 1 {name=l134 lab=VDD}
+T {MBC  cascode reference, a long PMOS
+diode referred to VDD. Its VSG is the
+cascode's VSG plus M6's overdrive and
+0.1 V, so M6 keeps its margin} 4680 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 4760 -100 0 0 {name=RC w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
+C {lab_pin.sym} 4760 -130 0 1 {name=l135 lab=VBPC}
+C {lab_pin.sym} 4760 -70 0 1 {name=l136 lab=NC}
+T {RC  sink of MBC. A resistor, because
+VBPC sits too low for a saturated
+NMOS at ss_hot} 4800 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 100 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 70 0 1 {name=l137 lab=NC}
+C {lab_pin.sym} 4720 100 0 0 {name=l138 lab=EN}
+C {lab_pin.sym} 4760 130 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 4760 100 0 1 {name=l140 lab=VSS}
+T {MNS  opens RC when disabled} 4680 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -300 0 0 {name=MUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4980 -330 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 4940 -300 0 0 {name=l142 lab=EN}
+C {lab_pin.sym} 4980 -270 0 1 {name=l143 lab=VBPC}
+C {lab_pin.sym} 4980 -300 0 1 {name=l144 lab=VDD}
+T {MUC  pulls VBPC to VDD
+when disabled} 4920 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5180 -500 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 5180 -530 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 5180 -470 0 1 {name=l146 lab=VBPC}
+T {CBPCF  holds the cascode
+gate against VDD} 5100 -600 0 0 0.18 0.18 {}

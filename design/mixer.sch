@@ -11,7 +11,7 @@ L 3 -160 700 -160 -1060 {}
 T {mixer: single-balanced active mixer with a cascoded PMOS bleed} -100 -1010 0 0 0.5 0.5 {}
 T {The text beside each device gives the reason for its size.} -100 -950 0 0 0.25 0.25 {}
 T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from a .op of hoop_rx set up as the convgain bench sets it
-(EN high, LO pins at their bias, no RF). M3 draws 1.80 mA, the bleed 0.91 mA and each switch 0.44 mA.
+(EN high, LO pins at their bias, no RF). M3 draws 1.88 mA, the bleed 1.30 mA and each switch 0.29 mA.
 EN low: VBM and VBLO go to VSS, so M3 is off and the LO pins are pulled to 0 V through RLOP and RLON.
 VBP and VBPC go to VDD, so the bleed is off. IFP and IFN rise to VDD and X sits at 90 mV.} -100 480 0 0 0.25 0.25 {layer=10}
 N 0 -800 1020 -800 {}
@@ -85,10 +85,10 @@ C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 1000 -30 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 1200 20 0 1 {name=l9 lab=VBLO}
 C {lab_pin.sym} 760 250 0 1 {name=l10 lab=VSS}
-T {VBLO 1.097 V} 40 -10 0 0 0.2 0.2 {layer=10}
-T {VBM 0.723 V} 200 50 0 0 0.2 0.2 {layer=10}
-T {VBP 0.568 V} 400 -460 0 0 0.2 0.2 {layer=10}
-T {VBPC 0.158 V} 400 -300 0 0 0.2 0.2 {layer=10}
+T {VBLO 0.878 V} 40 -10 0 0 0.2 0.2 {layer=10}
+T {VBM 0.738 V} 200 50 0 0 0.2 0.2 {layer=10}
+T {VBP 0.641 V} 400 -460 0 0 0.2 0.2 {layer=10}
+T {VBPC 0.188 V} 400 -300 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/cap_cmim.sym} 160 170 0 0 {name=CC model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 T {CC  coupling, large against the
 80 fF of G3 wiring in the drawn
@@ -99,54 +99,59 @@ T {RB  bias feed from VBM. Low, so that
 20 MHz ripple on the LNA output
 through CC barely moves G3, yet
 9 x the reactance of CC at 4 GHz.} 300 260 0 0 0.18 0.18 {}
-T {G3 0.723 V} 540 170 0 0 0.2 0.2 {layer=10}
+T {G3 0.738 V} 540 170 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=M3 l=0.13u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M3  transconductor,
-20 x the VBM replica} 870 180 0 0 0.18 0.18 {}
-T {1.80 mA} 750 100 0 0 0.2 0.2 {layer=10}
+T {M3  transconductor, 5 x the
+VBM replica M3D, whose current
+comes from the constant-gm reference} 870 180 0 0 0.18 0.18 {}
+T {1.88 mA} 750 100 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/rppd.sym} 740 290 0 0 {name=RS w=8e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 value=40}
 T {RS  degeneration, linearises M3.
 rppd, whose value barely moves
 with temperature.} 900 280 0 0 0.18 0.18 {}
-T {S3 72 mV} 600 270 0 0 0.2 0.2 {layer=10}
-T {X 0.441 V} 560 10 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M4 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M4  switch, 0.5 mA at the LO
-crossing. M4R in the bias block
-copies 8 of its 10 fingers.} 100 -240 0 0 0.18 0.18 {}
-T {0.44 mA} 330 -150 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 1 {name=M5 l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {S3 75 mV} 600 270 0 0 0.2 0.2 {layer=10}
+T {X 0.371 V} 560 10 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=M4 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4  switch. Wide, so that its vdsat
+is near 0.18 V with the whole switch
+current, and the on switch stays
+saturated with the LO held at ss_hot.} 100 -240 0 0 0.18 0.18 {}
+T {0.29 mA} 330 -150 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -80 0 1 {name=M5 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M5  matched to M4} 1060 -170 0 0 0.18 0.18 {}
-T {0.44 mA} 950 -150 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 160 -30 0 0 {name=RLOP w=1e-06 l=7.47e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2000}
+T {0.29 mA} 950 -150 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/rppd.sym} 160 -30 0 0 {name=RLOP w=1e-06 l=5.533e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1500}
 T {RLOP  LO pin self-bias to
-VBLO, 20 ns with a 10 pF
-coupling capacitor} -120 -170 0 0 0.18 0.18 {}
-T {LOP 1.097 V} 180 -110 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RLON w=1e-06 l=7.47e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2000}
+VBLO, 33 ns with 22 pF of
+coupling, within start-up} -120 -170 0 0 0.18 0.18 {}
+T {LOP 0.878 V} 180 -110 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RLON w=1e-06 l=5.533e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1500}
 T {RLON  as RLOP} 1220 40 0 0 0.18 0.18 {}
-T {LON 1.097 V} 1220 -110 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=0.5u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {M6  bleed, half of the M3
-current, 20 x the VBP diode} 800 -460 0 0 0.18 0.18 {}
-T {0.91 mA, Y 0.885 V} 710 -360 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -260 0 0 {name=M6C l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LON 0.878 V} 1220 -110 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=0.5u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6  bleed, about 80 % of M3's current,
+25 x the VBP reference. Wide for a
+low vdsat, so it saturates held too.} 800 -460 0 0 0.18 0.18 {}
+T {1.30 mA, Y 0.830 V} 710 -360 0 0 0.2 0.2 {layer=10}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -260 0 0 {name=M6C l=0.13u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {M6C  cascode. Keeps the device at
 node X small and the bleed stiff,
-wide for a low VSD.} 800 -280 0 0 0.18 0.18 {}
+wide for a low VSD with the LO held.} 800 -280 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -480 2 0 {name=CBP model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 T {CBP  holds VSG of M6
 against supply ripple} 350 -530 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -320 2 0 {name=CBPC model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 T {CBPC  holds the cascode
 gate to VDD} 350 -370 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 320 -730 0 0 {name=RL2 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
+C {sg13g2_pr/rppd.sym} 320 -730 0 0 {name=RL2 w=2e-06 l=2.199e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=320}
 T {RL2  matched to RL1} 150 -740 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1020 -730 0 0 {name=RL1 w=2e-06 l=3.59e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
-T {RL1  load, sets the mixer's
-gain after the LNA cut} 1160 -760 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1320 -610 0 0 {name=CIF model=cap_cmim w=1.342e-05 l=1.342e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 -730 0 0 {name=RL1 w=2e-06 l=2.199e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=320}
+T {RL1  load. RL times the switch current
+is held near 0.3 V at ss_hot, so the
+held switch keeps its margin. The
+bbamp gives the gain back.} 1160 -760 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1320 -610 0 0 {name=CIF model=cap_cmim w=1.633e-05 l=1.633e-05 m=1 spiceprefix=X}
 T {CIF  differential pole near 600 MHz
 with RL1 and RL2, rejects the LO} 1280 -520 0 0 0.18 0.18 {}
-T {IFP 0.979 V} 1100 -670 0 0 0.2 0.2 {layer=10}
-T {IFN 0.979 V} 1100 -610 0 0 0.2 0.2 {layer=10}
+T {IFP 1.107 V} 1100 -670 0 0 0.2 0.2 {layer=10}
+T {IFN 1.107 V} 1100 -610 0 0 0.2 0.2 {layer=10}

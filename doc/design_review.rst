@@ -238,3 +238,108 @@ Cases of the review of the first whole circuit
        fed from both ends and its source on a wide strap.
      - ``nf`` row on the extraction. The design notes give the schematic
        figure beside the extracted one.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The drawn core, the model and the datasheet were run from a clean clone and
+read at review. D1 to D7 hold for that design. A first revision of the plan's
+margin table was then read by a second reviewer, who showed that it could not
+hold at 1.08 V (E1 to E5). Figures of the fixes below come from single
+``signoff sim`` runs on the extracted core with the bbamp and bias schematics,
+named beside each figure; the whole CI run has not been made on this circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - VBLO's PMOS source MPX ran in triode at every corner, the held on
+       switch was in triode, node X followed the IF output at 0.374 V/V and
+       the supply row read 28.86 dB at ss_hot. M3's replica was one 3 um
+       finger at 1:20.
+     - blocks psr
+     - VBLO from a copy of M3 and RS with an rppd shift, fed by a saturated
+       PMOS source from the constant-gm reference (0.2 V below VDD at
+       ss_hot). Switches 64 um wide. M3D at 1:5 in four 3 um fingers.
+     - ``headroom`` bench: X's response 0.103 V/V held at ss_hot (listed
+       in ``signoff/pending``). ``psr`` row: 32.9 to 33.9 dB over six draws
+       at ss_hot, LO 4.5 GHz. The 50-draw run at every corner is not made.
+   * - D2
+     - The bleed, the bbamp tails and MNC were in triode at ss_hot, and
+       VBPC was a divider.
+     - costs margin
+     - VBPC from a long PMOS diode referred to VDD (MBC). A wide, low
+       overdrive bleed and cascode. The bbamp tails from VBT.
+     - ``headroom`` row at every corner: 62, 52, 78 and 88 mV smallest
+       margin at ss_hot, ss_cold, tt and ff_cold.
+   * - D3
+     - Each stage's gain was a transconductance times an absolute
+       resistance, so gain fell 4.5 dB with best-case resistors.
+     - blocks gain at the crossings
+     - Constant-gm reference with an rppd resistor for M3, the bleed, VBLO
+       and the bbamp tails. The bbamp's rsil loads over the reference's rppd
+       keep their tempco against the chain's.
+     - ``gain_crossings`` row of ``signoff/crossings.toml``: 14.23, 14.51
+       and 16.53 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz.
+       The spread stays above 6 dB (listed in ``signoff/pending``).
+   * - D4
+     - LOP's gate strap ran above the switching pair and LON's below, which
+       coupled LOP and LON unevenly into IFN, IFP and X.
+     - costs margin (offset)
+     - The pair is drawn in two rows. Each switch has its gate strapped
+       above in one row and below in the other, and IFP and IFN take the
+       upper level in one row each.
+     - DRC and LVS of ``rf_core``. The model bench's offset without
+       mismatch has not been rerun on the new core.
+   * - D5
+     - The rf_core S11 row was listed as a fault of signoff.
+     - misleading
+     - Plain reason in ``signoff/pending``. The row closes when the bbamp
+       and the bias block are drawn.
+     - ``signoff/pending``
+   * - D6
+     - ``offset_goal`` waited on a goal that takes only a row's figure.
+     - misleading
+     - Dropped. The offset is reported from the model bench's log.
+     - datasheet
+   * - D7
+     - CI took 77 minutes against 30.
+     - blocks landing later
+     - Runs counted and shortened, coverage kept.
+     - Not done yet. The count stays as in the last CI run.
+   * - E1
+     - A fixed ceiling on VBLO at VDD - 0.3 V left M3 without margin.
+     - blocks gain
+     - No ceiling. VBLO is 0.85 V at ss_hot, and its source saturates.
+     - ``headroom`` row
+   * - E2
+     - The held stack summed to 1.254 V at ss_hot against 1.08 V.
+     - blocks gain or psr
+     - RL of 320 ohm with the bleed at about 80 % of M3's current, so RL
+       times the switch current is near 0.3 V. The bbamp's rsil loads of
+       1.65 kohm give the gain back.
+     - ``headroom`` bench, held margins (42 mV smallest at ss_hot)
+   * - E3
+     - Heavier degeneration of M3 would cost 6 dB.
+     - blocks gain
+     - Constant-gm bias instead, RS unchanged.
+     - ``gain_crossings`` row
+   * - E4
+     - Device probes into the bbamp and the bleed's mid node break once
+       they are drawn.
+     - blocks psr
+     - Y, the bbamp's gate bias and tail nodes are ports. The headroom
+       bench reads node voltages and bench copies.
+     - ``headroom`` bench. The supply bench still probes the bbamp pair,
+       which stays a schematic for now.
+   * - E5
+     - The CI count did not add up.
+     - blocks the CI aim
+     - Counted runs, shortened runs, crossings in their own configuration.
+     - ``signoff/crossings.toml``. The shortening is not done yet.

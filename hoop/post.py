@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from hoop import MeasurementError, intercept, noise, power, psr, rf, settle, spectrum, wrdata
+from hoop import MeasurementError, headroom as margins, intercept, noise, power, psr, rf, settle, spectrum, wrdata
 
 IF_FREQUENCY = 50e6
 IF_WINDOW = 1 / IF_FREQUENCY
@@ -239,11 +239,37 @@ def twotone(folder, flo):
     intercept.check_settled(figures["iip3_dbm"], figures["iip3_early_dbm"])
 
 
+def headroom(folder, flo):
+    path = folder / "headroom_running.txt"
+    running = margins.margins(wrdata.read(path), margins.RUNNING, path)
+    for device, margin in running.items():
+        _show(f"margin_{device}_mv", margin * 1e3)
+    device, smallest = margins.smallest(running)
+    _show("margin_min_mv", smallest * 1e3)
+    verdict = "met" if smallest >= margins.BUDGET else "short"
+    print(f"# smallest running margin at {device}, budget {margins.BUDGET * 1e3:g} mV {verdict}")
+
+    held, responses = {}, {}
+    for state in ("lo_high", "lo_low"):
+        path = folder / f"headroom_{state}.txt"
+        for device, margin in margins.margins(wrdata.read(path), margins.HELD, path).items():
+            held[f"{device} {state}"] = margin
+        path = folder / f"headroom_ac_{state}.txt"
+        data = wrdata.read(path, require=["v(xdut.x)"])
+        responses[state] = margins.supply_response(wrdata.scale(data), data["v(xdut.x)"])
+        _show(f"x_vdd_{state}", responses[state])
+    where, smallest = margins.smallest(held)
+    _show("held_margin_min_mv", smallest * 1e3)
+    print(f"# smallest held margin at {where}")
+    _show("x_vdd_max", max(responses.values()))
+
+
 BENCHES = {
     "match": match,
     "stability": stability,
     "noise": noise_figure,
     "convgain": convgain,
+    "headroom": headroom,
     "supply": supply,
     "power": supply_power,
     "startup": startup,

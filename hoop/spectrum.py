@@ -57,19 +57,31 @@ def tone_amplitude(time, values, frequency, window, highest=None, points_per_per
 
 
 def drifting_tone_amplitude(time, values, frequency, window, highest=None, points_per_period=32):
-    """Peak amplitude of one tone fitted together with a straight line over the last window.
+    """Peak amplitude of one tone over the last window, fitted beside an offset and a straight line.
 
     The baseband carries a DC offset from LO self-mixing that decays through the bbamp's AC
-    coupling for tens of ns after the LO starts. Over one IF period that decay leaks into the
-    tone's bin, so the tone is fitted by least squares beside an offset and a slope.
+    coupling for tens of ns after the LO starts, and over one IF period that decay leaks into
+    the tone's bin. A line is not orthogonal to the other tones and products in the record,
+    which are harmonics of the window, so the least-squares fit holds every harmonic up to half
+    the grid's Nyquist frequency beside the offset and the line. The line's slope then comes
+    from the harmonics above, which hold little but the line's own step at the window's edges.
+    A tone above that frequency would move the slope, so highest must cover the record's tones.
     """
     _check_whole_periods(window, frequency)
     top = max(frequency, highest or frequency)
     grid, samples = resample(time, values, window, top, points_per_period)
-    phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), (grid - grid[0]) / window])
-    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return math.hypot(coefficients[0], coefficients[1])
+    ramp = (grid - grid[0]) / window
+
+    # slope from what the harmonics leave
+    kept = samples.size // 4
+    ramp_spectrum = np.fft.rfft(ramp)
+    ramp_spectrum[:kept + 1] = 0
+    ramp_above = np.fft.irfft(ramp_spectrum, samples.size)
+    slope = np.dot(samples, ramp_above) / np.dot(ramp_above, ramp_above)
+
+    # the harmonics are orthogonal on the grid, so each is its own bin
+    phasor = np.sum((samples - slope * ramp) * np.exp(-2j * np.pi * frequency * grid))
+    return 2 * abs(phasor) / samples.size
 
 
 def conversion_gain_db(time, rf, bbp, bbn, f_rf, f_if, window):

@@ -11,10 +11,10 @@ set mos {
     M2   nmos 200 40 0.13 1
     MA2  pmos  90 45 0.26 1
     M3   nmos  60 20 0.13 4
-    M4   nmos  20 10 0.13 2
-    M5   nmos  20 10 0.13 2
-    M6   pmos 160 40 0.5  1
-    M6C  pmos  40 20 0.13 1
+    M4   nmos  64 32 0.13 2
+    M5   nmos  64 32 0.13 2
+    M6   pmos 400 100 0.5  1
+    M6C  pmos 120 60 0.13 1
 }
 set resistors {
     RF1  rppd  520 4 1
@@ -23,14 +23,14 @@ set resistors {
     RD2  rppd  360 4 1
     RLD  rppd   80 4 1
     RB   rppd  600 1 1
-    RLOP rppd 2000 1 1
-    RLON rppd 2000 1 1
-    RL1  rppd  500 2 2
-    RL2  rppd  500 2 2
+    RLOP rppd 1500 1 1
+    RLON rppd 1500 1 1
+    RL1  rppd  320 2 2
+    RL2  rppd  320 2 2
     RS   rppd   40 8 1
 }
 set capacitors {
-    CDL 4  CIN 5  CDC2 2  CLD 2  CC 0.6  CBP 1  CBPC 1  CIF 0.27
+    CDL 4  CIN 5  CDC2 2  CLD 2  CC 0.6  CBP 1  CBPC 1  CIF 0.4
 }
 
 # Channel tracks on Metal4, left to right, with their widths (um).
@@ -264,7 +264,8 @@ set span {}
 set rows {
     {M1} {RF1} {MA1} {RD1} {MH} {RD2} {MA2} {RF2} {M2} {RLD}
     {RS} {RB} {M3_1 M3_2} {M3_3 M3_4}
-    {DM4_1 M4_1 M5_1 M5_2 M4_2 DM4_2}
+    {DM4_1 M4_1 M5_1 DM4_2}
+    {DM4_3 M5_2 M4_2 DM4_4}
     {M6C} {RLOP} {RLON} {M6}
     {DRL_1 RL1_1 RL2_1 RL2_2 RL1_2 DRL_2}
 }
@@ -305,21 +306,22 @@ resistor RF2 OUT G2
 mos M2 {{S2 1} {OUT 0}} G2 {top bottom} VSS
 resistor RLD OUT LD
 
-# Wiring of the mixer: M3 as a cross-quad, the switching pair and the
-# loads interdigitated between dummies
+# Wiring of the mixer: M3 as a cross-quad, the loads interdigitated between
+# dummies, and the switching pair in two rows. Each switch has its gate strapped
+# above its fingers in one row and below in the other, and IFP and IFN take the
+# upper level in one row each, so that LO to IF and LO to X coupling match.
 resistor RB VBM G3
 foreach unit {M3_1 M3_2 M3_3 M3_4} {
     mos $unit {{S3 1} {X 0}} G3 {top bottom} VSS
 }
 resistor RS S3 VSS
-foreach unit {M4_1 M4_2} {
-    mos $unit {{X 1} {} {IFN 0}} LOP top VSS
+mos M4_1 {{X 1} {} {IFN 0}} LOP top VSS
+mos M5_1 {{X 1} {IFP 0} {}} LON bottom VSS
+mos M5_2 {{X 1} {} {IFP 0}} LON top VSS
+mos M4_2 {{X 1} {IFN 0} {}} LOP bottom VSS
+foreach unit {DM4_1 DM4_2 DM4_3 DM4_4} {
+    dummy $unit VSS
 }
-foreach unit {M5_1 M5_2} {
-    mos $unit {{X 1} {IFP 0} {}} LON bottom VSS
-}
-dummy DM4_1 VSS
-dummy DM4_2 VSS
 resistor RLOP LOP VBLO
 resistor RLON LON VBLO
 mos M6C {{Y 1} {X 0}} VBPC {top bottom} VDD

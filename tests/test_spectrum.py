@@ -78,6 +78,54 @@ def test_baseband_tone_beside_a_decaying_offset():
         pytest.approx(0.024, rel=5e-3)
 
 
+# bbamp coupling corner of 8 MHz
+DECAY = 1 / (2 * np.pi * 8e6)
+
+DRIFTS = {
+    "decay": lambda time: 4e-3 * np.exp(-time / DECAY),
+    "line": lambda time: -3e-3 * time / 40e-9,
+}
+
+
+@pytest.mark.parametrize("drift", DRIFTS)
+@pytest.mark.parametrize("other, wanted, beside", [
+    (250e6, 0.013, 0.082),
+    (300e6, 0.013, 0.082),
+    (250e6, 0.082, 0.013),
+    (300e6, 0.082, 0.013),
+])
+def test_tone_beside_another_tone_and_a_drift(drift, other, wanted, beside):
+    time = ragged_time(40e-9, 5e-12)
+    wave = (5e-3 + DRIFTS[drift](time) + wanted * np.sin(2 * np.pi * F_IF * time + 0.7)
+            + beside * np.cos(2 * np.pi * other * time + 1.9))
+    fitted = spectrum.drifting_tone_amplitude(time, wave, F_IF, WINDOW, highest=other)
+    assert 20 * math.log10(fitted / wanted) == pytest.approx(0, abs=0.05)
+
+
+def test_conversion_gain_beside_a_strong_product():
+    # With the line fitted beside the IF tone alone, this record read the gain 6 dB low.
+    time = ragged_time(40e-9, 2e-12)
+    rf = 0.002 * np.cos(2 * np.pi * F_RF * time)
+    baseband = (0.013 * np.sin(2 * np.pi * F_IF * time + 0.4)
+                + 0.082 * np.cos(2 * np.pi * 300e6 * time + 4.0)
+                + 8e-3 * np.sin(2 * np.pi * F_LO * time + 1.2)
+                + 4e-3 * np.exp(-time / DECAY))
+    gain = spectrum.conversion_gain_db(time, rf, 0.95 + baseband / 2, 0.95 - baseband / 2,
+                                       F_RF, F_IF, WINDOW)
+    assert gain == pytest.approx(20 * math.log10(0.013 / 0.002), abs=0.05)
+
+
+def test_lo_feedthrough_leaves_the_slope():
+    # The extracted core leaves about 8 mV of LO at the baseband. Through the slope of a line
+    # fitted beside the IF tone alone, it moved this record's reading by 0.04 dB.
+    time = ragged_time(40e-9, 2e-12)
+    baseband = (0.013 * np.sin(2 * np.pi * F_IF * time + 2.0)
+                + 8e-3 * np.sin(2 * np.pi * F_LO * time + 0.3)
+                - 2e-3 * time / WINDOW)
+    fitted = spectrum.drifting_tone_amplitude(time, baseband, F_IF, WINDOW, highest=F_RF)
+    assert fitted == pytest.approx(0.013, rel=1e-3)
+
+
 def test_window_must_hold_whole_periods():
     time = ragged_time(60e-9, 10e-12)
     wave = np.sin(2 * np.pi * F_IF * time)
@@ -109,3 +157,16 @@ def test_missing_tone_raises():
     bb = np.sin(2 * np.pi * F_IF * time)
     with pytest.raises(MeasurementError, match="no RF tone"):
         spectrum.conversion_gain_db(time, rf, bb, -bb, F_RF, F_IF, WINDOW)
+    flat = np.full_like(time, 0.95)
+    with pytest.raises(MeasurementError, match="no baseband tone"):
+        spectrum.conversion_gain_db(time, 0.01 * np.cos(2 * np.pi * F_RF * time), flat, flat,
+                                    F_RF, F_IF, WINDOW)
+
+
+def test_drifting_tone_needs_a_whole_window():
+    time = ragged_time(30e-9, 10e-12)
+    wave = np.sin(2 * np.pi * F_IF * time)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spectrum.drifting_tone_amplitude(time, wave, F_IF, 15e-9)
+    with pytest.raises(MeasurementError, match="shorter"):
+        spectrum.drifting_tone_amplitude(time, wave, F_IF, 40e-9)

@@ -8,8 +8,8 @@ IREF vdd iref 50u
 VEN enemf 0 {vdd}
 REN enemf en 100
 
-XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo bias
-XBB vdd 0 inp inn vbn bbp bbn sp sn vbg bbamp
+XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt bias
+XBB vdd 0 inp inn vbt bbp bbn sp sn vbg bbamp
 
 * differential tone about the mixer's output common mode
 VINP inpemf 0 dc {vcm} sin({vcm} {ain / 2} {fif})

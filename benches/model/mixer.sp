@@ -31,7 +31,7 @@ CBBN bbn 0 1p
 
 * copies of RS and RL
 XRSREF rsref 0 0 rppd w=8e-06 l=9.6e-07
-XRLREF rlref 0 0 rppd w=2e-06 l=3.59e-06
+XRLREF rlref 0 0 rppd w=2e-06 l=2.199e-06
 VRSREF rsref 0 0.1
 VRLREF rlref 0 0.1
 

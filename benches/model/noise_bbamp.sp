@@ -8,8 +8,8 @@ IREF vdd iref 50u
 VEN enemf 0 {vdd}
 REN enemf en 100
 
-XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo bias
-XBB vdd 0 inp inn vbn bbp bbn sp sn vbg bbamp
+XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt bias
+XBB vdd 0 inp inn vbt bbp bbn sp sn vbg bbamp
 
 * source, rsource on each side and noiseless
 * VIN drives INP alone, so its EMF is the differential input across 2 x rsource.

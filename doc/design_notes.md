@@ -85,6 +85,12 @@ The first extraction of the repaired core read 11.1 dB of conversion gain at ss_
 
 The extracted record also showed the conversion gain still moving at 40 ns. A 200 ns copy at ss_hot and 4.5 GHz read 16.9 dB over 10 to 30 ns, 15.7 dB over 20 to 40 ns and 16.2 dB from 100 ns on. The cause is the baseband offset of LO self-mixing, which appears when the LO starts and decays through the bbamp's 8 MHz coupling, and which leaks into the tone's bin over one IF period. The conversion gain now fits the IF tone together with an offset and a slope, and the same record reads 16.28, 16.19 and 16.18 dB over those windows.
 
+## Conversion gain slope taken by the other tones
+
+The line fitted beside the IF tone is not orthogonal to the other tones of the record, so a strong one moves the slope, and the slope leaks into the IF tone. A pytest case of the spectrum code with a 300 MHz product of 82 mV beside a 13 mV IF tone (synthetic record) read the gain 6 dB low with that fit. The bench's own records hold such a tone too, the LO feed-through. In the conversion-gain bench at tt and 4.5 GHz (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4.5e9`, extracted core, commit c5bf5b7) the baseband carries 8.2 mV of LO beside 13.3 mV of IF. The fit took the drift over the window as 1.32 mV where the record falls by 1.72 mV, and the gain read 17.23 dB.
+
+The fit now holds every harmonic of the window up to half the grid's Nyquist frequency (36.4 GHz in that bench) beside the offset and the line. Every tone and product of a coherent record is such a harmonic, so none of them reaches the slope, which now comes from the harmonics above. The same record reads 17.32 dB with the new fit, and a fit that names the LO, its second and third harmonics and the RF tone reads within 0.002 dB of it. The figures of the CI run of commit db26fe5 in the README were read with the old fit. A decaying offset is still fitted as a line, so its curvature leaks into the tone as it did before.
+
 ## Model intercept against the two-tone transient
 
 The model takes each block's intercept from a single-tone sweep at the block's input, fitted as gain = b1 + b3 A^2 + b5 A^4 and read as A = sqrt(b1 / |b3|). The first mixer sweep at tt and 4 GHz read its gain 0.2 dB lower at 8 mV than at 20 mV, which no compression explains. When the LO starts, it leaves a decaying DC and LO residue at the IF that leaks into the tone's bin over one IF period, and that residue is the same with or without RF. Each mixer sweep now subtracts a run without RF from the others, and the same points read 3.704, 3.683, 3.620 and 3.465 dB at 8, 21, 49 and 82 mV. Because of that subtraction the run can also be shorter, 3 ns of settling in place of 10, which moved the mixer's intercept from 522 to 498 mV.
@@ -136,7 +142,23 @@ The second planted circuit fault must move a figure of the model until one of it
 
 ## Conversion gain short at the crossings with best-case resistors
 
-`make crossings` on the extracted core (doc/crossings.md, commit 291f8ab) meets every row except conversion gain at the three crossings whose resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, all at LO 4.5 GHz, against 14 dB. The gain of the mixer and of the bbamp is set by their load resistors (RL in rppd, RB1 and RB2 in rsil), and all of them are low at that corner while the transistors are slow or hot. It is not mended yet, and the case is listed in `signoff/pending` as `crossings_gain`.
+`make crossings` on the extracted core (doc/crossings.md, commit 291f8ab) read conversion gain of 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, LO 4.5 GHz, against 14 dB. M3's current barely moved with the resistor corner (1.59 and 1.58 mA at ss_hot and ss_hot_bcs), while the mixer's rppd loads and the bbamp's rsil loads fell with it, so each stage's gain followed an absolute resistance. M3, the bleed, the VBLO source and the bbamp tails now take their current from a constant-gm reference in the bias block (MGN1, MGN2 at four times its width, RGM in rppd, PMOS mirror MGP1 and MGP2). Its MGN1 runs at M3's length and current density, so M3's transconductance follows 1/RGM and its gain into the rppd loads is a ratio of resistors. The bbamp's tails follow the same reference, so its gain is rsil over rppd, and rsil's rise with temperature still leans against the chain's fall at 105 C. With the new sizes, the crossings configuration (`signoff sim signoff/crossings.toml convgain --corner C --at flo=4.5e9` on the extracted core) reads 14.23, 14.51 and 16.53 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08. On trial schematics the mixer's own conversion gain spread 0.6 to 2.6 dB over the seven corners, and the LNA's 10.3 to 13.8 dB, which is what is left of the spread.
+
+## Held LO: VBLO's source and the on switch in triode
+
+With the LO held at VBLO plus 0.3 V, node X followed VDD at 0.38 V/V at ss_hot (headroom bench on the schematic of commit c5bf5b7). VBLO's PMOS source MPX had 57 mV across it, so VBLO sat near VDD, and the on switch had 0.13 V across it against a vdsat of 0.29 V. The held stack did not fit in 1.08 V. The fixes, tried on trial netlists in a scratch copy of the schematic (`signoff sim signoff/hoop.toml headroom --corner C --schematic`, not kept), were these. The switches went from 20 to 64 um (vdsat 0.17 V with the whole switch current at ss_hot). RL went from 500 to 320 ohm and the bleed to about 80 % of M3's current, so RL times the switch current is about 0.2 V held. The bleed and its cascode were widened (M6 400 um, M6C 120 um) so that they stay saturated with X raised by the held LO. VBLO now comes from a saturated PMOS source into an rppd shift above a diode copy of M3 and RS. On the extracted core the headroom bench reads a smallest running margin of 62, 52, 78 and 88 mV at ss_hot, ss_cold, tt and ff_cold, a smallest held margin of 42 mV at ss_hot, and X's response to VDD of 0.0995 V/V at ss_hot. Before RBP was raised from 1 to 3 kohm, X's response was 0.103 V/V. A run with 0.16 um switches read the same 0.102 V/V on the schematic, so the rest came through VBP's ripple into the bleed, not through the switch. The first six draws of the supply row at ss_hot, LO 4.5 GHz, read 32.9 to 33.9 dB with RBP at 1 kohm, where they read 28.9 dB at worst before.
+
+## Start-up of the constant-gm reference
+
+A beta multiplier has a second state with no current. The first start-up device injected current from PG into NG through an NMOS whose gate SU was pulled up by a weak PMOS. At ss_cold NG rose only to 0.48 V, below the sensing device's threshold, and the loop stayed there for over 1 us with SU high (start-up bench on a trial schematic). MS3 now pulls PG straight to VSS while SU is high, and a 4 um MS2 pulls SU down once NG rises. The reference then starts within 10 ns of the enable edge at every corner.
+
+## VBLO too slow to settle after start-up
+
+The first VBLO copy put a switch copy (M4R) on top of an M3 copy biased at VBM and fed slightly less current than that copy would carry in saturation, so the copy sat just inside triode. That node had a high output impedance, and VBLO overshot and came back down only with the small difference current. Node X took 1.0 to 1.8 us to settle at ss_cold after the supply ramp (startup bench, trial schematics). The M3 copy is now a diode and the switch's share is a 480 ohm rppd shift (ROFF), whose drop follows the reference's overdrive. With RLO lowered from 2 to 1.5 kohm, the start-up bench reads 666 ns after the edge and 600 ns after the ramp at ss_hot on the extracted core. VBP's filter resistor RBP was lowered from 10 to 1 kohm for the same reason and then raised to 3 kohm for X's supply response, which leaves 624 ns after the ramp at ss_cold on the schematic. The VBPC sink RC went from 20 to 10 kohm, because with 11 pF on VBPC it settled in 1.2 us.
+
+## bbamp pair in triode at ff_hot_1v08
+
+With the bbamp's loads raised to 1.5 kohm, the pair fell into triode at the ff_hot_1v08 crossing, and conversion gain dropped from 20 to 13.6 dB there (trial schematic). The gate bias VBG comes from a copy of the pair over a copy of the tail fed by RBR. With the tail copy 2 um wide, it could not sink RBR's current, so VBG followed VDD and lifted the sources above the outputs' reach. M9R is now 12 um wide and runs in triode, which sets SP just above the tails' vdsat.
 
 ## Leaf schematics redrawn by hand
 
@@ -150,3 +172,5 @@ The four leaf schematics used to be typed out by a script, with every device joi
 | bias | 32 | VBPD, VC, VBMD, SM, XR, SX |
 
 These nets used to be named by their labels and are now carried by wires alone. VDDL keeps its name through a supply label. No bench probes them, and `signoff run signoff/rf_core.toml --only drc,lvs` still passes on the drawn core. Each resistor shows its value in a `value` attribute, because the kit's symbol computes it with `expr_eng`, which this xschem prints unevaluated. The netlist does not use that attribute, and tests/test_schematics.py holds each value to within 1 % of its w and l.
+
+The bias schematic was drawn again by hand for the constant-gm reference. Each branch is wired in its own column and the nets between branches join by label. Adding the wires left its netlist unchanged line for line.
