@@ -16,11 +16,13 @@ RF_WINDOW = 7e-9
 LNA_SWEEP = (0.02, 0.05, 0.08, 0.11)
 BBAMP_SWEEP = (0.02, 0.1, 0.2, 0.3)
 
-# The mixer is probed with a small tone first. Its sweep then runs up to 0.6 of the level at
-# which the RF current equals the switch current, so that the fit holds the onset of clipping
-# wherever the switch current sits, and stops short of hard clipping.
+# The mixer is probed with a small tone first. Its sweep then runs up to 0.9 of the level at
+# which the RF current equals M3's own current, short of M3's cutoff. The switches do not clip
+# where the RF current passes the switch current, because the cascoded bleed gives way while
+# M3's current dips, and a sweep that stopped there held only the small-signal ripple of the
+# gain and no curvature.
 MIXER_PROBE = 0.02
-MIXER_SHARES = (0.15, 0.35, 0.6)
+MIXER_SHARES = (0.3, 0.6, 0.9)
 
 
 @dataclass
@@ -75,7 +77,7 @@ def _tone(grid, samples, frequency):
 
 
 def _mixer_run(corner, flo, emf, netlist, tag):
-    scalars = ["r_rs", "i_switch", "v_if_cm"]
+    scalars = ["r_rs", "i_m3", "i_switch", "v_if_cm"]
     data, values = spice.simulate(corner, f"mixer{tag}_{flo:.4g}_{emf:.4g}", "mixer.sp",
                                   {"flo": flo, "aout": emf}, netlist=netlist,
                                   record="mixer_tran.txt", scalars=scalars)
@@ -111,6 +113,7 @@ def mixer(corner, flo, sweep=True, netlist=None, tag=""):
     at_out, at_s3, at_if = _mixer_tones(data, reference, flo)
     transconductance = at_s3 / values["r_rs"] / at_out
     clip = model.clip_amplitude(values["i_switch"], transconductance)
+    reach = model.clip_amplitude(values["i_m3"], transconductance)
     probe_gain = at_if / at_out
     if not sweep:
         return Mixer(probe_gain, math.nan, probe_gain, clip, values["i_switch"], values["v_if_cm"])
@@ -119,7 +122,7 @@ def mixer(corner, flo, sweep=True, netlist=None, tag=""):
     drive = at_out / MIXER_PROBE
     inputs, outputs = [at_out], [at_if]
     for share in MIXER_SHARES:
-        data, _ = _mixer_run(corner, flo, share * clip / drive, netlist, tag)
+        data, _ = _mixer_run(corner, flo, share * reach / drive, netlist, tag)
         at_out, _, at_if = _mixer_tones(data, reference, flo)
         inputs.append(at_out)
         outputs.append(at_if)

@@ -174,3 +174,7 @@ The four leaf schematics used to be typed out by a script, with every device joi
 These nets used to be named by their labels and are now carried by wires alone. VDDL keeps its name through a supply label. No bench probes them, and `signoff run signoff/rf_core.toml --only drc,lvs` still passes on the drawn core. Each resistor shows its value in a `value` attribute, because the kit's symbol computes it with `expr_eng`, which this xschem prints unevaluated. The netlist does not use that attribute, and tests/test_schematics.py holds each value to within 1 % of its w and l.
 
 The bias schematic was drawn again by hand for the constant-gm reference. Each branch is wired in its own column and the nets between branches join by label. Adding the wires left its netlist unchanged line for line.
+
+## Model intercept against the two-tone transient with the wide bleed
+
+With the bleed at about 80 % of M3's current, the model bench read the chain's intercept at -13.81 dBm against -10.46 dBm from the two-tone transient at ss_hot, LO 4.5 GHz (`signoff sim signoff/hoop.toml model --corner ss_hot --at flo=4.5e9`, extracted core), 3.34 dB apart against the 1.5 dB of the agreement row. The mixer's sweep stopped at 0.6 of the level where the RF current equals the switch current (46 mV at OUT), and over that range the mixer's gain moved by less than 0.1 dB, up and down, so the cubic fit read the ripple as curvature (248 mV at OUT). A longer sweep by hand on the same extraction showed the mixer compressing by only 0.2 dB at 123 mV, since the cascoded bleed gives way as M3's current dips and the switches keep conducting. The sweep now runs to 0.3, 0.6 and 0.9 of the level where the RF current equals M3's own current. Over the same mixer runs the chain's model then reads -9.47 dBm, 1.0 dB from the transient, where the sweeps to 0.45 and to 0.6 of that level read -8.98 and -9.20 dBm (the LNA and bbamp figures of the run above, a hand run of the mixer block, not kept).
