@@ -48,11 +48,15 @@ set lo_high = "$&hold_high"
 set lo_low = "$&hold_low"
 
 * conversion gain
-* 10 ns of settling and one IF period read within 0.02 dB of the 40 ns run of the
-* convgain bench. The step is 10 ps, which reads within 0.02 dB of 5 ps on the
-* extracted core and takes 24 s a run there in place of 36 s (600 runs a sign-off).
+* A 15 ps step at reltol 1e-3, 6 ns of settling and one IF period: on the extracted core
+* at tt, LO 4.5 GHz, this reads 0.03 dB above a 5 ps step, and within 0.12 dB of the
+* steady state at every phase of the RF tone, against 0.24 dB above for the 10 ps step
+* at reltol 1e-4, whose uneven steps upset the fit (doc/design_notes.md, convergence of
+* the supply bench). The operating points and the .ac keep reltol 1e-4.
 save v(rfin) v(bbp) v(bbn)
-tran 10p 30n 9.9n 10p
+option reltol=1e-3
+tran 15p 26n 5.9n 15p
+option reltol=1e-4
 wrdata supply_tran.txt v(rfin) v(bbp) v(bbn)
 delete all
 

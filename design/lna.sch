@@ -75,10 +75,13 @@ C {lab_pin.sym} 1580 -640 0 1 {name=l1 lab=VDDL}
 C {lab_pin.sym} 1260 -480 0 0 {name=l2 lab=VBL}
 T {VDDL 1.143 V} 700 -670 0 0 0.2 0.2 {layer=10}
 T {VBL 0.424 V} 80 -510 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -720 0 0 {name=MH l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -720 0 0 {name=MH l=0.13u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MH  rail header, off while ENB is high.
 160u keeps the drop small at the 4.4 mA
-of RD1 and RD2.} 270 -780 0 0 0.18 0.18 {}
+of RD1 and RD2. A DC switch: 16 fingers
+of 10u, few for the extraction (one device
+a finger), none wider than the PMOS model's
+10u, above which its current stops growing.} 270 -780 0 0 0.18 0.18 {}
 T {4.40 mA} 170 -680 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/cap_cmim.sym} 1580 -560 0 0 {name=CDL model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
 T {CDL  4 pF, decouples
@@ -102,10 +105,12 @@ C {sg13g2_pr/rppd.sym} 440 -580 0 0 {name=RD1 w=4e-06 l=2.97e-06 model=rppd body
 T {RD1  half of the
 stage current} 330 -600 0 0 0.18 0.18 {}
 T {2.81 mA} 370 -540 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -480 0 0 {name=MA1 l=0.26u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -480 0 0 {name=MA1 l=0.26u w=120u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MA1  current assist, 60 x
 the VBL diode. Holds gm1 and
-the noise figure at ss_hot.} 700 -530 0 0 0.18 0.18 {}
+the noise figure at ss_hot.
+15 fingers of 8u: a DC source,
+so few devices to extract.} 700 -530 0 0 0.18 0.18 {}
 T {2.82 mA} 610 -440 0 0 0.2 0.2 {layer=10}
 T {D1 0.553 V} 560 -330 0 0 0.2 0.2 {layer=10}
 T {Lg2, 2.2 nH,
@@ -128,9 +133,10 @@ C {sg13g2_pr/rppd.sym} 1180 -580 0 0 {name=RD2 w=4e-06 l=5.28e-06 model=rppd bod
 T {RD2  two fifths of
 the stage current} 1060 -600 0 0 0.18 0.18 {}
 T {1.58 mA} 1110 -540 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -480 0 0 {name=MA2 l=0.26u w=90u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 -480 0 0 {name=MA2 l=0.26u w=90u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MA2  current assist,
-45 x the VBL diode} 1440 -530 0 0 0.18 0.18 {}
+45 x the VBL diode,
+15 fingers of 6u (DC)} 1440 -530 0 0 0.18 0.18 {}
 T {2.11 mA} 1350 -440 0 0 0.2 0.2 {layer=10}
 T {OUT 0.572 V} 1380 -330 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/rppd.sym} 1340 -200 0 0 {name=RLD w=4e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 value=80}

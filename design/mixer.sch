@@ -128,15 +128,18 @@ T {LOP 0.878 V} 180 -110 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RLON w=1e-06 l=5.533e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1500}
 T {RLON  as RLOP} 1220 40 0 0 0.18 0.18 {}
 T {LON 0.878 V} 1220 -110 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=0.5u w=400u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=0.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {M6  bleed, about 80 % of M3's current,
 25 x the VBP reference. Wide for a
-low vdsat, so it saturates held too.} 800 -460 0 0 0.18 0.18 {}
+low vdsat, so it saturates held too.
+40 fingers of 10u: a DC source.} 800 -460 0 0 0.18 0.18 {}
 T {1.30 mA, Y 0.830 V} 710 -360 0 0 0.2 0.2 {layer=10}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 -260 0 0 {name=M6C l=0.13u w=120u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -260 0 0 {name=M6C l=0.13u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {M6C  cascode. Keeps the device at
 node X small and the bleed stiff,
-wide for a low VSD with the LO held.} 800 -280 0 0 0.18 0.18 {}
+wide for a low VSD with the LO held.
+20 fingers of 6u, the drain area
+at X as with narrower fingers.} 800 -280 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -480 2 0 {name=CBP model=cap_cmim w=2.582e-05 l=2.582e-05 m=1 spiceprefix=X}
 T {CBP  holds VSG of M6
 against supply ripple} 350 -530 0 0 0.18 0.18 {}

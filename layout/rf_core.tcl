@@ -2,19 +2,23 @@
 # Run from an empty folder: magic -dnull -noconsole -rcfile .../ihp-sg13g2.magicrc rf_core.tcl
 
 # Device table, sizes as in design/lna.sch and design/mixer.sch.
-# MOS: total width (um), fingers, length (um), units it is split into
+# MOS: total width (um), fingers, length (um), units it is split into.
+# Magic extracts one device a finger, so the DC devices take few wide fingers,
+# none over 10 um, where the PMOS model's current stops growing with width.
+# The switches' dummies keep the switches' finger width, four fingers a row end.
 # Resistors: ohms, width (um), units in parallel. Capacitors: pF.
 set mos {
-    MH   pmos 160 32 0.13 1
+    MH   pmos 160 16 0.13 1
     M1   nmos 400 80 0.13 1
-    MA1  pmos 120 60 0.26 1
+    MA1  pmos 120 15 0.26 1
     M2   nmos 200 40 0.13 1
-    MA2  pmos  90 45 0.26 1
+    MA2  pmos  90 15 0.26 1
     M3   nmos  60 20 0.13 4
     M4   nmos  64 32 0.13 2
     M5   nmos  64 32 0.13 2
-    M6   pmos 400 100 0.5  1
-    M6C  pmos 120 60 0.13 1
+    M6   pmos 400 40 0.5  1
+    M6C  pmos 120 20 0.13 1
+    DM4  nmos   8  4 0.13 1
 }
 set resistors {
     RF1  rppd  520 4 1
@@ -64,8 +68,8 @@ foreach {name picofarads} $capacitors {
 # Units and dummies take their device's size
 proc base {name} {
     set name [regsub {_[0-9]+$} $name ""]
-    if {[dict exists {DM4 M4 DRL RL1} $name]} {
-        return [dict get {DM4 M4 DRL RL1} $name]
+    if {$name eq "DRL"} {
+        return RL1
     }
     return $name
 }

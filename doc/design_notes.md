@@ -178,3 +178,25 @@ The bias schematic was drawn again by hand for the constant-gm reference. Each b
 ## Model intercept against the two-tone transient with the wide bleed
 
 With the bleed at about 80 % of M3's current, the model bench read the chain's intercept at -13.81 dBm against -10.46 dBm from the two-tone transient at ss_hot, LO 4.5 GHz (`signoff sim signoff/hoop.toml model --corner ss_hot --at flo=4.5e9`, extracted core), 3.34 dB apart against the 1.5 dB of the agreement row. The mixer's sweep stopped at 0.6 of the level where the RF current equals the switch current (46 mV at OUT), and over that range the mixer's gain moved by less than 0.1 dB, up and down, so the cubic fit read the ripple as curvature (248 mV at OUT). A longer sweep by hand on the same extraction showed the mixer compressing by only 0.2 dB at 123 mV, since the cascoded bleed gives way as M3's current dips and the switches keep conducting. The sweep now runs to 0.3, 0.6 and 0.9 of the level where the RF current equals M3's own current. Over the same mixer runs the chain's model then reads -9.47 dBm, 1.0 dB from the transient, where the sweeps to 0.45 and to 0.6 of that level read -8.98 and -9.20 dBm (the LNA and bbamp figures of the run above, a hand run of the mixer block, not kept).
+
+## Extracted core slow to simulate: one device a finger
+
+Magic extracts each finger of a multi-finger device as a device of its own, so the core with the wide bleed, cascode and switches came out as 588 transistors, 64 of them in the four switch dummies. A supply run took 51 s at tt, LO 4.5 GHz (`signoff sim signoff/hoop.toml supply --corner tt --at flo=4.5e9 --samples 0`, extracted core), and the supply row alone is 600 runs. A trial that merged the fingers of that netlist by hand ran its 60 ns transient in 3.8 s in place of 49.8 s, so the time goes with the device count. The DC devices now take few wide fingers, since their gate resistance costs nothing: MH 16 fingers of 10 um, MA1 15 of 8 um, MA2 15 of 6 um, M6 40 of 10 um, M6C 20 of 6 um. Each switch dummy keeps the switches' 2 um fingers but has four of them. The RF devices (M1, M2, M3 and the switches) keep their fingers. The extraction holds 349 transistors, the column is narrower (area 38,138 um² from 44,860 um²), and DRC and LVS pass (`signoff run signoff/rf_core.toml --only drc,lvs`). A first cut with 20 um fingers in MH and 16 um in M6 ran the same supply run in 33 s, and its conversion gain at tt rose from 19.92 to 21.04 dB, because the shorter straps load X and the IF nodes less.
+
+## PMOS fingers wider than 10 um
+
+That first cut gave MH 20 um fingers and M6 16 um. A sweep of one sg13_lv_pmos finger at VSG 0.78 V and VSD 0.65 V (hand-written deck, tt) shows the drain current per um flat from 4 to 16 um within 7 %, 82 % of it at 20 um, 43 % at 30 um, and at 80 um the current of a 16 um finger: the model's current stops growing with width there, while the NMOS keeps growing. So no PMOS finger is wider than 10 um now. The planted power fault had MA1 drawn at 1200 um in 15 fingers, 80 um each, and the power row read 15.18 mW at tt, the same as the intended 120 um, so the fault was not caught: the slip was hidden by the model, not by the circuit. It now enters the VBL diode MDL 0.2 um wide in place of 2 um, which lowers VBL and drives both assists hard; the power row reads 27.18 mW at tt (`signoff sim signoff/hoop.toml power --corner tt` on a copy with the patch).
+
+## Convergence of the supply bench's transient
+
+The supply bench read conversion gain from a 10 ps step at reltol 1e-4 with 10 ns of settling, chosen on the earlier core. On the extraction of the first cut above at tt, LO 4.5 GHz (the highest LO frequency of the rows), 60 ns records from the same operating point read, over the window from 35 to 55 ns:
+
+| step, reltol | gain (dB) | CPU s for 60 ns |
+|---|---|---|
+| 5 ps, 1e-3 | 20.730 | 69.6 |
+| 10 ps, 1e-3 | 20.738 | 35.4 |
+| 15 ps, 1e-3 | 20.763 | 30.3 |
+| 20 ps, 1e-3 | 20.743 | 25.0 |
+| 10 ps, 1e-4 | 20.973 | 51.3 |
+
+At reltol 1e-4 the step control takes uneven steps and the record reads 0.24 dB high, at every window; at reltol 1e-3 the step stays at its ceiling and converges. A 5 ps step at reltol 1e-4 read the same as at 1e-3 on the core before (19.507 against 19.507 dB). The settling comes from the bbamp's input coupling (about 20 ns), which carries the IF tone's own start and the LO's self-mixing step. With the RF tone started at six phases from 0 to 270 degrees, the window after 6 ns of settling read 20.62 to 20.87 dB, after 10 ns 20.65 to 20.86 dB and after 20 ns 20.73 to 20.85 dB, against 20.76 dB at the end of the 60 ns record. Settling longer than 6 ns buys little, so the bench now runs a 15 ps step at reltol 1e-3 over 26 ns and reads within 0.12 dB of the steady state, for 16.6 s a run in place of 33 s. Its operating points and the held-state .ac keep reltol 1e-4. These runs were made by hand on copies of the bench's run folder; the records are not kept.
