@@ -13,7 +13,7 @@ T {Each branch is wired in its own column, VDD devices in the top row and VSS de
 The text beside each device gives the reason for its size. M3, the bleed, the VBLO copy and the bbamp tails take their current from the
 constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist.} -250 -860 0 0 0.25 0.25 {}
 T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from the headroom bench with the LO pins at their bias and 50 uA into IREF:
-VBN 0.47 V, VBL 0.42 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.88 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
+VBN 0.47 V, VBL 0.42 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.885 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
 EN low: ENB rises to VDD, MSH sinks IREF, MS1 leaves the start-up idle, MDN holds NG at VSS, MUG, MUP, MUL and MUC pull PG, VBP, VBL and VBPC to VDD,
 MNS opens RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
 N 120 -270 120 70 {lab=ENB}
@@ -263,13 +263,15 @@ T {MPX  VBLO source, 7 x the reference.
 Saturated, since VBLO stays 0.2 V
 below VDD at ss_hot, and large enough
 to charge 22 pF on each LO pin} 3360 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3440 -100 0 0 {name=ROFF w=2e-06 l=3.433e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=480}
+C {sg13g2_pr/rppd.sym} 3440 -100 0 0 {name=ROFF w=2e-06 l=3.588e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
 C {lab_pin.sym} 3440 -130 0 1 {name=l103 lab=VBLO}
 C {lab_pin.sym} 3440 -70 0 1 {name=l104 lab=XR}
 T {ROFF  rppd shift above the M3 copy.
 Its drop follows the overdrive of the
 reference and stands for the switch's
-VGS above M3's threshold plus margin} 3480 -110 0 0 0.18 0.18 {}
+VGS above M3's threshold plus margin.
+500 ohm holds M3 50 mV past vdsat at
+ss_cold with X under 0.1 V/V at ss_hot} 3480 -110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 100 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3440 70 0 1 {name=l105 lab=XR}
 C {lab_pin.sym} 3400 100 0 0 {name=l106 lab=XR}

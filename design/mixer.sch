@@ -85,7 +85,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 1000 -30 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 1200 20 0 1 {name=l9 lab=VBLO}
 C {lab_pin.sym} 760 250 0 1 {name=l10 lab=VSS}
-T {VBLO 0.878 V} 40 -10 0 0 0.2 0.2 {layer=10}
+T {VBLO 0.885 V} 40 -10 0 0 0.2 0.2 {layer=10}
 T {VBM 0.738 V} 200 50 0 0 0.2 0.2 {layer=10}
 T {VBP 0.641 V} 400 -460 0 0 0.2 0.2 {layer=10}
 T {VBPC 0.188 V} 400 -300 0 0 0.2 0.2 {layer=10}
@@ -124,10 +124,10 @@ C {sg13g2_pr/rppd.sym} 160 -30 0 0 {name=RLOP w=1e-06 l=5.533e-06 model=rppd bod
 T {RLOP  LO pin self-bias to
 VBLO, 33 ns with 22 pF of
 coupling, within start-up} -120 -170 0 0 0.18 0.18 {}
-T {LOP 0.878 V} 180 -110 0 0 0.2 0.2 {layer=10}
+T {LOP 0.885 V} 180 -110 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/rppd.sym} 1200 -30 0 0 {name=RLON w=1e-06 l=5.533e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=1500}
 T {RLON  as RLOP} 1220 40 0 0 0.18 0.18 {}
-T {LON 0.878 V} 1220 -110 0 0 0.2 0.2 {layer=10}
+T {LON 0.885 V} 1220 -110 0 0 0.2 0.2 {layer=10}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -420 0 0 {name=M6 l=0.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {M6  bleed, about 80 % of M3's current,
 25 x the VBP reference. Wide for a
