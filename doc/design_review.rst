@@ -245,9 +245,9 @@ Findings of the review of the drawn core
 The drawn core, the model and the datasheet were run from a clean clone and
 read at review. D1 to D7 hold for that design. A first revision of the plan's
 margin table was then read by a second reviewer, who showed that it could not
-hold at 1.08 V (E1 to E5). Figures of the fixes below come from single
-``signoff sim`` runs on the extracted core with the bbamp and bias schematics,
-named beside each figure; the whole CI run has not been made on this circuit.
+hold at 1.08 V (E1 to E5). Figures of the fixes below come from the CI run
+of commit b4584b0 (``.ci/run`` on a clean clone), on the extracted core with
+the bbamp and bias schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -267,17 +267,17 @@ named beside each figure; the whole CI run has not been made on this circuit.
      - VBLO from a copy of M3 and RS with an rppd shift, fed by a saturated
        PMOS source from the constant-gm reference (0.2 V below VDD at
        ss_hot). Switches 64 um wide. M3D at 1:5 in four 3 um fingers.
-     - ``headroom`` bench: X's response 0.103 V/V held at ss_hot (listed
-       in ``signoff/pending``). ``psr`` row: 32.9 to 33.9 dB over six draws
-       at ss_hot, LO 4.5 GHz. The 50-draw run at every corner is not made.
+     - ``headroom`` bench: X's response 0.099 V/V held at ss_hot and
+       0.070 V/V at ss_cold. ``psr`` row over 50 draws, three LO
+       frequencies and four corners: worst 34.79 dB at ss_hot.
    * - D2
      - The bleed, the bbamp tails and MNC were in triode at ss_hot, and
        VBPC was a divider.
      - costs margin
      - VBPC from a long PMOS diode referred to VDD (MBC). A wide, low
        overdrive bleed and cascode. The bbamp tails from VBT.
-     - ``headroom`` row at every corner: 62, 52, 78 and 88 mV smallest
-       margin at ss_hot, ss_cold, tt and ff_cold.
+     - ``headroom`` row at every corner: 62.6, 52.5, 79.6 and 89.7 mV
+       smallest running margin at ss_hot, ss_cold, tt and ff_cold.
    * - D3
      - Each stage's gain was a transconductance times an absolute
        resistance, so gain fell 4.5 dB with best-case resistors.
@@ -285,9 +285,10 @@ named beside each figure; the whole CI run has not been made on this circuit.
      - Constant-gm reference with an rppd resistor for M3, the bleed, VBLO
        and the bbamp tails. The bbamp's rsil loads over the reference's rppd
        keep their tempco against the chain's.
-     - ``gain_crossings`` row of ``signoff/crossings.toml``: 14.23, 14.51
-       and 16.53 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz.
-       The spread stays above 6 dB (listed in ``signoff/pending``).
+     - ``gain_crossings`` row of ``signoff/crossings.toml``: 15.31, 15.72
+       and 17.44 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz.
+       The spread stays at 6.81 dB, above 6 dB (listed in
+       ``signoff/pending``).
    * - D4
      - LOP's gate strap ran above the switching pair and LON's below, which
        coupled LOP and LON unevenly into IFN, IFP and X.
@@ -295,8 +296,9 @@ named beside each figure; the whole CI run has not been made on this circuit.
      - The pair is drawn in two rows. Each switch has its gate strapped
        above in one row and below in the other, and IFP and IFN take the
        upper level in one row each.
-     - DRC and LVS of ``rf_core``. The model bench's offset without
-       mismatch has not been rerun on the new core.
+     - DRC and LVS of ``rf_core``. The model bench's IF offset without
+       mismatch: -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma of
+       2.09 and 1.98 mV over 50 draws (LO 4 GHz).
    * - D5
      - The rf_core S11 row was listed as a fault of signoff.
      - misleading
@@ -311,12 +313,16 @@ named beside each figure; the whole CI run has not been made on this circuit.
    * - D7
      - CI took 77 minutes against 30.
      - blocks landing later
-     - Runs counted and shortened, coverage kept.
-     - Not done yet. The count stays as in the last CI run.
+     - Runs counted and shortened, coverage kept: the DC devices in few
+       wide fingers (588 extracted transistors to 349) and the supply
+       transient from a convergence check (51 s a run to 18 s).
+     - The README's bench times: 77.7 minutes, over the count of 60.
+       The model bench's two-tone record and offset draws hold it
+       (``ci_time`` in ``signoff/pending``).
    * - E1
      - A fixed ceiling on VBLO at VDD - 0.3 V left M3 without margin.
      - blocks gain
-     - No ceiling. VBLO is 0.85 V at ss_hot, and its source saturates.
+     - No ceiling. VBLO is 0.86 V at ss_hot, and its source saturates.
      - ``headroom`` row
    * - E2
      - The held stack summed to 1.254 V at ss_hot against 1.08 V.
@@ -324,7 +330,7 @@ named beside each figure; the whole CI run has not been made on this circuit.
      - RL of 320 ohm with the bleed at about 80 % of M3's current, so RL
        times the switch current is near 0.3 V. The bbamp's rsil loads of
        1.65 kohm give the gain back.
-     - ``headroom`` bench, held margins (42 mV smallest at ss_hot)
+     - ``headroom`` bench, held margins (41.6 mV smallest at ss_hot)
    * - E3
      - Heavier degeneration of M3 would cost 6 dB.
      - blocks gain
@@ -342,4 +348,5 @@ named beside each figure; the whole CI run has not been made on this circuit.
      - The CI count did not add up.
      - blocks the CI aim
      - Counted runs, shortened runs, crossings in their own configuration.
-     - ``signoff/crossings.toml``. The shortening is not done yet.
+     - ``signoff/crossings.toml`` (SIGNOFF PASS) and the README's count.
+       CI time is still open (``ci_time``).

@@ -22,39 +22,48 @@ The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC 
 
 <!-- results table: written by tools/results_table.py -->
 
-Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, `.ci/run` on a clean clone of commit db26fe5, 2026-12-24 (SIGNOFF OPEN). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s11 | at most -8 dB | -13.83 | -11.16 | -12.71 | -16.89 | met |
-| s11_stretch | at most -10 dB | -13.83 | -11.16 | -12.71 | -16.89 | stretch, met |
-| gain | at least 14 dB | 17.23 | 16 | 17.63 | 16.52 | met |
-| gain_typical | at least 14 dB | 17.23 | - | - | - | met |
-| nf | at most 5.5 dB | 3.897 | 5.047 | 3.405 | 3.054 | met |
-| nf_stretch | at most 4 dB | 3.897 | - | - | - | stretch, met |
-| psr | at least 30 dB | 34.85 | **28.86** (unmet) | 35.67 | 41.28 | open, in signoff/pending |
-| iip3 | at least -16 dBm | -12.44 | -11.23 | -13.74 | -12.95 | met |
-| power | at most 16 mW | 15.46 | - | - | - | met |
-| model_gain | at most 1 dB | 0.08187 | 0.07808 | 0.06229 | 0.1495 | met |
-| stability | at least 1 | 5.688 | 5.853 | 5.618 | 5.675 | met |
-| startup | at most 1000 ns | 610 | 742 | 752 | 586 | met |
-| iip3_twotone | at least -16 dBm | -12.46 | -11.63 | -13.86 | -12.9 | met |
-| iip3_agreement | at most 1.5 dB | 0.801 | 0.92 | 0.8636 | 0.6275 | met |
+| s11 | at most -8 dB | -13.77 | -11.11 | -12.59 | -16.87 | met |
+| s11_stretch | at most -10 dB | -13.77 | -11.11 | -12.59 | -16.87 | stretch, met |
+| gain | at least 14 dB | 20.55 | 17.21 | 17.58 | 22.12 | met |
+| gain_typical | at least 14 dB | 20.55 | - | - | - | met |
+| nf | at most 5.5 dB | 3.9 | 5.051 | 3.423 | 3.047 | met |
+| nf_stretch | at most 4 dB | 3.9 | - | - | - | stretch, met |
+| psr | at least 30 dB | 37.34 | 34.79 | 36.93 | 37.68 | met |
+| iip3 | at least -16 dBm | -12.38 | -11.18 | -14.8 | -13.09 | met |
+| power | at most 16 mW | 15.25 | - | - | - | met |
+| model_gain | at most 1 dB | 0.2405 | 0.3865 | 0.2877 | 0.1938 | met |
+| stability | at least 1 | 5.658 | 5.801 | 5.581 | 5.653 | met |
+| startup | at most 1000 ns | 598 | 742 | 794 | 484 | met |
+| iip3_twotone | at least -16 dBm | -12.91 | -11.8 | -14.91 | -13.45 | met |
+| headroom | at least 0 mV | 79.62 | 62.64 | 52.47 | 89.65 | met |
+| iip3_agreement | at most 1.5 dB | 0.708 | 0.8858 | 0.2911 | 0.6515 | met |
 
 <!-- end of results table -->
 
-The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept is the lowest of the three LO frequencies, always 3.5 GHz in this run. It lies within 0.42 dB of the two-tone transient at 3.5 and 4 GHz and reads 0.63 to 0.92 dB high at 4.5 GHz, where the mixer is not a cubic near its clipping level (doc/design_notes.md). The model's conversion gain lies within 0.15 dB of the transistors' at every corner and LO frequency. The same runs print the layout's gain loss (3.2 to 3.8 dB, LNA and mixer on the schematic against the extraction), the front end's noise figure as an estimate (7.7 to 13.2 dB by Friis over .noise of each block, the mixer held in each LO state) and the baseband offset over 50 draws at tt (mean 0.20 mV, sigma 3.64 mV) and ss_hot, untrimmed. Supply rejection misses its row at ss_hot: 14 of the 600 runs (50 draws, three LO frequencies, four corners) read below 30 dB, the worst 28.86 dB. It stays in `signoff/pending` with its three recorded attempts (doc/design_notes.md). Power is a row at tt alone.
+`signoff run signoff/hoop.toml` ended SIGNOFF PASS in that run, and so did `signoff/crossings.toml`, whose one row holds conversion gain at the three crossings where it ran shortest: 15.31, 15.72 and 17.44 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz (at least 14 dB), on the same extraction. `signoff/rf_core.toml` ended SIGNOFF OPEN with its S11 row alone open, because the match bench holds the bbamp and bias schematics (`signoff/pending`). The planted faults were all caught: the VBL diode's width failed the power row (27.2 mW at tt), the bbamp's tail width failed the model's intercept row, and M5's gate straps failed LVS.
 
-The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --corner C --schematic` at commit 291f8ab, whose circuit is the one of the CI run.
+The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.89 dB of the two-tone transient at every corner, and its conversion gain within 0.39 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit b4584b0:
+
+- the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.37 to 3.29 dB over the corners and LO frequencies;
+- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 7.8 to 15.7 dB;
+- the baseband offset over 50 draws at LO 4 GHz, untrimmed: mean 0.53 mV and sigma 6.19 mV at tt, mean 0.56 mV and sigma 6.08 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.09 and 1.98 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+
+Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 34.79 dB at ss_hot against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.7 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner; with the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.070 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.25 mW. Conversion gain at LO 4.5 GHz still spreads 6.81 dB over the four corners and the three crossings (15.31 dB at ss_hot_bcs to 22.12 dB at ff_cold), against 6 dB, which stays in `signoff/pending`.
+
+The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --corner C --schematic` on a copy of the circuit of commit b4584b0.
 
 | corner | schematic | extracted core |
 |---|---|---|
 | tt | 3.69 dB | 3.90 dB |
 | ss_hot | 4.72 dB | 5.05 dB |
-| ss_cold | 3.20 dB | 3.41 dB |
-| ff_cold | 2.93 dB | 3.05 dB |
+| ss_cold | 3.21 dB | 3.42 dB |
+| ff_cold | 2.92 dB | 3.05 dB |
 
-The drawn core is 178.2 by 197.1 um (35,100 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core, are in doc/crossings.md. They meet every row except conversion gain with best-case resistors (down to 11.5 dB at ss_hot_bcs), which is listed in `signoff/pending`.
+The drawn core is 178.2 by 214.0 um (38,138 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core by `make crossings` at commit 66e0d16 (ROFF 480 ohm, 20 ohm below the landed value), are in doc/crossings.md, and all 42 values of binding rows meet their limits there.
 
 <p>
 <img src="doc/plots/rf_core.png" width="40%">
@@ -72,14 +81,14 @@ The datasheet for the SoC team, with its porting note from the 0.18 um original,
 
 | pin | direction | normal operation | EN low |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, 12.8 mA at tt (convgain operating point) | leakage only, 34 nA at tt and 222 nA at ss_hot |
+| VDD, VSS | supply | 1.08 to 1.32 V, 12.6 mA at tt (convgain operating point) | leakage only, 46 nA at tt and 286 nA at ss_hot |
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
-| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (1.10 V at tt) through RLO = 2 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
-| BBP, BBN | out | differential baseband, about 0.95 V common mode at tt, 1 pF load each | at VDD through the loads |
+| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.885 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
+| BBP, BBN | out | differential baseband, about 0.85 V common mode at tt (0.67 V at ss_hot), 1 pF load each | at VDD through the loads |
 | IREF | in | 50 uA into the pin | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
-The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in `signoff sim` runs at tt and ss_hot of the design of the CI run above. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
+The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit b4584b0 at tt and ss_hot. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
 
 ## What is not checked here
 
@@ -87,7 +96,7 @@ The figures in this table come from the extracted core, from the operating point
 - The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT). The front end's noise figure is an estimate of the model bench, Friis over .noise of each block with the mixer held in each LO state.
-- The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit. The model bench prints it with the model's self-mixing share, but it is not a recorded goal of the sign-off, because a goal can only bound the figure of a row (`offset_goal` in `signoff/pending`).
+- The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit, and a goal of the sign-off can only bound the figure of a row, so it is reported here from the model bench's log, with the offset without mismatch and the model's self-mixing share beside it.
 - The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
 
 ## Getting started
@@ -102,7 +111,7 @@ The tests of the measurement code:
 
     make test
 
-CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` runs outside CI and writes `doc/crossings.md`.
+CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `crossings.toml` for conversion gain at the three crossings where it ran shortest, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` runs outside CI and writes `doc/crossings.md`.
 
 ## Layout of the repository
 
@@ -116,7 +125,7 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | `benches/model/*.sp` | the model bench's decks: each block alone, the whole chain's conversion-gain and two-tone transients, noise, supply paths and the offset draw |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
 | `hoop/model.py`, `hoop/modelbench/` | the model's equations, and the model bench that runs the block decks and prints the model beside the transistors (`python -m hoop.modelbench`) |
-| `tests/` | pytest cases; `tests/faults/` holds the planted faults (MA1's width and the bbamp's tail width in the circuits, M5's gate straps in the layout) |
+| `tests/` | pytest cases; `tests/faults/` holds the planted faults (the VBL diode's width and the bbamp's tail width in the circuits, M5's gate straps in the layout) |
 | `tools/` | bench times, plots, the results table above, the datasheet's tables and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
 | `doc/schematics/CELL.svg` | pictures of the four leaf schematics for the datasheet, generated by `make schematics` and committed |
@@ -130,23 +139,25 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | stability | .ac of the drawn core as a two-port from RFIN to OUT, the mixer attached, port 2 through a bench DC block, operating point compared with the whole front end | Rollett K, mu, delta over 0.1 to 20 GHz |
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
 | convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
-| supply | convgain transient, then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
+| supply | convgain transient (15 ps step at reltol 1e-3, one IF period after 6 ns), then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
 | model | command bench (`python3 -m hoop.modelbench`): each block alone (the LNA from the pin to OUT and the mixer from OUT to IFP-IFN on the extracted core, the bbamp on its schematic), small-signal gains and single-tone sweeps with a polynomial fit, then the model; beside it the chain's conversion-gain transient and the two-tone transient of `benches/model/twotone.sp` (tones at flo + 50 and flo + 70 MHz, -40 dBm each, 100 ns from 260 ns, checked against the window from 210 ns) | model gain and its error, model intercept (lowest of the three LO frequencies) and its error against the two-tone transient, the two-tone intercept, layout gain loss, noise figure estimate, offset, supply coupling |
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). The whole `signoff run signoff/hoop.toml` took 4576 s and `.ci/run` 77 minutes, over the 30 minutes that CI aims at, because the extracted core simulates finger by finger, the supply row is 600 runs and the model bench runs the two-tone transient of the whole chain at every corner and LO frequency. The faults took 502 s of it, and both circuit faults and the layout fault were caught.
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). `.ci/run` took 77.7 minutes (4662 s) on the clean clone with an empty HOME: `signoff run signoff/hoop.toml` 4445 s, of which the faults 582 s, `signoff/crossings.toml` 144 s and `signoff/rf_core.toml` 15 s; the build and the tests took the rest. That is over the 30 minutes that CI aims at and over the 60 minutes that the count was to be held to.
 
 | bench | runs | median s | longest s | sum s |
 |---|---|---|---|---|
-| convgain | 12 | 76.3 | 95.1 | 951 |
-| match | 4 | 1.9 | 2.4 | 8 |
-| model | 16 | 663.8 | 1087.1 | 10650 |
-| noise | 4 | 1.6 | 1.9 | 6 |
-| power | 1 | 32.4 | 32.4 | 32 |
-| stability | 4 | 3.6 | 6.6 | 16 |
-| startup | 4 | 285.7 | 295.2 | 1146 |
-| supply | 600 | 27.8 | 55.2 | 17272 |
+| convgain (hoop) | 12 | 67.5 | 77.8 | 814 |
+| convgain (crossings) | 9 | 82.8 | 85.8 | 714 |
+| headroom | 4 | 3.2 | 4.1 | 13 |
+| match (hoop, rf_core) | 8 | 2.0 | 2.7 | 17 |
+| model | 16 | 850.4 | 1389.1 | 13836 |
+| noise | 4 | 1.5 | 1.6 | 6 |
+| power | 1 | 52.5 | 52.5 | 53 |
+| stability | 4 | 6.8 | 7.7 | 26 |
+| startup | 4 | 431.5 | 464.5 | 1708 |
+| supply | 600 | 18.1 | 33.0 | 11186 |
 
-The supply deck runs at a 10 ps step and the start-up deck at 50 ps to keep that time down (doc/design_notes.md). The planted power fault reruns the single-run power row, the planted bbamp fault reruns the model's intercept row (the model bench's runs without an LO frequency, which hold no transient of the whole chain), and the planted layout fault is caught by LVS.
+The count: the runs sum to 28,373 s, which on 8 cores is 59 minutes before the build, the tests and the faults. Two items hold it. The supply row is 600 runs of 18 s (11,186 s, 23 minutes on 8 cores), after the DC devices went to few wide fingers (588 extracted transistors to 349, 51 s a run to 33 s) and the transient to a 15 ps step at reltol 1e-3 over 26 ns (16.6 s), both recorded with their convergence checks in doc/design_notes.md. The model bench is 16 runs of up to 23 minutes (13,836 s): each of its 12 runs with an LO frequency holds the whole chain's two-tone transient of 360 ns at a 4 ps step (about 8 minutes under load), and the two runs at LO 4 GHz at tt and ss_hot also hold the 50 offset draws, which alone make them the longest runs; the last of them set the end of the sign-off, with most cores idle. Not done yet, and counted here: a two-tone record that starts from a steady state taken on a coarse step, and the offset draws split out of the runs of the gain rows. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 582 s of wall time after the spec runs. The start-up deck runs at 50 ps.
 

@@ -28,14 +28,14 @@ The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/m
 
 The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor, so the current follows IREF and not the supply. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
 
-The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the 1 mA that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (2 kohm each), where VBLO comes from a replica of M3, RS and one switch. The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
+The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the part (about 70 % at tt) that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2 of 320 ohm. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (1.5 kohm each). The bias block's constant-gm reference, whose resistor is rppd like RL, sets the currents of M3 (through a 1:5 copy M3D), the bleed, the VBLO source and the bbamp tails, so that M3's transconductance times RL is a ratio of rppd values. VBLO is one rppd drop (ROFF) above a diode copy of M3 and RS, fed by a saturated PMOS source, so it tracks the switch and M3 (0.885 V at tt). The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, its tails from the reference (VBT), and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
 
 ### Enable and power-down
 
 EN high runs the front end. EN drives the enable inverter in the bias block and the gates of the PMOS pull-ups on VBP, VBL and VBPC directly, so it must swing from VSS to VDD. With EN low:
 
 - the PMOS header MH cuts the LNA rail, and VBL is pulled to VDD, so both LNA stages draw nothing;
-- IREF is sunk to VSS by MSH, and VBN, VBM and VBLO go to VSS, so M3, the bbamp tails and every replica are off;
+- IREF is sunk to VSS by MSH, the constant-gm reference is held off, and VBN, VBM, VBLO and VBT go to VSS, so M3, the bbamp tails and every copy are off;
 - VBP and VBPC go to VDD, which turns the bleed off;
 - the LO pins and the SoC's coupling capacitors discharge to VSS through RLO, and BBP and BBN rise to VDD through the bbamp loads.
 
@@ -43,7 +43,7 @@ The power-down state of every pin is in the pin table and, as simulated, in the 
 
 ### Start-up
 
-After EN rises, the bias filters settle first (their time constants are at most 50 ns), and then the LO pins and the SoC's coupling capacitors charge from VSS to VBLO through RLO. The VBLO replica runs at 400 uA to slew them, and node X, one switch gate-source voltage below the pins, settles last. The start-up time is measured from the EN edge until the supply current and every bias node are within 2 % of their final values, with the LO source idle behind 50 ohm and 22 pF of coupling on each LO pin. The charging time grows with RLO times the coupling capacitor, and 22 pF is the largest value simulated, so it is the largest that the SoC may use. A supply ramp with EN tied high is simulated as well and must end in the same state. The LNA is checked for ringing over the last windows of the start-up record.
+After EN rises, the bias filters settle first (their time constants are at most 50 ns), and then the LO pins and the SoC's coupling capacitors charge from VSS to VBLO through RLO. The VBLO source MPX, 7 times the reference's PMOS, is sized to slew them, and node X, one switch gate-source voltage below the pins, settles last. The start-up time is measured from the EN edge until the supply current and every bias node are within 2 % of their final values, with the LO source idle behind 50 ohm and 22 pF of coupling on each LO pin. The charging time grows with RLO times the coupling capacitor, and 22 pF is the largest value simulated, so it is the largest that the SoC may use. A supply ramp with EN tied high is simulated as well and must end in the same state. The LNA is checked for ringing over the last windows of the start-up record.
 
 ### What the SoC must provide
 
@@ -62,7 +62,7 @@ After EN rises, the bias filters settle first (their time constants are at most 
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, supply current in the table by corner | leakage only |
 | RFIN | in | 50 ohm, 150 fF pad, DC blocked on chip | held by the source |
-| LOP, LON | in | self-biased to VBLO through RLO = 2 kohm, 150 fF pads | pulled to VSS through RLO |
+| LOP, LON | in | self-biased to VBLO through RLO = 1.5 kohm, 150 fF pads | pulled to VSS through RLO |
 | BBP, BBN | out | differential baseband, common mode as in the table by corner | at VDD through the bbamp loads |
 | IREF | in | 50 uA into the pin | current sunk to VSS, the pin near 20 mV |
 | EN | in | high runs the front end | low powers every block down |
@@ -79,7 +79,7 @@ After EN rises, the bias filters settle first (their time constants are at most 
 | LO drive | 0.6 V peak differential |
 | baseband load | 1 pF on each output |
 
-The sign-off holds every row at four corners. The crossings of the supply and temperature ranges that these corners leave out are run outside CI, and their results are in doc/crossings.md. There every row holds except the conversion gain where the resistors are at their best case, which is on the pending list (`crossings_gain`).
+The sign-off holds every row at four corners. The crossings of the supply and temperature ranges that these corners leave out are run outside CI, and their results are in doc/crossings.md. There every row holds. Conversion gain at the three crossings where it ran shortest (ss_hot_bcs, ss_cold_bcs and ff_hot_1v08) is also a locked row of its own configuration, `signoff/crossings.toml`, which CI signs off.
 
 | corner | process | VDD | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -96,42 +96,42 @@ Some definitions hold for every row. S11 is taken at the RF pin with the pad. Th
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
-Figures from the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24) (signoff verdict OPEN). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+Figures from the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24) (signoff verdict PASS). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
 
 | parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | met |
-| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | stretch, met |
-| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 17.23 dB | 16 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
-| conversion gain at tt | gain_typical | at least 14 dB | 17.23 dB | 17.23 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
-| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.897 dB | 5.047 dB | ss_hot | extracted core | noise | met |
-| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.897 dB | 3.897 dB | tt | extracted core | noise | stretch, met |
-| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 34.85 dB | 28.86 dB | ss_hot, LO 4.5 GHz, draw 39 | extracted core | supply | missed, open (pending) |
-| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.44 dBm | -13.74 dBm | ss_cold | model | model | met |
-| supply power, LO running | power | at most 16 mW | 15.46 mW | 15.46 mW | tt | extracted core | power | met |
-| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.08187 dB | 0.1495 dB | ff_cold, LO 3.5 GHz | model | model | met |
-| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.688 | 5.618 | ss_cold | extracted core | stability | met |
-| start-up after EN | startup | at most 1000 ns | 610 ns | 752 ns | ss_cold | extracted core | startup | met |
-| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.46 dBm | -13.86 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
-| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.801 dB | 0.92 dB | ss_hot, LO 4.5 GHz | model | model | met |
-| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.83 dB | -11.16 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
-| conversion gain, model | `model.gain_db` | none | 17.47 dB | 16.21 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 3.552 dB | 3.821 dB | ss_hot, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.44 dBm | -13.74 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.091 dBm | -10.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.812 dBm | -10.43 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
-| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 10.15 dB | 13.21 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | 0.2044 mV | 0.2044 mV | tt, LO 4 GHz | model | model | no limit |
-| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | 3.644 mV | 4.089 mV | ss_hot, LO 4 GHz | model | model | no limit |
-| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | 0.3377 mV | 0.3388 mV | ss_hot, LO 4 GHz | model | model | no limit |
-| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -22.82 dB | -16.11 dB | ss_hot, LO 3.5 GHz | model | model | no limit |
-| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.39 mW | 20.12 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
-| supply current with EN low | `startup.off_vdd_na` | none | 33.76 nA | 222.4 nA | ss_hot | extracted core | startup | no limit |
+| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | met |
+| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | stretch, met |
+| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 20.55 dB | 17.21 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
+| conversion gain at tt | gain_typical | at least 14 dB | 20.55 dB | 20.55 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
+| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.9 dB | 5.051 dB | ss_hot | extracted core | noise | met |
+| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.9 dB | 3.9 dB | tt | extracted core | noise | stretch, met |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 37.34 dB | 34.79 dB | ss_hot, LO 4.5 GHz, draw 38 | extracted core | supply | met |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.38 dBm | -14.8 dBm | ss_cold | model | model | met |
+| supply power, LO running | power | at most 16 mW | 15.25 mW | 15.25 mW | tt | extracted core | power | met |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.2405 dB | 0.3865 dB | ss_hot, LO 4.5 GHz | model | model | met |
+| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.658 | 5.581 | ss_cold | extracted core | stability | met |
+| start-up after EN | startup | at most 1000 ns | 598 ns | 794 ns | ss_cold | extracted core | startup | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.91 dBm | -14.91 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
+| smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted core's node voltages | headroom | at least 0 mV | 79.62 mV | 52.47 mV | ss_cold | extracted core | headroom | met |
+| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.708 dB | 0.8858 dB | ss_hot, LO 4.5 GHz | model | model | met |
+| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
+| conversion gain, model | `model.gain_db` | none | 20.65 dB | 17.29 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 2.859 dB | 3.288 dB | ss_cold, LO 4.5 GHz | model | model | no limit |
+| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.38 dBm | -14.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.116 dBm | -10.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.777 dBm | -10.38 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 11.92 dB | 15.67 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | 0.5283 mV | 0.5649 mV | ss_hot, LO 4 GHz | model | model | no limit |
+| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | 6.193 mV | 6.193 mV | tt, LO 4 GHz | model | model | no limit |
+| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | 0.1171 mV | 0.1171 mV | tt, LO 4 GHz | model | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -17.59 dB | -16.2 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
+| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.15 mW | 20.48 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
+| supply current with EN low | `startup.off_vdd_na` | none | 46 nA | 286.3 nA | ss_hot | extracted core | startup | no limit |
 
 Rows on the pending list, each with its reason:
 
-- `hoop:spec:psr`: missed on the extracted core at ss_hot after three recorded attempts (design notes, supply rejection): the best, RB of 600 ohm with a 10 pF VBM and a 10 pF cascode gate, reads 32.2 dB without mismatch at ss_hot and 28.5 dB at its worst of 8 draws at 4.5 GHz; the README names the 50-draw figure of the CI run
-- `rf_core:spec:s11`: tool: signoff counts the row as unmeasured because the match bench also holds bbamp and bias, listed with layout = "" as the tool notes advise, and reports "bbamp, bias has no layout yet" although the row's cell rf_core is drawn; its own item s11/schematic simulates the extracted rf_core with the bbamp and bias schematics and stands in
+- `rf_core:spec:s11`: the match bench places the whole chain, and in kind analog a row is judged on the extraction only where every cell its bench simulates is drawn; the bbamp and the bias block are not drawn yet, so the row is counted as unmeasured; its own item s11/schematic simulates the extracted rf_core with the bbamp and bias schematics and stands in; the row closes when the bbamp and the bias block are drawn
 
 <!-- end of characteristics -->
 
@@ -139,31 +139,31 @@ Rows on the pending list, each with its reason:
 
 <!-- corners: written by make datasheet (tools/datasheet.py) -->
 
-Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24). A dash is a corner at which the figure was not run.
+Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24). A dash is a corner at which the figure was not run.
 
 | quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
 |---|---|---|---|---|---|---|
 | VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
-| conversion gain, worst LO (dB) | 17.23 | 16 | 17.63 | 16.52 | extracted core | convgain |
-| conversion gain, model, worst LO (dB) | 17.47 | 16.21 | 17.84 | 16.86 | model | model |
-| IIP3, two-tone transient, worst LO (dBm) | -12.46 | -11.63 | -13.86 | -12.9 | extracted core | model |
-| IIP3, model (dBm) | -12.44 | -11.23 | -13.74 | -12.95 | model | model |
-| LNA noise figure, worst in band (dB) | 3.897 | 5.047 | 3.405 | 3.054 | extracted core | noise |
-| chain noise figure, estimate (dB) | 10.15 | 13.21 | 9.008 | 8.106 | model | model |
-| supply rejection, worst draw (dB) | 34.85 | 28.86 | 35.67 | 41.28 | extracted core | supply |
-| offset, mean of 50 draws (mV) | 0.2044 | 0.1134 | - | - | model | model |
-| offset, standard deviation (mV) | 3.644 | 4.089 | - | - | model | model |
-| offset from LO self-mixing (mV) | 0.3377 | 0.3388 | - | - | model | model |
-| power, LO running (mW) | 15.46 | - | - | - | extracted core | power |
-| power at the operating point (mW) | 15.39 | 11.46 | 10.88 | 20.12 | extracted core | convgain |
-| supply current, EN high (mA) | 12.83 | 10.61 | 10.08 | 15.24 | extracted core | convgain |
-| LO pin bias VBLO (V) | 1.097 | 1.023 | 1.069 | 1.131 | extracted core | convgain |
-| baseband common mode (V) | 0.9466 | 0.7553 | 0.872 | 1.135 | extracted core | convgain |
-| start-up after EN (ns) | 610 | 742 | 752 | 586 | extracted core | startup |
-| settling after a supply ramp with EN high (ns) | 346 | 474 | 474 | 340 | extracted core | startup |
-| supply current, EN low (nA) | 33.76 | 222.4 | 0.1123 | 6.984 | extracted core | startup |
+| conversion gain, worst LO (dB) | 20.55 | 17.21 | 17.58 | 22.12 | extracted core | convgain |
+| conversion gain, model, worst LO (dB) | 20.65 | 17.29 | 17.74 | 22.23 | model | model |
+| IIP3, two-tone transient, worst LO (dBm) | -12.91 | -11.8 | -14.91 | -13.45 | extracted core | model |
+| IIP3, model (dBm) | -12.38 | -11.18 | -14.8 | -13.09 | model | model |
+| LNA noise figure, worst in band (dB) | 3.9 | 5.051 | 3.423 | 3.047 | extracted core | noise |
+| chain noise figure, estimate (dB) | 11.92 | 15.67 | 12.33 | 9.353 | model | model |
+| supply rejection, worst draw (dB) | 37.34 | 34.79 | 36.93 | 37.68 | extracted core | supply |
+| offset, mean of 50 draws (mV) | 0.5283 | 0.5649 | - | - | model | model |
+| offset, standard deviation (mV) | 6.193 | 6.078 | - | - | model | model |
+| offset from LO self-mixing (mV) | 0.1171 | 0.08162 | - | - | model | model |
+| power, LO running (mW) | 15.25 | - | - | - | extracted core | power |
+| power at the operating point (mW) | 15.15 | 11.11 | 9.855 | 20.48 | extracted core | convgain |
+| supply current, EN high (mA) | 12.63 | 10.29 | 9.125 | 15.51 | extracted core | convgain |
+| LO pin bias VBLO (V) | 0.8846 | 0.8562 | 0.8437 | 0.9126 | extracted core | convgain |
+| baseband common mode (V) | 0.8456 | 0.6737 | 0.9069 | 1.01 | extracted core | convgain |
+| start-up after EN (ns) | 598 | 742 | 794 | 484 | extracted core | startup |
+| settling after a supply ramp with EN high (ns) | 440 | 620 | 632 | 302 | extracted core | startup |
+| supply current, EN low (nA) | 46 | 286.3 | 18.39 | 9.483 | extracted core | startup |
 | IREF pin, EN low (mV) | 16.73 | 24.64 | 20.15 | 13.26 | extracted core | startup |
-| LOP and LON, EN low (uV) | 0.2746 | 4.929 | 0.01263 | 0.2478 | extracted core | startup |
+| LOP and LON, EN low (uV) | 0.5059 | 8.46 | 0.0274 | 0.5227 | extracted core | startup |
 | BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted core | startup |
 
 <!-- end of corners -->
@@ -184,19 +184,19 @@ The two-tone spectrum is the differential baseband over the same 100 ns window t
 
 ![Drawn core rf_core](plots/rf_core.png)
 
-The drawn core is 178.2 by 197.1 um. It holds the LNA's capacitors on the left, one column of devices with the LNA at the bottom and the mixer above it, a channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors on the right. `signoff run signoff/rf_core.toml` checks it against the kit's DRC deck and its schematic (LVS) and extracts it (capacitance only), and every RF figure above comes from that extraction. The picture is drawn by `tools/layout_png.py` from the GDS that `make layout` writes.
+The drawn core is 178.2 by 214.0 um (38,138 um2). It holds the LNA's capacitors on the left, one column of devices with the LNA at the bottom and the mixer above it, a channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors on the right. `signoff run signoff/rf_core.toml` checks it against the kit's DRC deck and its schematic (LVS) and extracts it (capacitance only), and every RF figure above comes from that extraction. The picture is drawn by `tools/layout_png.py` from the GDS that `make layout` writes.
 
 <!-- layout: written by make datasheet (tools/datasheet.py) -->
 
-From the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24), the sign-off of the drawn core (signoff verdict OPEN).
+From the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24), the sign-off of the drawn core (signoff verdict OPEN).
 
 | check | status | signoff reports |
 |---|---|---|
 | drc rf_core | pass | no violation |
-| lvs rf_core | pass | 29 devices and 20 ports match |
-| pex rf_core | pass | 1396 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/rf_core.spice |
+| lvs rf_core | pass | 29 devices and 21 ports match |
+| pex rf_core | pass | 1562 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/rf_core.spice |
 | faults lo_gate_swap | pass | caught by lvs:rf_core: in the layout, port LOP also has 1 sg13_lv_nmos gate; in the layout, port LON lacks 1 sg13_lv_nmos gate |
-| area of rf_core | figure rf_core.area_um2 | 35126 um2 |
+| area of rf_core | figure rf_core.area_um2 | 38138 um2 |
 
 <!-- end of layout -->
 
@@ -213,8 +213,7 @@ From the CI run of commit db26fe5 (`.ci/run` on a clean clone, 2026-12-24), the 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `crossings_gain`: the crossings run (doc/crossings.md, extracted core) misses the 14 dB conversion-gain row where the resistors are at their best case: 11.5 dB at ss_hot_bcs, 12.9 dB at ss_cold_bcs and 13.1 dB at ff_hot_1v08, LO 4.5 GHz; the bbamp's rsil loads and the mixer's rppd loads both fall with the resistor corner, and it is not mended yet
-- `offset_goal`: tool: a [[goal]] takes only the figures of rows (spec.NAME), and signoff reports "this run measured no figure" for a bench figure such as model.offset_mean_mv, so the baseband offset, which has no limit and so no row, can't be a recorded goal; the model bench prints its mean and sigma over 50 draws at tt and ss_hot in its log, and the datasheet quotes them
+- `gain_spread`: conversion gain at LO 4.5 GHz spreads 6.81 dB over the four corners and the three crossings of signoff/crossings.toml, against 6 dB: 15.30 dB at ss_hot_bcs (make crossings, commit 66e0d16) to 22.11 dB at ff_cold (convgain bench in the spec run that `signoff run signoff/hoop.toml --only faults` made of the same commit), extracted core; the constant-gm bias made the mixer's gain a ratio of rppd values, but the LNA's current comes from IREF through the VBL diode and its assists, so its gain still moves with the devices and the temperature
 
 <!-- end of open items -->
 
@@ -231,10 +230,10 @@ HOOP ports the LNA and the mixer of *Design of Low Noise Amplifier and Mixer for
 | header | no enable pin | PMOS header on the LNA rail, driven by ENB, and pull-downs and pull-ups on every bias | the specification makes enable a pin, and a self-biased stage has no current source to turn off |
 | second-stage gain cut | stage 2 drives the 50 ohm output (its S22 is matched) | AC load RLD with CLD at OUT, feedback RF2 kept | the wider M1 raised the LNA gain, and the mixer then set an intercept below the specification's limit. A lighter stage 2 also lifts stage 1's gain, which lowers the noise figure. |
 | mixer type | double-balanced Gilbert mixer for 3 to 8 GHz with a Chebyshev input match (section 4.2.1) | single-balanced mixer, driven through CC and RB from the on-chip LNA, with CIF across the loads | the LNA output is single-ended and on chip, so there is no 50 ohm input to match, and CIF removes the LO feedthrough that a single-balanced mixer leaves |
-| inductive peaking | an inductor between the transconductor and the switches (section 4.2.2) | none | with the bleed at most half of M3 and cascoded, node X stays small enough for the gain row, and the inductor stays the fallback |
-| bleed cascode | PMOS current source into the switching stage, switches at about 500 uA (section 4.2.3) | bleed of 1 mA, half of M3, cascoded by M6C, with both gates referred and decoupled to VDD | with the LO held, the on switch ties node X to a ground-referred level and the supply ripple lands across the bleed. The cascode also keeps the device on node X small. |
+| inductive peaking | an inductor between the transconductor and the switches (section 4.2.2) | none | with the bleed cascoded, node X stays small enough for the gain row, and the inductor stays the fallback |
+| bleed cascode | PMOS current source into the switching stage, switches at about 500 uA (section 4.2.3) | bleed of about 1.3 mA, 70 % of M3 at tt, from the constant-gm reference, cascoded by M6C, with both gates referred and decoupled to VDD | with the LO held, the on switch ties node X to a ground-referred level and the supply ripple lands across the bleed. The cascode also keeps the device on node X small. |
 | M3 degeneration | none described | RS of 40 ohm in rppd | linearity of M3 at the same mixer gain, and rppd holds its value at -40 C |
-| LO self-bias | bias voltages from pads (Vb1 and Vb2 in the photograph of section 4.3.1) | LO pins biased to VBLO through RLO from a replica of M3, RS and a switch, LO AC coupled | a fixed LO common mode pushes M3 out of saturation at ss_cold. Every bias comes from IREF on chip. |
+| LO self-bias | bias voltages from pads (Vb1 and Vb2 in the photograph of section 4.3.1) | LO pins biased to VBLO through RLO, one rppd drop above a diode copy of M3 and RS fed by a saturated PMOS source, LO AC coupled | a fixed LO common mode pushes M3 out of saturation at ss_cold. Every bias comes from IREF on chip. |
 | AC-coupled bbamp | an op amp on the test board as the output buffer (section 4.3.2) | on-chip degenerated NMOS pair, AC coupled at 8 MHz and biased from a replica, rsil loads | with the LO held, a DC-coupled pair is steered to the edge of triode and the supply row would read better than the circuit is. The rsil loads rise with temperature against the transistors' loss of gain. |
 | pad | bond pads of the measured chips | a 150 fF pad model on RFIN, LOP and LON | the kit's bond pad cell has no capacitance, so the pad is modelled, and every RF figure carries it |
 | drawn core | two chips, the LNA and the mixer measured apart | LNA and mixer in one drawn cell, every RF figure on its extraction | the wire from the LNA to the mixer lies in the extraction, and OUT is a port so that the model reaches each block on the drawn core |

@@ -204,3 +204,7 @@ At reltol 1e-4 the step control takes uneven steps and the record reads 0.24 dB 
 ## M3's running margin at ss_cold after the narrower column
 
 With the DC devices in fewer fingers, the headroom bench on the extracted core read M3's running margin at 48.9 mV at ss_cold, under its 50 mV budget (58.5 mV at ss_hot, X's response to VDD 0.098 V/V there), because the shorter wiring moved node X. X follows VBLO, which sits one ROFF drop above the M3 copy. On copies of the project with ROFF at 490 and 500 ohm (`signoff sim signoff/hoop.toml headroom --corner ss_hot` and `--corner ss_cold`, extracted core), M3's margin read 50.7 and 52.5 mV at ss_cold and 60.6 and 62.6 mV at ss_hot, the held margin 43.5 and 41.6 mV at ss_hot, and X's response 0.0986 and 0.0991 V/V at ss_hot. ROFF is now 500 ohm; VBLO is 0.885 V at tt.
+
+## CI still over its count
+
+The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs sum to 28,373 CPU seconds (59 minutes on 8 cores before the build, the tests and the faults): the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs. The model's runs are long and few, up to 23 minutes each, so the last of them ran alone at the end with most cores idle. The cause is the whole chain's two-tone transient at a 4 ps step over 360 ns in each of the 12 runs with an LO frequency, and the 50 offset draws inside the two runs at LO 4 GHz. The fix, not made yet: start the two-tone record from a steady state taken on a coarse step, and give the offset draws runs of their own. `ci_time` stays in `signoff/pending` until then.
