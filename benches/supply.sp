@@ -49,7 +49,7 @@ set lo_low = "$&hold_low"
 
 * conversion gain
 * A 15 ps step at reltol 1e-3, 6 ns of settling and one IF period: on the extracted core
-* at tt, LO 4.5 GHz, this reads 0.03 dB above a 5 ps step, and within 0.12 dB of the
+* at tt, LO 4.5 GHz, this reads 0.03 dB above a 5 ps step, and within 0.15 dB of the
 * steady state at every phase of the RF tone, against 0.24 dB above for the 10 ps step
 * at reltol 1e-4, whose uneven steps upset the fit (doc/design_notes.md, convergence of
 * the supply bench). The operating points and the .ac keep reltol 1e-4.

@@ -199,7 +199,7 @@ The supply bench read conversion gain from a 10 ps step at reltol 1e-4 with 10 n
 | 20 ps, 1e-3 | 20.743 | 25.0 |
 | 10 ps, 1e-4 | 20.973 | 51.3 |
 
-At reltol 1e-4 the step control takes uneven steps and the record reads 0.24 dB high, at every window; at reltol 1e-3 the step stays at its ceiling and converges. A 5 ps step at reltol 1e-4 read the same as at 1e-3 on the core before (19.507 against 19.507 dB). The settling comes from the bbamp's input coupling (about 20 ns), which carries the IF tone's own start and the LO's self-mixing step. With the RF tone started at six phases from 0 to 270 degrees, the window after 6 ns of settling read 20.62 to 20.87 dB, after 10 ns 20.65 to 20.86 dB and after 20 ns 20.73 to 20.85 dB, against 20.76 dB at the end of the 60 ns record. Settling longer than 6 ns buys little, so the bench now runs a 15 ps step at reltol 1e-3 over 26 ns and reads within 0.12 dB of the steady state, for 16.6 s a run in place of 33 s. Its operating points and the held-state .ac keep reltol 1e-4. These runs were made by hand on copies of the bench's run folder; the records are not kept.
+At reltol 1e-4 the step control takes uneven steps and the record reads 0.24 dB high, at every window; at reltol 1e-3 the step stays at its ceiling and converges. A 5 ps step at reltol 1e-4 read the same as at 1e-3 on the core before (19.507 against 19.507 dB). The settling comes from the bbamp's input coupling (about 20 ns), which carries the IF tone's own start and the LO's self-mixing step. With the RF tone started at six phases from 0 to 270 degrees, the window after 6 ns of settling read 20.62 to 20.87 dB, after 10 ns 20.65 to 20.86 dB and after 20 ns 20.73 to 20.85 dB, against 20.76 dB at the end of the 60 ns record. Settling longer than 6 ns buys little, so the bench now runs a 15 ps step at reltol 1e-3 over 26 ns and reads within 0.15 dB of the steady state (0.145 dB low at the worst of the six phases), for 16.6 s a run in place of 33 s. Its operating points and the held-state .ac keep reltol 1e-4. These runs were made by hand on copies of the bench's run folder; the records are not kept.
 
 ## M3's running margin at ss_cold after the narrower column
 
