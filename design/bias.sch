@@ -4,56 +4,61 @@ K {}
 V {}
 S {}
 E {}
-L 3 -300 -960 5400 -960 {}
-L 3 5400 -960 5400 760 {}
-L 3 5400 760 -300 760 {}
+L 3 -300 -960 5840 -960 {}
+L 3 5840 -960 5840 760 {}
+L 3 5840 760 -300 760 {}
 L 3 -300 760 -300 -960 {}
 T {bias: enable inverter, IREF mirror, constant-gm reference, the VBM, VBLO and VBT copies and the cascode reference} -250 -910 0 0 0.5 0.5 {}
 T {Each branch is wired in its own column, VDD devices in the top row and VSS devices in the bottom row, and nets between branches join by label.
 The text beside each device gives the reason for its size. M3, the bleed, the VBLO copy and the bbamp tails take their current from the
-constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist.} -250 -860 0 0 0.25 0.25 {}
+constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist,
+less a current that grows with VDD (RSC), so that the LNA's stage currents hold over the supply range although RD1 and RD2 pass more with VDD.} -250 -860 0 0 0.25 0.25 {}
 T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from the headroom bench with the LO pins at their bias and 50 uA into IREF:
-VBN 0.47 V, VBL 0.42 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.885 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
+VBN 0.37 V, VBL 0.42 V, ND 0.52 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.885 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
 EN low: ENB rises to VDD, MSH sinks IREF, MS1 leaves the start-up idle, MDN holds NG at VSS, MUG, MUP, MUL and MUC pull PG, VBP, VBL and VBPC to VDD,
-MNS opens RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
+MSE and MNS open RSC and RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
 N 120 -270 120 70 {lab=ENB}
 N 80 -300 80 100 {lab=EN}
 N 520 100 520 70 {lab=IREF}
 N 520 70 560 70 {lab=IREF}
-N 1000 -270 1000 70 {lab=VBL}
-N 960 -300 960 -270 {lab=VBL}
-N 960 -270 1000 -270 {lab=VBL}
-N 1460 -270 1460 70 {lab=NG}
-N 1420 100 1420 70 {lab=NG}
-N 1420 70 1460 70 {lab=NG}
-N 1420 100 1420 170 {lab=NG}
-N 1420 170 1640 170 {lab=NG}
-N 1640 170 1640 100 {lab=NG}
-N 1680 -270 1680 70 {lab=PG}
-N 1640 -300 1640 -270 {lab=PG}
-N 1640 -270 1680 -270 {lab=PG}
-N 1420 -300 1420 -360 {lab=PG}
-N 1420 -360 1640 -360 {lab=PG}
-N 1640 -360 1640 -300 {lab=PG}
-N 1680 130 1680 270 {lab=NR}
-N 1900 -270 1900 70 {lab=SU}
+N 980 -270 980 -130 {lab=RT}
+N 980 -70 980 70 {lab=ND}
+N 940 100 940 70 {lab=ND}
+N 940 70 980 70 {lab=ND}
+N 1440 -270 1440 70 {lab=VBL}
+N 1400 -300 1400 -270 {lab=VBL}
+N 1400 -270 1440 -270 {lab=VBL}
+N 1900 -270 1900 70 {lab=NG}
+N 1860 100 1860 70 {lab=NG}
+N 1860 70 1900 70 {lab=NG}
+N 1860 100 1860 170 {lab=NG}
+N 1860 170 2080 170 {lab=NG}
+N 2080 170 2080 100 {lab=NG}
 N 2120 -270 2120 70 {lab=PG}
-N 2780 -270 2780 70 {lab=VMD}
-N 2740 100 2740 70 {lab=VMD}
-N 2740 70 2780 70 {lab=VMD}
-N 2780 130 2780 270 {lab=SMD}
-N 3440 -270 3440 -130 {lab=VBLO}
-N 3440 -70 3440 70 {lab=XR}
-N 3400 100 3400 70 {lab=XR}
-N 3400 70 3440 70 {lab=XR}
-N 3440 130 3440 270 {lab=SX}
-N 4100 -270 4100 70 {lab=VBT}
-N 4060 100 4060 70 {lab=VBT}
-N 4060 70 4100 70 {lab=VBT}
-N 4760 -270 4760 -130 {lab=VBPC}
-N 4720 -300 4720 -270 {lab=VBPC}
-N 4720 -270 4760 -270 {lab=VBPC}
-N 4760 -70 4760 70 {lab=NC}
+N 2080 -300 2080 -270 {lab=PG}
+N 2080 -270 2120 -270 {lab=PG}
+N 1860 -300 1860 -360 {lab=PG}
+N 1860 -360 2080 -360 {lab=PG}
+N 2080 -360 2080 -300 {lab=PG}
+N 2120 130 2120 270 {lab=NR}
+N 2340 -270 2340 70 {lab=SU}
+N 2560 -270 2560 70 {lab=PG}
+N 3220 -270 3220 70 {lab=VMD}
+N 3180 100 3180 70 {lab=VMD}
+N 3180 70 3220 70 {lab=VMD}
+N 3220 130 3220 270 {lab=SMD}
+N 3880 -270 3880 -130 {lab=VBLO}
+N 3880 -70 3880 70 {lab=XR}
+N 3840 100 3840 70 {lab=XR}
+N 3840 70 3880 70 {lab=XR}
+N 3880 130 3880 270 {lab=SX}
+N 4540 -270 4540 70 {lab=VBT}
+N 4500 100 4500 70 {lab=VBT}
+N 4500 70 4540 70 {lab=VBT}
+N 5200 -270 5200 -130 {lab=VBPC}
+N 5160 -300 5160 -270 {lab=VBPC}
+N 5160 -270 5200 -270 {lab=VBPC}
+N 5200 -70 5200 70 {lab=NC}
 C {iopin.sym} -200 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -200 400 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -200 -200 0 0 {name=p3 lab=IREF}
@@ -90,9 +95,9 @@ C {lab_pin.sym} 560 70 0 1 {name=l13 lab=IREF}
 C {lab_pin.sym} 520 100 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} 560 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 560 100 0 1 {name=l16 lab=VSS}
-T {MREF  IREF diode, 50 uA.
-4 um keeps its overdrive low
-for MNL at 1.08 V} 480 160 0 0 0.18 0.18 {}
+T {MREF  IREF diode, IREF less
+the compensation current,
+about 21 uA at tt} 480 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=RBN w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
 C {lab_pin.sym} 540 -130 0 1 {name=l17 lab=IREF}
 C {lab_pin.sym} 540 -70 0 1 {name=l18 lab=VBN}
@@ -101,256 +106,284 @@ C {sg13g2_pr/cap_cmim.sym} 760 300 0 0 {name=CBN model=cap_cmim w=5.164e-05 l=5.
 C {lab_pin.sym} 760 270 0 1 {name=l19 lab=VBN}
 C {lab_pin.sym} 760 330 0 1 {name=l20 lab=VSS}
 T {CBN  VBN decoupling} 790 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=MDL l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -330 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 960 -300 0 0 {name=l22 lab=VBL}
-C {lab_pin.sym} 1000 -270 0 1 {name=l23 lab=VBL}
-C {lab_pin.sym} 1000 -300 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=MSE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -330 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 940 -300 0 0 {name=l148 lab=ENB}
+C {lab_pin.sym} 980 -300 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} 980 -270 0 1 {name=l156 lab=RT}
+T {MSE  opens RSC
+when disabled} 900 -390 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 980 -100 0 0 {name=RSC w=1e-06 l=7e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=18.2k}
+T {RSC  supply compensation of the LNA.
+(VDD - VGS)/RSC, about 29 uA at tt, is taken
+from MREF, so the assists fall with VDD at
+about the rate at which RD1's current rises.
+18 kohm holds stage 1 within 3 % and stage 2
+within 2 % over 1.08 to 1.32 V at tt} 1020 -180 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MSC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 70 0 1 {name=l157 lab=ND}
+C {lab_pin.sym} 980 130 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 980 100 0 1 {name=l151 lab=VSS}
+T {MSC1  diode of the
+compensation current} 900 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=MSC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 70 0 1 {name=l152 lab=IREF}
+C {lab_pin.sym} 1160 100 0 0 {name=l153 lab=ND}
+C {lab_pin.sym} 1200 130 0 1 {name=l154 lab=VSS}
+C {lab_pin.sym} 1200 100 0 1 {name=l155 lab=VSS}
+T {MSC2  takes the compensation
+current from the IREF diode, 1:1} 1120 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 0 {name=MDL l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1440 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 1400 -300 0 0 {name=l22 lab=VBL}
+C {lab_pin.sym} 1440 -270 0 1 {name=l23 lab=VBL}
+C {lab_pin.sym} 1440 -300 0 1 {name=l24 lab=VDD}
 T {MDL  VBL diode,
 reference of the
-LNA assists} 900 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 100 0 0 {name=MNL l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 1 {name=l25 lab=VBL}
-C {lab_pin.sym} 960 100 0 0 {name=l26 lab=VBN}
-C {lab_pin.sym} 1000 130 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 1000 100 0 1 {name=l28 lab=VSS}
-T {MNL  50 uA into
-MDL, as MREF} 920 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MUL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -330 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 1180 -300 0 0 {name=l30 lab=EN}
-C {lab_pin.sym} 1220 -270 0 1 {name=l31 lab=VBL}
-C {lab_pin.sym} 1220 -300 0 1 {name=l32 lab=VDD}
+LNA assists} 1340 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=MNL l=0.5u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1440 70 0 1 {name=l25 lab=VBL}
+C {lab_pin.sym} 1400 100 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 1440 130 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1440 100 0 1 {name=l28 lab=VSS}
+T {MNL  2.25 x MREF into MDL,
+which makes up for what MSC2
+takes, 45 uA at tt} 1360 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MUL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -330 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 1620 -300 0 0 {name=l30 lab=EN}
+C {lab_pin.sym} 1660 -270 0 1 {name=l31 lab=VBL}
+C {lab_pin.sym} 1660 -300 0 1 {name=l32 lab=VDD}
 T {MUL  pulls VBL
 to VDD when
-disabled} 1140 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=CBL model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -530 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1200 -470 0 1 {name=l34 lab=VBL}
-T {CBL  VBL decoupling to VDD} 1230 -510 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -300 0 0 {name=MGP1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 -330 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 1420 -300 0 0 {name=l36 lab=PG}
-C {lab_pin.sym} 1460 -270 0 1 {name=l37 lab=NG}
-C {lab_pin.sym} 1460 -300 0 1 {name=l38 lab=VDD}
+disabled} 1580 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1640 -500 0 0 {name=CBL model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 1640 -530 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1640 -470 0 1 {name=l34 lab=VBL}
+T {CBL  VBL decoupling to VDD} 1670 -510 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MGP1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 -330 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1860 -300 0 0 {name=l36 lab=PG}
+C {lab_pin.sym} 1900 -270 0 1 {name=l37 lab=NG}
+C {lab_pin.sym} 1900 -300 0 1 {name=l38 lab=VDD}
 T {MGP1  mirror of the reference
 with MGP2. 16 um at 0.5 um keeps the
 PMOS overdrive near 0.15 V at ss_hot,
-so every PMOS copy of VBP saturates} 1380 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -300 0 0 {name=MGP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -330 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 1640 -300 0 0 {name=l40 lab=PG}
-C {lab_pin.sym} 1680 -270 0 1 {name=l41 lab=PG}
-C {lab_pin.sym} 1680 -300 0 1 {name=l42 lab=VDD}
-T {MGP2  matched to MGP1} 1620 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 100 0 0 {name=MGN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 70 0 1 {name=l43 lab=NG}
-C {lab_pin.sym} 1420 100 0 0 {name=l44 lab=NG}
-C {lab_pin.sym} 1460 130 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 1460 100 0 1 {name=l46 lab=VSS}
+so every PMOS copy of VBP saturates} 1820 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MGP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 2080 -300 0 0 {name=l40 lab=PG}
+C {lab_pin.sym} 2120 -270 0 1 {name=l41 lab=PG}
+C {lab_pin.sym} 2120 -300 0 1 {name=l42 lab=VDD}
+T {MGP2  matched to MGP1} 2060 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 100 0 0 {name=MGN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1900 70 0 1 {name=l43 lab=NG}
+C {lab_pin.sym} 1860 100 0 0 {name=l44 lab=NG}
+C {lab_pin.sym} 1900 130 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1900 100 0 1 {name=l46 lab=VSS}
 T {MGN1  reference diode at M3's
 length and current density,
-so gm tracks M3's} 1380 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=MGN2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 70 0 1 {name=l47 lab=PG}
-C {lab_pin.sym} 1640 100 0 0 {name=l48 lab=NG}
-C {lab_pin.sym} 1680 130 0 1 {name=l49 lab=NR}
-C {lab_pin.sym} 1680 100 0 1 {name=l50 lab=VSS}
+so gm tracks M3's} 1820 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MGN2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 70 0 1 {name=l47 lab=PG}
+C {lab_pin.sym} 2080 100 0 0 {name=l48 lab=NG}
+C {lab_pin.sym} 2120 130 0 1 {name=l49 lab=NR}
+C {lab_pin.sym} 2120 100 0 1 {name=l50 lab=VSS}
 T {MGN2  4 x MGN1, so that
-gm of MGN1 is 1/RGM} 1620 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1680 300 0 0 {name=RGM w=2e-06 l=1.5932e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.1k}
-C {lab_pin.sym} 1680 270 0 1 {name=l51 lab=NR}
-C {lab_pin.sym} 1680 330 0 1 {name=l52 lab=VSS}
+gm of MGN1 is 1/RGM} 2060 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2120 300 0 0 {name=RGM w=2e-06 l=1.5932e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.1k}
+C {lab_pin.sym} 2120 270 0 1 {name=l51 lab=NR}
+C {lab_pin.sym} 2120 330 0 1 {name=l52 lab=VSS}
 T {RGM  rppd, as RL and RS.
 Sets M3's gm: 2.1 kohm puts
-M3 at 1.9 mA at tt} 1720 280 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 -330 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} 1860 -300 0 0 {name=l54 lab=ENB}
-C {lab_pin.sym} 1900 -270 0 1 {name=l55 lab=SU}
-C {lab_pin.sym} 1900 -300 0 1 {name=l56 lab=VDD}
+M3 at 1.9 mA at tt} 2160 280 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -300 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2340 -330 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 2300 -300 0 0 {name=l54 lab=ENB}
+C {lab_pin.sym} 2340 -270 0 1 {name=l55 lab=SU}
+C {lab_pin.sym} 2340 -300 0 1 {name=l56 lab=VDD}
 T {MS1  weak pull-up of SU,
-off when disabled} 1830 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 100 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 70 0 1 {name=l57 lab=SU}
-C {lab_pin.sym} 1860 100 0 0 {name=l58 lab=NG}
-C {lab_pin.sym} 1900 130 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 1900 100 0 1 {name=l60 lab=VSS}
+off when disabled} 2270 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 70 0 1 {name=l57 lab=SU}
+C {lab_pin.sym} 2300 100 0 0 {name=l58 lab=NG}
+C {lab_pin.sym} 2340 130 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 2340 100 0 1 {name=l60 lab=VSS}
 T {MS2  drops SU once NG
 is up. Wide, so that it
-wins over MS1 at ss_cold} 1840 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 1 {name=l61 lab=PG}
-C {lab_pin.sym} 2080 100 0 0 {name=l62 lab=SU}
-C {lab_pin.sym} 2120 130 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 2120 100 0 1 {name=l64 lab=VSS}
+wins over MS1 at ss_cold} 2280 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2540 100 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2560 70 0 1 {name=l61 lab=PG}
+C {lab_pin.sym} 2520 100 0 0 {name=l62 lab=SU}
+C {lab_pin.sym} 2560 130 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 2560 100 0 1 {name=l64 lab=VSS}
 T {MS3  start-up kick: pulls PG
 to VSS until the loop runs,
-out of the zero-current state} 2060 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2340 70 0 1 {name=l65 lab=NG}
-C {lab_pin.sym} 2300 100 0 0 {name=l66 lab=ENB}
-C {lab_pin.sym} 2340 130 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 2340 100 0 1 {name=l68 lab=VSS}
+out of the zero-current state} 2500 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 100 0 0 {name=MDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 70 0 1 {name=l65 lab=NG}
+C {lab_pin.sym} 2740 100 0 0 {name=l66 lab=ENB}
+C {lab_pin.sym} 2780 130 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 2780 100 0 1 {name=l68 lab=VSS}
 T {MDN  holds NG at VSS
-when disabled} 2300 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MUG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -330 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 2080 -300 0 0 {name=l70 lab=EN}
-C {lab_pin.sym} 2120 -270 0 1 {name=l71 lab=PG}
-C {lab_pin.sym} 2120 -300 0 1 {name=l72 lab=VDD}
+when disabled} 2740 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -300 0 0 {name=MUG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2560 -330 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 2520 -300 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 2560 -270 0 1 {name=l71 lab=PG}
+C {lab_pin.sym} 2560 -300 0 1 {name=l72 lab=VDD}
 T {MUG  pulls PG to VDD
-when disabled} 2060 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2320 -100 0 0 {name=RBP w=1e-06 l=1.1337e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=3k}
-C {lab_pin.sym} 2320 -130 0 1 {name=l73 lab=PG}
-C {lab_pin.sym} 2320 -70 0 1 {name=l74 lab=VBP}
+when disabled} 2500 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2760 -100 0 0 {name=RBP w=1e-06 l=1.1337e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=3k}
+C {lab_pin.sym} 2760 -130 0 1 {name=l73 lab=PG}
+C {lab_pin.sym} 2760 -70 0 1 {name=l74 lab=VBP}
 T {RBP  filter with CBPF. 3 kohm holds VBP
 to VDD at 20 MHz. More would keep
 the gates from settling in the
-start-up time with CBPF at 4 pF} 2360 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2320 -500 0 0 {name=CBPF model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 2320 -530 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 2320 -470 0 1 {name=l76 lab=VBP}
+start-up time with CBPF at 4 pF} 2800 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 2760 -500 0 0 {name=CBPF model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2760 -530 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 2760 -470 0 1 {name=l76 lab=VBP}
 T {CBPF  holds VSG of every
-VBP copy against VDD} 2350 -510 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2540 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2560 -330 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 2520 -300 0 0 {name=l78 lab=EN}
-C {lab_pin.sym} 2560 -270 0 1 {name=l79 lab=VBP}
-C {lab_pin.sym} 2560 -300 0 1 {name=l80 lab=VDD}
+VBP copy against VDD} 2790 -510 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3000 -330 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 2960 -300 0 0 {name=l78 lab=EN}
+C {lab_pin.sym} 3000 -270 0 1 {name=l79 lab=VBP}
+C {lab_pin.sym} 3000 -300 0 1 {name=l80 lab=VDD}
 T {MUP  pulls VBP to VDD
-when disabled} 2500 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2760 -300 0 0 {name=MPM l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 -330 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 2740 -300 0 0 {name=l82 lab=VBP}
-C {lab_pin.sym} 2780 -270 0 1 {name=l83 lab=VMD}
-C {lab_pin.sym} 2780 -300 0 1 {name=l84 lab=VDD}
+when disabled} 2940 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MPM l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 -330 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 3180 -300 0 0 {name=l82 lab=VBP}
+C {lab_pin.sym} 3220 -270 0 1 {name=l83 lab=VMD}
+C {lab_pin.sym} 3220 -300 0 1 {name=l84 lab=VDD}
 T {MPM  8 x the reference into M3D,
-so M3D runs at MGN1's density} 2700 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2760 100 0 0 {name=M3D l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 70 0 1 {name=l85 lab=VMD}
-C {lab_pin.sym} 2740 100 0 0 {name=l86 lab=VMD}
-C {lab_pin.sym} 2780 130 0 1 {name=l87 lab=SMD}
-C {lab_pin.sym} 2780 100 0 1 {name=l88 lab=VSS}
+so M3D runs at MGN1's density} 3140 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M3D l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=VMD}
+C {lab_pin.sym} 3180 100 0 0 {name=l86 lab=VMD}
+C {lab_pin.sym} 3220 130 0 1 {name=l87 lab=SMD}
+C {lab_pin.sym} 3220 100 0 1 {name=l88 lab=VSS}
 T {M3D  M3 replica at 1:5, four
 3 um fingers at M3's length,
-so its mismatch moves M3 little} 2700 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2780 300 0 0 {name=RSD w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
-C {lab_pin.sym} 2780 270 0 1 {name=l89 lab=SMD}
-C {lab_pin.sym} 2780 330 0 1 {name=l90 lab=VSS}
-T {RSD  5 x RS} 2820 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2980 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
-C {lab_pin.sym} 2980 -130 0 1 {name=l91 lab=VMD}
-C {lab_pin.sym} 2980 -70 0 1 {name=l92 lab=VBM}
-T {RBF  filter with CBM} 3020 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2980 300 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 2980 270 0 1 {name=l93 lab=VBM}
-C {lab_pin.sym} 2980 330 0 1 {name=l94 lab=VSS}
-T {CBM  VBM decoupling} 3010 360 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 70 0 1 {name=l95 lab=VBM}
-C {lab_pin.sym} 3180 100 0 0 {name=l96 lab=ENB}
-C {lab_pin.sym} 3220 130 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 3220 100 0 1 {name=l98 lab=VSS}
+so its mismatch moves M3 little} 3140 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3220 300 0 0 {name=RSD w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
+C {lab_pin.sym} 3220 270 0 1 {name=l89 lab=SMD}
+C {lab_pin.sym} 3220 330 0 1 {name=l90 lab=VSS}
+T {RSD  5 x RS} 3260 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3420 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
+C {lab_pin.sym} 3420 -130 0 1 {name=l91 lab=VMD}
+C {lab_pin.sym} 3420 -70 0 1 {name=l92 lab=VBM}
+T {RBF  filter with CBM} 3460 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3420 300 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 3420 270 0 1 {name=l93 lab=VBM}
+C {lab_pin.sym} 3420 330 0 1 {name=l94 lab=VSS}
+T {CBM  VBM decoupling} 3450 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 100 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 70 0 1 {name=l95 lab=VBM}
+C {lab_pin.sym} 3620 100 0 0 {name=l96 lab=ENB}
+C {lab_pin.sym} 3660 130 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 3660 100 0 1 {name=l98 lab=VSS}
 T {MDM  pulls VBM to VSS
-when disabled} 3160 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 -300 0 0 {name=MPX l=0.5u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3440 -330 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 3400 -300 0 0 {name=l100 lab=VBP}
-C {lab_pin.sym} 3440 -270 0 1 {name=l101 lab=VBLO}
-C {lab_pin.sym} 3440 -300 0 1 {name=l102 lab=VDD}
+when disabled} 3600 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -300 0 0 {name=MPX l=0.5u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3880 -330 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 3840 -300 0 0 {name=l100 lab=VBP}
+C {lab_pin.sym} 3880 -270 0 1 {name=l101 lab=VBLO}
+C {lab_pin.sym} 3880 -300 0 1 {name=l102 lab=VDD}
 T {MPX  VBLO source, 7 x the reference.
 Saturated, since VBLO stays 0.2 V
 below VDD at ss_hot, and large enough
-to charge 22 pF on each LO pin} 3360 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3440 -100 0 0 {name=ROFF w=2e-06 l=3.588e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
-C {lab_pin.sym} 3440 -130 0 1 {name=l103 lab=VBLO}
-C {lab_pin.sym} 3440 -70 0 1 {name=l104 lab=XR}
+to charge 22 pF on each LO pin} 3800 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3880 -100 0 0 {name=ROFF w=2e-06 l=3.588e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
+C {lab_pin.sym} 3880 -130 0 1 {name=l103 lab=VBLO}
+C {lab_pin.sym} 3880 -70 0 1 {name=l104 lab=XR}
 T {ROFF  rppd shift above the M3 copy.
 Its drop follows the overdrive of the
 reference and stands for the switch's
 VGS above M3's threshold plus margin.
 500 ohm holds M3 50 mV past vdsat at
-ss_cold with X under 0.1 V/V at ss_hot} 3480 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 100 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3440 70 0 1 {name=l105 lab=XR}
-C {lab_pin.sym} 3400 100 0 0 {name=l106 lab=XR}
-C {lab_pin.sym} 3440 130 0 1 {name=l107 lab=SX}
-C {lab_pin.sym} 3440 100 0 1 {name=l108 lab=VSS}
+ss_cold with X under 0.1 V/V at ss_hot} 3920 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 100 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3880 70 0 1 {name=l105 lab=XR}
+C {lab_pin.sym} 3840 100 0 0 {name=l106 lab=XR}
+C {lab_pin.sym} 3880 130 0 1 {name=l107 lab=SX}
+C {lab_pin.sym} 3880 100 0 1 {name=l108 lab=VSS}
 T {M3X  M3 copy as M3D, a diode,
 so VBLO is a low-impedance node
-that settles fast} 3360 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3440 300 0 0 {name=RSX w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
-C {lab_pin.sym} 3440 270 0 1 {name=l109 lab=SX}
-C {lab_pin.sym} 3440 330 0 1 {name=l110 lab=VSS}
-T {RSX  as RSD} 3480 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 100 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3660 70 0 1 {name=l111 lab=VBLO}
-C {lab_pin.sym} 3620 100 0 0 {name=l112 lab=ENB}
-C {lab_pin.sym} 3660 130 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 3660 100 0 1 {name=l114 lab=VSS}
+that settles fast} 3800 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3880 300 0 0 {name=RSX w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
+C {lab_pin.sym} 3880 270 0 1 {name=l109 lab=SX}
+C {lab_pin.sym} 3880 330 0 1 {name=l110 lab=VSS}
+T {RSX  as RSD} 3920 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 100 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4100 70 0 1 {name=l111 lab=VBLO}
+C {lab_pin.sym} 4060 100 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} 4100 130 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 4100 100 0 1 {name=l114 lab=VSS}
 T {MDX  pulls VBLO to VSS
-when disabled} 3600 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3860 300 0 0 {name=CBLO model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 3860 270 0 1 {name=l115 lab=VBLO}
-C {lab_pin.sym} 3860 330 0 1 {name=l116 lab=VSS}
-T {CBLO  VBLO decoupling} 3890 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4080 -300 0 0 {name=MPT l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4100 -330 0 1 {name=l117 lab=VDD}
-C {lab_pin.sym} 4060 -300 0 0 {name=l118 lab=VBP}
-C {lab_pin.sym} 4100 -270 0 1 {name=l119 lab=VBT}
-C {lab_pin.sym} 4100 -300 0 1 {name=l120 lab=VDD}
+when disabled} 4040 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4300 300 0 0 {name=CBLO model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 4300 270 0 1 {name=l115 lab=VBLO}
+C {lab_pin.sym} 4300 330 0 1 {name=l116 lab=VSS}
+T {CBLO  VBLO decoupling} 4330 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -300 0 0 {name=MPT l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4540 -330 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 4500 -300 0 0 {name=l118 lab=VBP}
+C {lab_pin.sym} 4540 -270 0 1 {name=l119 lab=VBT}
+C {lab_pin.sym} 4540 -300 0 1 {name=l120 lab=VDD}
 T {MPT  copy of the reference for
 the bbamp tails, so their gm
-also follows 1/RGM} 4020 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4080 100 0 0 {name=MTD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4100 70 0 1 {name=l121 lab=VBT}
-C {lab_pin.sym} 4060 100 0 0 {name=l122 lab=VBT}
-C {lab_pin.sym} 4100 130 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 4100 100 0 1 {name=l124 lab=VSS}
+also follows 1/RGM} 4460 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 100 0 0 {name=MTD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4540 70 0 1 {name=l121 lab=VBT}
+C {lab_pin.sym} 4500 100 0 0 {name=l122 lab=VBT}
+C {lab_pin.sym} 4540 130 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 4540 100 0 1 {name=l124 lab=VSS}
 T {MTD  VBT diode, 1:12
-of each bbamp tail} 4020 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 100 0 0 {name=MDT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 70 0 1 {name=l125 lab=VBT}
-C {lab_pin.sym} 4280 100 0 0 {name=l126 lab=ENB}
-C {lab_pin.sym} 4320 130 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 4320 100 0 1 {name=l128 lab=VSS}
+of each bbamp tail} 4460 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4740 100 0 0 {name=MDT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4760 70 0 1 {name=l125 lab=VBT}
+C {lab_pin.sym} 4720 100 0 0 {name=l126 lab=ENB}
+C {lab_pin.sym} 4760 130 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 4760 100 0 1 {name=l128 lab=VSS}
 T {MDT  pulls VBT to VSS
-when disabled} 4260 200 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 4520 300 0 0 {name=CBT model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 4520 270 0 1 {name=l129 lab=VBT}
-C {lab_pin.sym} 4520 330 0 1 {name=l130 lab=VSS}
-T {CBT  VBT decoupling} 4550 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4740 -300 0 0 {name=MBC l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4760 -330 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 4720 -300 0 0 {name=l132 lab=VBPC}
-C {lab_pin.sym} 4760 -270 0 1 {name=l133 lab=VBPC}
-C {lab_pin.sym} 4760 -300 0 1 {name=l134 lab=VDD}
+when disabled} 4700 200 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4960 300 0 0 {name=CBT model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 4960 270 0 1 {name=l129 lab=VBT}
+C {lab_pin.sym} 4960 330 0 1 {name=l130 lab=VSS}
+T {CBT  VBT decoupling} 4990 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5180 -300 0 0 {name=MBC l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5200 -330 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 5160 -300 0 0 {name=l132 lab=VBPC}
+C {lab_pin.sym} 5200 -270 0 1 {name=l133 lab=VBPC}
+C {lab_pin.sym} 5200 -300 0 1 {name=l134 lab=VDD}
 T {MBC  cascode reference, a long PMOS
 diode referred to VDD. Its VSG is the
 cascode's VSG plus M6's overdrive and
-0.1 V, so M6 keeps its margin} 4680 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 4760 -100 0 0 {name=RC w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
-C {lab_pin.sym} 4760 -130 0 1 {name=l135 lab=VBPC}
-C {lab_pin.sym} 4760 -70 0 1 {name=l136 lab=NC}
+0.1 V, so M6 keeps its margin} 5120 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 5200 -100 0 0 {name=RC w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
+C {lab_pin.sym} 5200 -130 0 1 {name=l135 lab=VBPC}
+C {lab_pin.sym} 5200 -70 0 1 {name=l136 lab=NC}
 T {RC  sink of MBC. A resistor, because
 VBPC sits too low for a saturated
-NMOS at ss_hot} 4800 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4740 100 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4760 70 0 1 {name=l137 lab=NC}
-C {lab_pin.sym} 4720 100 0 0 {name=l138 lab=EN}
-C {lab_pin.sym} 4760 130 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 4760 100 0 1 {name=l140 lab=VSS}
-T {MNS  opens RC when disabled} 4680 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 -300 0 0 {name=MUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4980 -330 0 1 {name=l141 lab=VDD}
-C {lab_pin.sym} 4940 -300 0 0 {name=l142 lab=EN}
-C {lab_pin.sym} 4980 -270 0 1 {name=l143 lab=VBPC}
-C {lab_pin.sym} 4980 -300 0 1 {name=l144 lab=VDD}
+NMOS at ss_hot} 5240 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5180 100 0 0 {name=MNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5200 70 0 1 {name=l137 lab=NC}
+C {lab_pin.sym} 5160 100 0 0 {name=l138 lab=EN}
+C {lab_pin.sym} 5200 130 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 5200 100 0 1 {name=l140 lab=VSS}
+T {MNS  opens RC when disabled} 5120 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 -300 0 0 {name=MUC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -330 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 5380 -300 0 0 {name=l142 lab=EN}
+C {lab_pin.sym} 5420 -270 0 1 {name=l143 lab=VBPC}
+C {lab_pin.sym} 5420 -300 0 1 {name=l144 lab=VDD}
 T {MUC  pulls VBPC to VDD
-when disabled} 4920 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 5180 -500 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 5180 -530 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 5180 -470 0 1 {name=l146 lab=VBPC}
+when disabled} 5360 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 5620 -500 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 5620 -530 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} 5620 -470 0 1 {name=l146 lab=VBPC}
 T {CBPCF  holds the cascode
-gate against VDD} 5100 -600 0 0 0.18 0.18 {}
+gate against VDD} 5540 -600 0 0 0.18 0.18 {}

@@ -208,3 +208,26 @@ With the DC devices in fewer fingers, the headroom bench on the extracted core r
 ## CI still over its count
 
 The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs sum to 28,373 CPU seconds (59 minutes on 8 cores before the build, the tests and the faults): the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs. The model's runs are long and few, up to 23 minutes each, so the last of them ran alone at the end with most cores idle. The cause is the whole chain's two-tone transient at a 4 ps step over 360 ns in each of the 12 runs with an LO frequency, and the 50 offset draws inside the two runs at LO 4 GHz. The fix, not made yet: start the two-tone record from a steady state taken on a coarse step, and give the offset draws runs of their own. `ci_time` stays in `signoff/pending` until then.
+
+## Conversion gain spread over the supply range
+
+With the constant-gm bias in place, conversion gain at LO 4.5 GHz still spread 6.81 dB over the four corners and the three crossings (15.31 dB at ss_hot_bcs to 22.12 dB at ff_cold, CI run of commit b4584b0, extracted core), against a budget of 6 dB. Convgain runs at tt with only the supply or the temperature moved (`signoff sim signoff/hoop.toml convgain --corner tt --at flo=4.5e9 --at vdd=V`, and `--at temp=T`, extracted core, commit eacf34d) showed where it comes from:
+
+| tt, LO 4.5 GHz | 1.08 V | 1.2 V | 1.32 V | -40 C | 105 C |
+|---|---|---|---|---|---|
+| conversion gain (dB) | 18.44 | 20.55 | 22.20 | 20.44 | 19.51 |
+| LNA stage 1 current (mA) | 4.86 | 5.56 | 6.23 | 5.42 | 5.73 |
+| M3 current (mA) | 1.64 | 1.88 | 2.10 | 1.70 | 2.19 |
+
+The supply moves the gain four times as far as the temperature, and the extremes of the spread sit at the two ends of the supply range. Each LNA stage is self-biased, so its load resistor passes (VDD - VD)/RD, which rises by 4.8 mA/V in stage 1, while the assists copy a fixed current from IREF. The constant-gm reference also follows the supply, by ±9.5 % over the range, because its PMOS side carries the whole supply change across MGP1 and MGN2 (a trial with MGP1 and MGP2 on a fixed 1.2 V rail held its current flat).
+
+Two attempts were made, both on trial netlists of the bias block in a scratch copy (operating points swept over VDD, then convgain runs as above):
+
+| attempt | what it did | result |
+|---|---|---|
+| 1 | MGN1 and MGN2 at 1.3 um, W/L kept, and MGP1 and MGP2 at 1 um | the reference's rise over the supply range fell only from 20 % to 16 %, worth about 0.3 dB of spread. Not kept. |
+| 2 | supply compensation of the LNA assists: RSC (18.2 kohm rppd) passes (VDD - VGS)/RSC through the diode MSC1, and MSC2 takes that current from the IREF diode MREF, so VBL and the assists fall with VDD at about the rate at which RD1's current rises; MNL is widened from 4 to 9 um to keep the stage currents at tt | stage 1 holds within ±2.7 % and stage 2 within ±2 % over 1.08 to 1.32 V (from ±12 %), and gain at tt reads 18.89, 20.50 and 21.61 dB at 1.08, 1.2 and 1.32 V. Kept. |
+
+With attempt 2, the seven corners read 20.50 dB at tt, 17.97 at ss_hot, 18.45 at ss_cold, 20.80 at ff_cold, 15.72 at ss_hot_bcs, 16.23 at ss_cold_bcs and 17.40 dB at ff_hot_1v08 (LO 4.5 GHz, extracted core), a spread of 5.08 dB. The LNA now carries more current at 1.08 V than before and less at 1.32 V, which moves three thin rows in opposite directions. The noise figure at ss_hot improves from 5.05 to 4.81 dB and S11 there from -11.11 to -11.76 dB, while the model's intercept at ss_cold falls from -14.8 to -15.39 dBm (limit -16 dBm), because the LNA has 0.9 dB more gain there. We kept the full compensation, which leaves 0.6 to 0.9 dB on each of the three, and any later gain that the core's wiring gives back must not go into the LNA.
+
+The assist is now the difference of two currents. MREF keeps about 16 uA of the 50 uA, so the LNA's stage current follows IREF one for one (±10 % for ±10 % of IREF at tt, against ±4 % before), which the pin table states. Power at tt is 15.19 mW, start-up at ss_cold 794 ns and the EN-low supply current 18.4 nA at ss_cold, as before, and the planted VBL diode fault still fails the power row (27.49 mW at tt).
