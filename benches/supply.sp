@@ -34,7 +34,7 @@ RHOLDN lonc lon 1e12
 CBBP bbp 0 1p
 CBBN bbn 0 1p
 
-.options reltol=1e-4
+.options reltol=1e-4 keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
@@ -48,11 +48,12 @@ set lo_high = "$&hold_high"
 set lo_low = "$&hold_low"
 
 * conversion gain
-* A 15 ps step at reltol 1e-3, 6 ns of settling and one IF period: on the extracted core
-* at tt, LO 4.5 GHz, this reads 0.03 dB above a 5 ps step, and within 0.15 dB of the
-* steady state at every phase of the RF tone, against 0.24 dB above for the 10 ps step
-* at reltol 1e-4, whose uneven steps upset the fit (doc/design_notes.md, convergence of
-* the supply bench). The operating points and the .ac keep reltol 1e-4.
+* A 15 ps step at reltol 1e-3, 6 ns of settling and one IF period. On the narrower core at
+* LO 4.5 GHz this reads within 0.05 dB of a 10 ps step at tt and ss_hot, and 20 ps reads
+* 0.12 dB high at ss_hot. The 6 ns leave the reading 0.11 dB (tt) and 0.16 dB (ss_hot) above the
+* steady state, and up to 0.43 dB off at other phases of the RF tone (doc/design_notes.md,
+* convergence of the supply bench on the narrower core). At reltol 1e-4 the uneven steps
+* upset the fit, so only the operating points and the .ac keep it.
 save v(rfin) v(bbp) v(bbn)
 option reltol=1e-3
 tran 15p 26n 5.9n 15p
@@ -61,31 +62,33 @@ wrdata supply_tran.txt v(rfin) v(bbp) v(bbn)
 delete all
 
 * LO held, LOP high
+* The held-state figures are read from the operating point that each .ac keeps
+* (keepopinfo, the plot just before the .ac's own), to avoid solving it twice.
 alter rholdp = 1e-3
 alter rholdn = 1e-3
 alter vlop dc = $lo_high
 alter vlon dc = $lo_low
-op
+ac lin 1 20e6 20e6
+wrdata supply_ac_lo_high.txt v(bbp) v(bbn)
+setplot previous
 let imbalance_lo_high = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_high = v(xdut.x)
 let vblo_lo_high = v(xdut.vblo)
 let margin_m7_lo_high = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
 let margin_m8_lo_high = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
 print imbalance_lo_high x_lo_high vblo_lo_high margin_m7_lo_high margin_m8_lo_high
-ac lin 1 20e6 20e6
-wrdata supply_ac_lo_high.txt v(bbp) v(bbn)
 
 * LO held, LOP low
 alter vlop dc = $lo_low
 alter vlon dc = $lo_high
-op
+ac lin 1 20e6 20e6
+wrdata supply_ac_lo_low.txt v(bbp) v(bbn)
+setplot previous
 let imbalance_lo_low = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_low = v(xdut.x)
 let vblo_lo_low = v(xdut.vblo)
 let margin_m7_lo_low = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
 let margin_m8_lo_low = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
 print imbalance_lo_low x_lo_low vblo_lo_low margin_m7_lo_low margin_m8_lo_low
-ac lin 1 20e6 20e6
-wrdata supply_ac_lo_low.txt v(bbp) v(bbn)
 .endc
 .end

@@ -208,3 +208,37 @@ With the DC devices in fewer fingers, the headroom bench on the extracted core r
 ## CI still over its count
 
 The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs sum to 28,373 CPU seconds (59 minutes on 8 cores before the build, the tests and the faults): the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs. The model's runs are long and few, up to 23 minutes each, so the last of them ran alone at the end with most cores idle. The cause is the whole chain's two-tone transient at a 4 ps step over 360 ns in each of the 12 runs with an LO frequency, and the 50 offset draws inside the two runs at LO 4 GHz. The fix, not made yet: start the two-tone record from a steady state taken on a coarse step, and give the offset draws runs of their own. `ci_time` stays in `signoff/pending` until then.
+
+## Convergence of the supply bench on the narrower core
+
+The supply bench's 15 ps step was chosen on the first cut of the core with fewer fingers, where 20 ps had read within 0.013 dB of 5 ps. We repeated the check on the narrower core (commit eacf34d), because a longer step would shorten the row's 600 runs. The records are 60 ns long, start from the bench's operating point at LO 4.5 GHz and run at reltol 1e-3. Each is read as the post reads it, over the bench's window (the record cut at 26 ns, so 6 to 26 ns) and over the last IF period (40 to 60 ns):
+
+| step | tt, 6 to 26 ns (dB) | tt, 40 to 60 ns (dB) | tt, CPU s | ss_hot, 6 to 26 ns (dB) | ss_hot, 40 to 60 ns (dB) | ss_hot, CPU s |
+|---|---|---|---|---|---|---|
+| 5 ps | 20.672 | 20.571 | 63.7 | 17.385 | 17.244 | 64.2 |
+| 10 ps | 20.683 | 20.578 | 34.2 | 17.409 | 17.263 | 42.8 |
+| 15 ps | 20.708 | 20.602 | 28.2 | 17.457 | 17.300 | 27.7 |
+| 20 ps | 20.699 | 20.593 | 23.3 | 17.527 | 17.363 | 20.9 |
+| 25 ps | 21.077 | 21.042 | 24.9 | 17.687 | 17.492 | 20.8 |
+| 30 ps | 22.650 | 22.453 | 23.1 | 19.534 | 19.464 | 22.2 |
+
+The CPU seconds cover the whole 60 ns copy (netlist, operating point and transient) on cores shared with other jobs, so they scatter by about a fifth. At ss_hot, 20 ps reads 0.12 dB above 10 ps in the bench's window and 0.10 dB in the late one. At 25 and 30 ps the step control rejects steps and the reading runs away. So the bench stays at 15 ps, which reads 0.025 dB (tt) and 0.048 dB (ss_hot) above 10 ps, and 0.07 dB above 5 ps at ss_hot.
+
+The settling was checked at 15 ps with the RF tone started at eight phases:
+
+| RF phase | tt, 6 to 26 ns (dB) | tt, 40 to 60 ns (dB) | ss_hot, 6 to 26 ns (dB) | ss_hot, 40 to 60 ns (dB) |
+|---|---|---|---|---|
+| 0 | 20.708 | 20.602 | 17.457 | 17.300 |
+| 45 | 20.632 | 20.611 | 17.236 | 17.317 |
+| 90 | 20.508 | 20.617 | 16.954 | 17.328 |
+| 135 | 20.452 | 20.628 | 16.914 | 17.345 |
+| 180 | 20.480 | 20.623 | 17.167 | 17.345 |
+| 225 | 20.557 | 20.606 | 17.426 | 17.324 |
+| 270 | 20.644 | 20.599 | 17.529 | 17.312 |
+| 315 | 20.705 | 20.599 | 17.530 | 17.300 |
+
+The 6 ns of settling no longer hold 0.15 dB on this core. Against the late window of its own record, the bench's window reads 0.18 dB low to 0.11 dB high at tt and 0.43 dB low to 0.23 dB high at ss_hot, worst at 135 degrees as before. The bench starts its tone at 0 degrees and reads 0.11 dB (tt) and 0.16 dB (ss_hot) high, which raises the rejection by as much. After 10 ns of settling (a 30 ns record, about 15 % more transient) the same records read within 0.14 dB at every phase at both corners. The window is left at 6 ns here. The rejection row's worst reading, 34.79 dB against 30 dB in the CI run of commit b4584b0, holds far more margin than the error, but the limit of 0.15 dB quoted before does not hold. Note that the late windows still spread by 0.03 dB (tt) and 0.05 dB (ss_hot) over the phases.
+
+Outside the transient, a copy of the tt run that printed the analysis time after each step took 13.3 CPU s: about 1.1 s to read the netlist and the kit's models, 0.38 s for the running operating point, 10.9 s for the transient with its own operating point, and 0.22 to 0.24 s for each held-state operating point and each .ac. An .ac solves its own operating point, so each held state was solved twice. With keepopinfo each .ac keeps that point as a plot, and the held-state figures are now read from it. Every printed value and the three record files came out identical at tt and ss_hot (`signoff sim signoff/hoop.toml supply --corner C --samples 0 --at flo=4.5e9`). That drops the two held-state operating points, 0.46 s (3.5 %) of the profiled run, which is less than the scatter of timed runs on the shared cores. The running operating point must stay, because the transient solves its own at reltol 1e-3 and the hold levels take VBLO at reltol 1e-4. The KLU solver (`.options klu`) took 38.6 s on the same copy, so the bench keeps ngspice's default solver.
+
+These figures come from the extracted core with the bbamp and bias schematics. The runs were made by hand on copies of the bench's run folder, and the records are not kept.
