@@ -48,21 +48,24 @@ print off_rfin_v off_lop_v off_lon_v off_bbp_v off_bbn_v off_iref_v off_en_v off
 
 * enable edge
 * Keep the default trapezoidal integration, since gear damps ringing and
-* could hide an oscillation in the LNA. The step is at most 50 ps, and the
-* truncation-error control shortens it wherever a node rings. At 10 ps the
-* extracted core took 16 minutes a corner and read the same figures.
-tran 50p 1820n 0 50p
+* could hide an oscillation in the LNA. The step is at most 200 ps, and the
+* truncation-error control shortens it wherever a node rings. At 50 ps the
+* narrower core read the same settling within one 2 ns window at tt and ss_cold,
+* in four times the time (doc/design_notes.md, step of the start-up bench).
+tran 200p 1820n 0 200p
 wrdata startup_tran.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
 + v(xdut.vbl) v(xdut.vbn) v(xdut.vbt) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_enable = @ven[pwl][2]
 print t_enable
 
 * supply ramp, EN and the reference following the supply
+* The record must hold twice the slowest settling after the ramp's end, 632 ns
+* at ss_cold against the 1300 ns recorded, so it stays at 1820 ns.
 let supply = @vdd[pwl][1]
 alter @vdd[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @ven[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @iref[pwl] = [ 0 0 20n 0 520n 50u ]
-tran 50p 1820n 0 50p
+tran 200p 1820n 0 200p
 wrdata startup_ramp.txt i(vdd) v(lop) v(lon) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm)
 + v(xdut.vbl) v(xdut.vbn) v(xdut.vbt) v(xdut.vbp) v(xdut.vbpc) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn)
 let t_ramp_end = @vdd[pwl][4]

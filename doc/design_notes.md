@@ -242,3 +242,20 @@ The 6 ns of settling no longer hold 0.15 dB on this core. Against the late windo
 Outside the transient, a copy of the tt run that printed the analysis time after each step took 13.3 CPU s: about 1.1 s to read the netlist and the kit's models, 0.38 s for the running operating point, 10.9 s for the transient with its own operating point, and 0.22 to 0.24 s for each held-state operating point and each .ac. An .ac solves its own operating point, so each held state was solved twice. With keepopinfo each .ac keeps that point as a plot, and the held-state figures are now read from it. Every printed value and the three record files came out identical at tt and ss_hot (`signoff sim signoff/hoop.toml supply --corner C --samples 0 --at flo=4.5e9`). That drops the two held-state operating points, 0.46 s (3.5 %) of the profiled run, which is less than the scatter of timed runs on the shared cores. The running operating point must stay, because the transient solves its own at reltol 1e-3 and the hold levels take VBLO at reltol 1e-4. The KLU solver (`.options klu`) took 38.6 s on the same copy, so the bench keeps ngspice's default solver.
 
 These figures come from the extracted core with the bbamp and bias schematics. The runs were made by hand on copies of the bench's run folder, and the records are not kept.
+
+## Step of the start-up bench
+
+The start-up bench runs two records of 1820 ns, after the enable edge and after the supply ramp, and at a 50 ps step it took about 300 CPU s a corner, the longest run of the row. On the narrower core (commit eacf34d), copies at tt and at ss_cold (the slowest corner) read as follows, through the bench's post:
+
+| corner | step | settle_ns | ramp_settle_ns | pp_d1_mv | pp_out_mv | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 50 ps | 598 | 440 | 0 | 0 | 292.0 |
+| tt | 100 ps | 598 | 440 | 5e-8 | 2.2e-7 | 144.8 |
+| tt | 200 ps | 598 | 440 | 6.0e-7 | 9.3e-7 | 73.8 |
+| ss_cold | 50 ps | 794 | 632 | 0 | 1e-8 | 310.1 |
+| ss_cold | 100 ps | 794 | 632 | 3e-8 | 1.5e-7 | 160.0 |
+| ss_cold | 200 ps | 792 | 632 | 5.9e-7 | 8.5e-7 | 83.3 |
+
+The settling moves by one 2 ns window at most, the residual swing stays far below the 1 mV floor, and the state after the ramp still matches the state after the edge. The step stays at its ceiling through both records (9,237 points over the first 1820 ns at 200 ps), so the time goes with the step, and the bench now runs at 200 ps. At that step a ringing near the LO band is no longer resolved at the ceiling, but the trapezoidal rule keeps a growing mode growing at any step, and the truncation-error control then shortens the step. The record stays at 1820 ns. After the ramp's end it holds 1300 ns, and the post needs twice the ramp's settling at ss_cold (632 ns).
+
+These figures come from the extracted core with the bbamp and bias schematics. The 100 and 200 ps runs were made by hand on copies of the bench's run folder (`signoff sim signoff/hoop.toml startup --corner C`), and the 50 ps copies read the same as the signoff runs they came from. `signoff sim` of the bench at 200 ps reads the same figures at both corners.
