@@ -239,7 +239,7 @@ The settling was checked at 15 ps with the RF tone started at eight phases:
 
 The 6 ns of settling no longer hold 0.15 dB on this core. Against the late window of its own record, the bench's window reads 0.18 dB low to 0.11 dB high at tt and 0.43 dB low to 0.23 dB high at ss_hot, worst at 135 degrees as before. The bench starts its tone at 0 degrees and reads 0.11 dB (tt) and 0.16 dB (ss_hot) high, which raises the rejection by as much. After 10 ns of settling (a 30 ns record, about 15 % more transient) the same records read within 0.14 dB at every phase at both corners. The window is left at 6 ns here. The rejection row's worst reading, 34.79 dB against 30 dB in the CI run of commit b4584b0, holds far more margin than the error, but the limit of 0.15 dB quoted before does not hold. Note that the late windows still spread by 0.03 dB (tt) and 0.05 dB (ss_hot) over the phases.
 
-Outside the transient, a copy of the tt run that printed the analysis time after each step took 13.3 CPU s: about 1.1 s to read the netlist and the kit's models, 0.38 s for the running operating point, 10.9 s for the transient with its own operating point, and 0.22 to 0.24 s for each held-state operating point and each .ac. An .ac solves its own operating point, so each held state was solved twice. With keepopinfo each .ac keeps that point as a plot, and the held-state figures are now read from it. Every printed value and the three record files came out identical at tt and ss_hot (`signoff sim signoff/hoop.toml supply --corner C --samples 0 --at flo=4.5e9`). That drops the two held-state operating points, 0.46 s (3.5 %) of the profiled run, which is less than the scatter of timed runs on the shared cores. The running operating point must stay, because the transient solves its own at reltol 1e-3 and the hold levels take VBLO at reltol 1e-4. The KLU solver (`.options klu`) took 38.6 s on the same copy, so the bench keeps ngspice's default solver.
+Outside the transient, a copy of the tt run that printed the analysis time after each step took 13.3 CPU s: about 1.1 s to read the netlist and the kit's models, 0.38 s for the running operating point, 10.9 s for the transient with its own operating point, and 0.22 to 0.24 s for each held-state operating point and each .ac. An .ac solves its own operating point, so each held state was solved twice. With keepopinfo each .ac keeps that point as a plot, and the held-state figures are now read from it. Every printed value and the three record files came out identical at tt and ss_hot at LO 4.5 GHz and at ff_cold at LO 3.5 GHz (`signoff sim signoff/hoop.toml supply --corner C --samples 0 --at flo=F` against a copy with the earlier held states). That drops the two held-state operating points, 0.46 s (3.5 %) of the profiled run, which is less than the scatter of timed runs on the shared cores. The running operating point must stay, because the transient solves its own at reltol 1e-3 and the hold levels take VBLO at reltol 1e-4. The KLU solver (`.options klu`) took 38.6 s on the same copy, so the bench keeps ngspice's default solver.
 
 These figures come from the extracted core with the bbamp and bias schematics. The runs were made by hand on copies of the bench's run folder, and the records are not kept.
 
