@@ -231,3 +231,54 @@ Two attempts were made, both on trial netlists of the bias block in a scratch co
 With attempt 2, the seven corners read 20.50 dB at tt, 17.97 at ss_hot, 18.45 at ss_cold, 20.80 at ff_cold, 15.72 at ss_hot_bcs, 16.23 at ss_cold_bcs and 17.40 dB at ff_hot_1v08 (LO 4.5 GHz, extracted core), a spread of 5.08 dB. The LNA now carries more current at 1.08 V than before and less at 1.32 V, which moves three thin rows in opposite directions. The noise figure at ss_hot improves from 5.05 to 4.81 dB and S11 there from -11.11 to -11.76 dB, while the model's intercept at ss_cold falls from -14.8 to -15.39 dBm (limit -16 dBm), because the LNA has 0.9 dB more gain there. We kept the full compensation, which leaves 0.6 to 0.9 dB on each of the three, and any later gain that the core's wiring gives back must not go into the LNA.
 
 The assist is now the difference of two currents. MREF keeps about 16 uA of the 50 uA, so the LNA's stage current follows IREF one for one (±10 % for ±10 % of IREF at tt, against ±4 % before), which the pin table states. Power at tt is 15.19 mW, start-up at ss_cold 794 ns and the EN-low supply current 18.4 nA at ss_cold, as before, and the planted VBL diode fault still fails the power row (27.49 mW at tt).
+
+## Convergence of the supply bench on the narrower core
+
+The supply bench's 15 ps step was chosen on the first cut of the core with fewer fingers, where 20 ps had read within 0.013 dB of 5 ps. We repeated the check on the narrower core (commit eacf34d), because a longer step would shorten the row's 600 runs. The records are 60 ns long, start from the bench's operating point at LO 4.5 GHz and run at reltol 1e-3. Each is read as the post reads it, over the bench's window (the record cut at 26 ns, so 6 to 26 ns) and over the last IF period (40 to 60 ns):
+
+| step | tt, 6 to 26 ns (dB) | tt, 40 to 60 ns (dB) | tt, CPU s | ss_hot, 6 to 26 ns (dB) | ss_hot, 40 to 60 ns (dB) | ss_hot, CPU s |
+|---|---|---|---|---|---|---|
+| 5 ps | 20.672 | 20.571 | 63.7 | 17.385 | 17.244 | 64.2 |
+| 10 ps | 20.683 | 20.578 | 34.2 | 17.409 | 17.263 | 42.8 |
+| 15 ps | 20.708 | 20.602 | 28.2 | 17.457 | 17.300 | 27.7 |
+| 20 ps | 20.699 | 20.593 | 23.3 | 17.527 | 17.363 | 20.9 |
+| 25 ps | 21.077 | 21.042 | 24.9 | 17.687 | 17.492 | 20.8 |
+| 30 ps | 22.650 | 22.453 | 23.1 | 19.534 | 19.464 | 22.2 |
+
+The CPU seconds cover the whole 60 ns copy (netlist, operating point and transient) on cores shared with other jobs, so they scatter by about a fifth. At ss_hot, 20 ps reads 0.12 dB above 10 ps in the bench's window and 0.10 dB in the late one. At 25 and 30 ps the step control rejects steps and the reading runs away. So the bench stays at 15 ps, which reads 0.025 dB (tt) and 0.048 dB (ss_hot) above 10 ps, and 0.07 dB above 5 ps at ss_hot.
+
+The settling was checked at 15 ps with the RF tone started at eight phases:
+
+| RF phase | tt, 6 to 26 ns (dB) | tt, 40 to 60 ns (dB) | ss_hot, 6 to 26 ns (dB) | ss_hot, 40 to 60 ns (dB) |
+|---|---|---|---|---|
+| 0 | 20.708 | 20.602 | 17.457 | 17.300 |
+| 45 | 20.632 | 20.611 | 17.236 | 17.317 |
+| 90 | 20.508 | 20.617 | 16.954 | 17.328 |
+| 135 | 20.452 | 20.628 | 16.914 | 17.345 |
+| 180 | 20.480 | 20.623 | 17.167 | 17.345 |
+| 225 | 20.557 | 20.606 | 17.426 | 17.324 |
+| 270 | 20.644 | 20.599 | 17.529 | 17.312 |
+| 315 | 20.705 | 20.599 | 17.530 | 17.300 |
+
+The 6 ns of settling no longer hold 0.15 dB on this core. Against the late window of its own record, the bench's window reads 0.18 dB low to 0.11 dB high at tt and 0.43 dB low to 0.23 dB high at ss_hot, worst at 135 degrees as before. The bench starts its tone at 0 degrees and reads 0.11 dB (tt) and 0.16 dB (ss_hot) high, which raises the rejection by as much. After 10 ns of settling (a 30 ns record, about 15 % more transient) the same records read within 0.14 dB at every phase at both corners. The window is left at 6 ns here. The rejection row's worst reading, 34.79 dB against 30 dB in the CI run of commit b4584b0, holds far more margin than the error, but the limit of 0.15 dB quoted before does not hold. Note that the late windows still spread by 0.03 dB (tt) and 0.05 dB (ss_hot) over the phases.
+
+Outside the transient, a copy of the tt run that printed the analysis time after each step took 13.3 CPU s: about 1.1 s to read the netlist and the kit's models, 0.38 s for the running operating point, 10.9 s for the transient with its own operating point, and 0.22 to 0.24 s for each held-state operating point and each .ac. An .ac solves its own operating point, so each held state was solved twice. With keepopinfo each .ac keeps that point as a plot, and the held-state figures are now read from it. Every printed value and the three record files came out identical at tt and ss_hot at LO 4.5 GHz and at ff_cold at LO 3.5 GHz (`signoff sim signoff/hoop.toml supply --corner C --samples 0 --at flo=F` against a copy with the earlier held states). That drops the two held-state operating points, 0.46 s (3.5 %) of the profiled run, which is less than the scatter of timed runs on the shared cores. The running operating point must stay, because the transient solves its own at reltol 1e-3 and the hold levels take VBLO at reltol 1e-4. The KLU solver (`.options klu`) took 38.6 s on the same copy, so the bench keeps ngspice's default solver.
+
+These figures come from the extracted core with the bbamp and bias schematics. The runs were made by hand on copies of the bench's run folder, and the records are not kept.
+
+## Step of the start-up bench
+
+The start-up bench runs two records of 1820 ns, after the enable edge and after the supply ramp, and at a 50 ps step it took about 300 CPU s a corner, the longest run of the row. On the narrower core (commit eacf34d), copies at tt and at ss_cold (the slowest corner) read as follows, through the bench's post:
+
+| corner | step | settle_ns | ramp_settle_ns | pp_d1_mv | pp_out_mv | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 50 ps | 598 | 440 | 0 | 0 | 292.0 |
+| tt | 100 ps | 598 | 440 | 5e-8 | 2.2e-7 | 144.8 |
+| tt | 200 ps | 598 | 440 | 6.0e-7 | 9.3e-7 | 73.8 |
+| ss_cold | 50 ps | 794 | 632 | 0 | 1e-8 | 310.1 |
+| ss_cold | 100 ps | 794 | 632 | 3e-8 | 1.5e-7 | 160.0 |
+| ss_cold | 200 ps | 792 | 632 | 5.9e-7 | 8.5e-7 | 83.3 |
+
+The settling moves by one 2 ns window at most, the residual swing stays far below the 1 mV floor, and the state after the ramp still matches the state after the edge. The step stays at its ceiling through both records (9,237 points over the first 1820 ns at 200 ps), so the time goes with the step, and the bench now runs at 200 ps. At that step a ringing near the LO band is no longer resolved at the ceiling, but the trapezoidal rule keeps a growing mode growing at any step, and the truncation-error control then shortens the step. The record stays at 1820 ns. After the ramp's end it holds 1300 ns, and the post needs twice the ramp's settling at ss_cold (632 ns).
+
+These figures come from the extracted core with the bbamp and bias schematics. The 100 and 200 ps runs were made by hand on copies of the bench's run folder (`signoff sim signoff/hoop.toml startup --corner C`), and the 50 ps copies read the same as the signoff runs they came from. `signoff sim` of the bench at 200 ps reads the same figures at both corners.
