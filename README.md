@@ -85,7 +85,7 @@ The datasheet for the SoC team, with its porting note from the 0.18 um original,
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
 | LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.885 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
 | BBP, BBN | out | differential baseband, about 0.85 V common mode at tt (0.67 V at ss_hot), 1 pF load each | at VDD through the loads |
-| IREF | in | 50 uA into the pin | the current is sunk to VSS (about 17 mV) |
+| IREF | in | 50 uA into the pin. It sets the LNA's stage currents one for one, and the mixer and bbamp run from the bias block's constant-gm reference. | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
 The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit b4584b0 at tt and ss_hot. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.

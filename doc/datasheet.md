@@ -19,14 +19,14 @@ The chain is a two-stage LNA with resistive shunt feedback and inductive source 
      pads 150 fF          +-------------------------------------------|-------------------+
                                                                       v
                         bbamp: CAP, CAN (8 MHz), M7, M8, RDEG, rsil loads RB1, RB2 --> BBP, BBN
- IREF, EN --> bias: enable inverter, IREF diode and mirrors, VBM and VBLO replicas --> ENB VBL VBM VBN VBP VBPC VBLO
+ IREF, EN --> bias: enable inverter, IREF diode with its supply compensation, constant-gm reference, VBM and VBLO replicas --> ENB VBL VBM VBN VBP VBPC VBLO VBT
 ```
 
 The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/mixer.svg), [bbamp](schematics/bbamp.svg) and [bias](schematics/bias.svg). Each schematic gives the reason for each size beside its device and the typical operating point beside its nodes. The top level with the pads and inductors is `design/hoop_rx.spice`.
 
 ## Operation
 
-The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor, so the current follows IREF and not the supply. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
+The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor. The load resistor passes more current as VDD rises, so the bias block takes a current that grows with VDD (through RSC) from the IREF diode, and the assists fall by about as much. The stage currents then hold within 3 % over 1.08 to 1.32 V and follow IREF one for one. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
 
 The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the part (about 70 % at tt) that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2 of 320 ohm. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (1.5 kohm each). The bias block's constant-gm reference, whose resistor is rppd like RL, sets the currents of M3 (through a 1:5 copy M3D), the bleed, the VBLO source and the bbamp tails, so that M3's transconductance times RL is a ratio of rppd values. VBLO is one rppd drop (ROFF) above a diode copy of M3 and RS, fed by a saturated PMOS source, so it tracks the switch and M3 (0.885 V at tt). The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, its tails from the reference (VBT), and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
 
@@ -35,7 +35,7 @@ The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB
 EN high runs the front end. EN drives the enable inverter in the bias block and the gates of the PMOS pull-ups on VBP, VBL and VBPC directly, so it must swing from VSS to VDD. With EN low:
 
 - the PMOS header MH cuts the LNA rail, and VBL is pulled to VDD, so both LNA stages draw nothing;
-- IREF is sunk to VSS by MSH, the constant-gm reference is held off, and VBN, VBM, VBLO and VBT go to VSS, so M3, the bbamp tails and every copy are off;
+- IREF is sunk to VSS by MSH, MSE opens the supply compensation, the constant-gm reference is held off, and VBN, VBM, VBLO and VBT go to VSS, so M3, the bbamp tails and every copy are off;
 - VBP and VBPC go to VDD, which turns the bleed off;
 - the LO pins and the SoC's coupling capacitors discharge to VSS through RLO, and BBP and BBN rise to VDD through the bbamp loads.
 
@@ -50,7 +50,7 @@ After EN rises, the bias filters settle first (their time constants are at most 
 | signal | requirement |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V. Ripple at 20 MHz reaches the baseband as the supply-rejection row says. |
-| IREF | 50 uA into the pin, sourced from VDD |
+| IREF | 50 uA into the pin, sourced from VDD. It sets the LNA's stage currents, which follow it one for one, while the mixer and the bbamp run from the bias block's own constant-gm reference. |
 | EN | CMOS level in the VDD domain, full swing |
 | LOP, LON | a 0.6 V peak differential sine (0.3 V peak on each pin, in antiphase) from 50 ohm, AC coupled with at most 22 pF per pin. The figures use 10 pF for the gain, two-tone and supply runs and 22 pF for the start-up. |
 | RFIN | 50 ohm source, DC level free (blocked on chip) |
@@ -226,14 +226,14 @@ HOOP ports the LNA and the mixer of *Design of Low Noise Amplifier and Mixer for
 | supply | 1.8 V for the LNA, 1.6 V for the mixer | one 1.2 V supply, 1.08 to 1.32 V | the tag's own supply, shared with its switching logic, and the rating of the sg13_lv devices. Supply rejection became a row of its own. |
 | devices | 0.18 um RF CMOS with on-chip inductors | sg13_lv transistors, rppd and rsil resistors, cap_cmim, lumped inductors with a Q of 10 | the kit of this chip. It has no inductor model. |
 | band and inductors | LNA from 0.1 to 10 GHz, Lg1 0.85 nH, Ls1 0.7 nH, Lg2 1.2 nH, Ls2 0.4 nH tuned to 10 GHz (section 3.2.2) | 3.1 to 4.8 GHz, Lg1 1.4 nH, Ls1 0.4 nH, Lg2 2.2 nH, Ls2 0.3 nH | the wake-up band alone. Lg1 moves the match down to the lower band edge, and Lg2 lifts the top of the band for the wider M2. |
-| current assist | resistor loads alone | a PMOS assist from VBL beside RD1 and RD2, about half of each stage's current, and M1 widened to 400 um | at 1.2 V a self-biased stage draws (VDD - VGS)/RD, which falls by a quarter at ss_hot and 1.08 V and takes about 4 dB of gain with it. The wider M1 (gm1 times 50 ohm near 3) holds the noise figure at ss_hot. |
+| current assist | resistor loads alone | a PMOS assist from VBL beside RD1 and RD2, about half of each stage's current, its reference reduced by a current that grows with VDD, and M1 widened to 400 um | at 1.2 V a self-biased stage draws (VDD - VGS)/RD, which falls by a quarter at ss_hot and 1.08 V and takes about 4 dB of gain with it. The assist's reference falls with VDD as RD's current rises, so the stage current holds over the supply range. The wider M1 (gm1 times 50 ohm near 3) holds the noise figure at ss_hot. |
 | header | no enable pin | PMOS header on the LNA rail, driven by ENB, and pull-downs and pull-ups on every bias | the specification makes enable a pin, and a self-biased stage has no current source to turn off |
 | second-stage gain cut | stage 2 drives the 50 ohm output (its S22 is matched) | AC load RLD with CLD at OUT, feedback RF2 kept | the wider M1 raised the LNA gain, and the mixer then set an intercept below the specification's limit. A lighter stage 2 also lifts stage 1's gain, which lowers the noise figure. |
 | mixer type | double-balanced Gilbert mixer for 3 to 8 GHz with a Chebyshev input match (section 4.2.1) | single-balanced mixer, driven through CC and RB from the on-chip LNA, with CIF across the loads | the LNA output is single-ended and on chip, so there is no 50 ohm input to match, and CIF removes the LO feedthrough that a single-balanced mixer leaves |
 | inductive peaking | an inductor between the transconductor and the switches (section 4.2.2) | none | with the bleed cascoded, node X stays small enough for the gain row, and the inductor stays the fallback |
 | bleed cascode | PMOS current source into the switching stage, switches at about 500 uA (section 4.2.3) | bleed of about 1.3 mA, 70 % of M3 at tt, from the constant-gm reference, cascoded by M6C, with both gates referred and decoupled to VDD | with the LO held, the on switch ties node X to a ground-referred level and the supply ripple lands across the bleed. The cascode also keeps the device on node X small. |
 | M3 degeneration | none described | RS of 40 ohm in rppd | linearity of M3 at the same mixer gain, and rppd holds its value at -40 C |
-| LO self-bias | bias voltages from pads (Vb1 and Vb2 in the photograph of section 4.3.1) | LO pins biased to VBLO through RLO, one rppd drop above a diode copy of M3 and RS fed by a saturated PMOS source, LO AC coupled | a fixed LO common mode pushes M3 out of saturation at ss_cold. Every bias comes from IREF on chip. |
+| LO self-bias | bias voltages from pads (Vb1 and Vb2 in the photograph of section 4.3.1) | LO pins biased to VBLO through RLO, one rppd drop above a diode copy of M3 and RS fed by a saturated PMOS source, LO AC coupled | a fixed LO common mode pushes M3 out of saturation at ss_cold. Every bias is made on chip, the LNA's from IREF and the others from the constant-gm reference. |
 | AC-coupled bbamp | an op amp on the test board as the output buffer (section 4.3.2) | on-chip degenerated NMOS pair, AC coupled at 8 MHz and biased from a replica, rsil loads | with the LO held, a DC-coupled pair is steered to the edge of triode and the supply row would read better than the circuit is. The rsil loads rise with temperature against the transistors' loss of gain. |
 | pad | bond pads of the measured chips | a 150 fF pad model on RFIN, LOP and LON | the kit's bond pad cell has no capacitance, so the pad is modelled, and every RF figure carries it |
 | drawn core | two chips, the LNA and the mixer measured apart | LNA and mixer in one drawn cell, every RF figure on its extraction | the wire from the LNA to the mixer lies in the extraction, and OUT is a port so that the model reaches each block on the drawn core |
