@@ -266,6 +266,8 @@ Outside the transient, a copy of the tt run that printed the analysis time after
 
 These figures come from the extracted core with the bbamp and bias schematics. The runs were made by hand on copies of the bench's run folder, and the records are not kept.
 
+A step that holds the same fraction of the LO period (67.5 ps over flo in GHz, so 16.9 ps at 4 GHz and 19.3 ps at 3.5 GHz) was tried as well, with the same 60 ns copies (commit dea24b0). Against 10 ps, 19.3 ps read 0.073 dB (tt) and 0.076 dB (ss_hot) high at 3.5 GHz, where 15 ps reads 0.032 and 0.035 dB high, and 16.9 ps read 0.055 and 0.059 dB high at 4 GHz. That is past the 0.05 dB held at 4.5 GHz for about a tenth of the row's time, so every LO frequency keeps 15 ps.
+
 ## Step of the start-up bench
 
 The start-up bench runs two records of 1820 ns, after the enable edge and after the supply ramp, and at a 50 ps step it took about 300 CPU s a corner, the longest run of the row. On the narrower core (commit eacf34d), copies at tt and at ss_cold (the slowest corner) read as follows, through the bench's post:
