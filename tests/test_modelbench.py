@@ -1,11 +1,13 @@
 """The model bench's deck writer and block measurements, without ngspice."""
 
+import math
+
 import numpy as np
 import pytest
 
 from hoop import MeasurementError, wrdata
 from hoop.modelbench import blocks, spice
-from hoop.modelbench.__main__ import lo_frequencies
+from hoop.modelbench.__main__ import intercept_run, lo_frequencies
 
 
 def test_parameters_replace_the_deck_values():
@@ -124,3 +126,37 @@ def test_rf_window_holds_whole_periods():
         periods = blocks._rf_window(frequency) * frequency
         assert periods == pytest.approx(round(periods), abs=1e-9)
         assert blocks._rf_window(frequency) == pytest.approx(7e-9, abs=0.2e-9)
+
+
+def fake_blocks(monkeypatch, common_modes):
+    """Blocks of a made-up chain: LNA gain 10 and 0.2 V, mixer gain 2 and 0.5 V, bbamp gain 1.5 and
+    1 V, the mixer's IF common mode by LO frequency. Returns the bbamp's calls."""
+    calls = []
+    monkeypatch.setattr(blocks, "lna", lambda corner, flo: blocks.Block(10.0, 0.2))
+    monkeypatch.setattr(blocks, "mixer", lambda corner, flo: blocks.Mixer(
+        2.0, 0.5 * flo / 4e9, 2.0, 0.3, 1e-3, common_modes[flo]))
+
+    def bbamp(corner, if_common_mode):
+        calls.append(if_common_mode)
+        return blocks.Block(1.5, 1.0)
+
+    monkeypatch.setattr(blocks, "bbamp", bbamp)
+    return calls
+
+
+def test_intercept_run_sweeps_the_bbamp_once(monkeypatch, capsys):
+    calls = fake_blocks(monkeypatch, {3.5e9: 0.9, 4.0e9: 0.9, 4.5e9: 0.9})
+    intercept_run(None)
+    assert calls == [0.9]
+    # the mixer's intercept is lowest at 3.5 GHz, 0.4375 V: 1 / V^2 = 25 + (10 / 0.4375)^2 + 20^2
+    expected = 10 * math.log10((1 / math.sqrt(25 + (10 / 0.4375) ** 2 + 400)) ** 2 / 100 / 1e-3)
+    printed = capsys.readouterr().out
+    assert f"iip3_dbm = {expected:.7g}" in printed
+    assert "# lowest at LO 3.5 GHz" in printed
+
+
+def test_intercept_run_fails_where_the_if_common_mode_moves(monkeypatch):
+    calls = fake_blocks(monkeypatch, {3.5e9: 0.9, 4.0e9: 0.9, 4.5e9: 0.902})
+    with pytest.raises(MeasurementError, match="IF common mode spreads 2.000 mV"):
+        intercept_run(None)
+    assert calls == [0.9]

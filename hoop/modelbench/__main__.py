@@ -13,6 +13,10 @@ LIMITS = spice.ROOT / "signoff" / "hoop.limits.toml"
 OFFSET_CORNERS = ("tt", "ss_hot")
 OFFSET_LO = 4e9
 
+# The intercept run's one bbamp sweep stands for every LO frequency while the mixer's IF
+# common mode agrees between them within this.
+IF_COMMON_MODE_SPREAD = 1e-3
+
 
 def _show(name, value):
     print(f"{name} = {value:.7g}")
@@ -31,11 +35,15 @@ def lo_frequencies():
     raise MeasurementError(f"{LIMITS}: no row on model.gain_error_db with LO frequencies")
 
 
-def chain_intercept(corner, flo):
-    """The model's input intercept at one LO frequency, in dBm at the pin."""
+def chain_intercept(corner, flo, bbamp=None):
+    """The model's input intercept at one LO frequency, in dBm at the pin.
+
+    The bbamp's sweep is run at the mixer's IF common mode unless it is given.
+    """
     lna = blocks.lna(corner, flo)
     mixer = blocks.mixer(corner, flo)
-    bbamp = blocks.bbamp(corner, mixer.if_common_mode)
+    if bbamp is None:
+        bbamp = blocks.bbamp(corner, mixer.if_common_mode)
     volts = model.cascade_intercept([(lna.gain, lna.intercept), (mixer.gain, mixer.intercept),
                                      (bbamp.gain, bbamp.intercept)])
     print(f"# LO {flo / 1e9:g} GHz: LNA {model.power_dbm(lna.intercept):.2f} dBm at the pin, "
@@ -45,8 +53,24 @@ def chain_intercept(corner, flo):
 
 
 def intercept_run(corner):
-    """Without an LO frequency: the model's intercept, the lowest of the three LO frequencies."""
-    results = {flo: chain_intercept(corner, flo)[0] for flo in lo_frequencies()}
+    """Without an LO frequency: the model's intercept, the lowest of the three LO frequencies.
+
+    The bbamp's sweep is run once, at the IF common mode of the first LO frequency. That level
+    is the mixer's operating point, taken before the LO starts, and the LO sources are zero
+    there, so it is the same at every LO frequency; the run fails where it is not.
+    """
+    frequencies = lo_frequencies()
+    results, common_modes, bbamp = {}, {}, None
+    for flo in frequencies:
+        results[flo], _, mixer, bbamp = chain_intercept(corner, flo, bbamp)
+        common_modes[flo] = mixer.if_common_mode
+    for flo, level in common_modes.items():
+        print(f"# IF common mode {level:.6f} V at LO {flo / 1e9:g} GHz")
+    spread = max(common_modes.values()) - min(common_modes.values())
+    if spread > IF_COMMON_MODE_SPREAD:
+        raise MeasurementError(
+            f"the IF common mode spreads {spread * 1e3:.3f} mV over the LO frequencies, more than "
+            f"{IF_COMMON_MODE_SPREAD * 1e3:g} mV, so one bbamp sweep does not stand for all of them")
     worst = min(results, key=results.get)
     for flo, dbm in results.items():
         print(f"# model intercept {dbm:.3f} dBm at LO {flo / 1e9:g} GHz")
