@@ -6,6 +6,7 @@
 #   make signoff    every check of signoff/hoop.toml
 #   make layout     GDS of the drawn core rf_core into build/layout
 #   make crossings  shortest benches at the corners of crossings/crossings.toml, then doc/crossings.md
+#   make offset     offset over 50 mismatch draws by sweeps/offset.toml at tt and ss_hot, then doc/offset.md
 #   make datasheet  tables and plots of doc/datasheet.md from the sign-off runs in build/signoff
 
 CELLS := lna mixer bbamp bias
@@ -17,7 +18,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematics/%.svg)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all schematics layout test convgain signoff crossings crossing-runs datasheet clean
+.PHONY: all schematics layout test convgain signoff crossings crossing-runs offset offset-runs datasheet clean
 all: $(NETLISTS) $(VENV)
 
 # the post scripts and tests run in this venv
@@ -88,6 +89,27 @@ crossing-runs: $(CROSSING_LOGS)
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	OMP_NUM_THREADS=1 signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
+
+# Offset over mismatch draws, outside CI, since no row judges it: one signoff sim run a corner
+# with the LO at 4 GHz, each with its own --out folder and log, two at once. A failed run is a
+# result: the exit status goes into the log, and doc/offset.md records it.
+OFFSET_CONFIG := sweeps/offset.toml
+OFFSET_CORNERS := tt ss_hot
+OFFSET_LO := 4e9
+
+offset: all layout
+	rm -rf build/offset
+	mkdir -p build/offset
+	{ git rev-parse --short HEAD; git diff --quiet HEAD || echo "with uncommitted changes"; } | paste -sd ' ' > build/offset/commit
+	$(MAKE) -j2 offset-runs
+	$(PYTHON) tools/offset_table.py build/offset --config $(OFFSET_CONFIG) --corners $(OFFSET_CORNERS) --lo $(OFFSET_LO) --out doc/offset.md
+
+offset-runs: $(OFFSET_CORNERS:%=build/offset/%.log)
+
+build/offset/%.log:
+	@mkdir -p $(@D)
+	OMP_NUM_THREADS=1 signoff sim $(OFFSET_CONFIG) offset --corner $* --at flo=$(OFFSET_LO) -j 1 --out build/offset/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@
 
 # Datasheet tables and plots from the runs of `signoff run` on signoff/hoop.toml and

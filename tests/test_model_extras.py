@@ -235,3 +235,19 @@ def test_if_level_over_whole_lo_periods(tmp_path):
 def test_missing_offset_record(tmp_path):
     with pytest.raises(MeasurementError, match="not found"):
         offset.if_level(tmp_path / "offset_tran.txt", F_LO)
+
+
+def test_offset_bench_fails_without_its_lo_frequency(tmp_path, monkeypatch, capsys):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_FLO", raising=False)
+    assert offset.main() == 1
+    assert "LO frequency not given" in capsys.readouterr().err
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert offset.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

@@ -4,14 +4,9 @@ import sys
 import tomllib
 
 from hoop import MeasurementError, model
-from hoop.modelbench import blocks, noise, offset, spice, supply
+from hoop.modelbench import blocks, noise, spice, supply
 
 LIMITS = spice.ROOT / "signoff" / "hoop.limits.toml"
-
-# The mismatch draws of the offset run at the typical corner and at the worst one, ss_hot with
-# the LO at 4 GHz, in the runs of the gain rows there.
-OFFSET_CORNERS = ("tt", "ss_hot")
-OFFSET_LO = 4e9
 
 # The intercept run's one bbamp sweep stands for every LO frequency while the mixer's IF
 # common mode agrees between them within this.
@@ -109,8 +104,6 @@ def lo_run(corner, flo):
 
     noise.estimate(corner, mixer_gain_db=model.db(mixer.gain))
     supply.coupling(corner)
-    if corner.name in OFFSET_CORNERS and flo == OFFSET_LO:
-        offset.offset(corner)
 
 
 def main():

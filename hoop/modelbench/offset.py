@@ -1,6 +1,11 @@
-"""DC offset at the baseband and at the IF over fixed-seed mismatch draws, beside LO self-mixing."""
+"""DC offset at the baseband and at the IF over fixed-seed mismatch draws, beside LO self-mixing.
+
+Run by signoff as the command bench of sweeps/offset.toml (`make offset`, outside CI):
+python3 -m hoop.modelbench.offset, at one corner with the LO frequency given.
+"""
 
 import re
+import sys
 
 import numpy as np
 
@@ -111,3 +116,17 @@ def offset(corner, draws=50):
     print("# selfmix_offset_mv is the LO at OUT times the conversion gain to IFP-IFN, a bound since its "
           "phase is unknown. The bbamp is AC coupled, so none of it reaches BBP-BBN in steady state.")
     return results
+
+
+def main():
+    try:
+        offset(spice.corner_from_environment())
+    except MeasurementError as problem:
+        sys.stdout.flush()
+        print(f"hoop.modelbench.offset: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Write doc/offset.md from the signoff sim runs that `make offset` leaves in build/offset."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from crossings_table import InputError, conditions, core_source, passives, read_config  # noqa: E402
+
+COMMAND = "make offset"
+BENCH = "offset"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$", re.MULTILINE)
+SHORT = {"extracted rf_core with the bbamp and bias schematics": "extracted core", "schematic": "schematic"}
+DRAWS = re.compile(r"^# (\d+) draws, seeds 1 to (\d+),", re.MULTILINE)
+
+
+@dataclass
+class Figure:
+    name: str
+    what: str
+    unit: str
+    model: bool = False
+
+
+# the figures that hoop.modelbench.offset prints, in the order of the table
+FIGURES = [
+    Figure("offset_mean_mv", "baseband offset BBP-BBN, mean over the draws", "mV"),
+    Figure("offset_sigma_mv", "baseband offset BBP-BBN, standard deviation", "mV"),
+    Figure("if_offset_mean_mv", "IF offset IFP-IFN over 3 to 5 ns, mean over the draws", "mV"),
+    Figure("if_offset_sigma_mv", "IF offset IFP-IFN over 3 to 5 ns, standard deviation", "mV"),
+    Figure("if_offset_nominal_mv", "IF offset IFP-IFN without mismatch, 10 to 30 ns", "mV"),
+    Figure("selfmix_leakage_mv", "LO at OUT, peak, without mismatch", "mV"),
+    Figure("selfmix_conversion_db", "conversion gain from OUT to IFP-IFN in the chain", "dB"),
+    Figure("selfmix_offset_mv", "self-mixing share at the IF, LO at OUT times that gain", "mV", model=True),
+    Figure("selfmix_bb_mv", "self-mixing share at the baseband (AC coupled)", "mV", model=True),
+]
+
+
+def read_log(path, corner):
+    """Exit status of one run and signoff's own words for it, from the log that the Makefile keeps."""
+    if not path.is_file():
+        raise InputError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    last = lines[-1] if lines else ""
+    found = re.fullmatch(r"exit (\d+)", last)
+    if not found:
+        raise InputError(f"{path}: the last line is '{last}', not the exit status")
+    said = next((line for line in lines if line.startswith(f"{BENCH} {corner}:") or line.startswith("SIGNOFF ERROR")),
+                lines[-2] if len(lines) > 1 else "no output")
+    return int(found[1]), said
+
+
+def read_figures(path):
+    """{name: value} of the figures of one run's command.log, and its number of draws."""
+    if not path.is_file():
+        raise InputError(f"{path}: file not found")
+    text = path.read_text()
+    printed = {}
+    for name, value in PRINTED.findall(text):
+        if name in printed:
+            raise InputError(f"{path}: {name} is printed twice")
+        printed[name] = value
+    values = {}
+    for figure in FIGURES:
+        if figure.name not in printed:
+            raise InputError(f"{path}: no line {figure.name} = ...")
+        try:
+            value = float(printed[figure.name])
+        except ValueError:
+            raise InputError(f"{path}: {figure.name} is '{printed[figure.name]}', not a number") from None
+        if not math.isfinite(value):
+            raise InputError(f"{path}: {figure.name} is '{printed[figure.name]}', not finite")
+        values[figure.name] = value
+    draws = DRAWS.search(text)
+    if not draws or draws[1] != draws[2]:
+        raise InputError(f"{path}: no line '# N draws, seeds 1 to N, ...'")
+    return values, int(draws[1])
+
+
+def run_folder(runs, corner, lo):
+    """signoff's folder of the one run at corner and LO frequency lo."""
+    folder = runs / corner / "spec" / BENCH / f"{corner}_flo_{float(lo)}"
+    if not folder.is_dir():
+        raise InputError(f"{folder}: run folder not found")
+    return folder
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def document(runs, config, names, lo_text, commit):
+    try:
+        lo = float(lo_text)
+    except ValueError:
+        raise InputError(f"LO frequency '{lo_text}' is not a number") from None
+    corners, _ = read_config(config)
+    by_name = {corner["name"]: corner for corner in corners}
+    unknown = [name for name in names if name not in by_name]
+    if unknown:
+        raise InputError(f"{config}: no corner {', '.join(unknown)}")
+
+    results, failures, sources, draws = {}, [], set(), set()
+    for name in names:
+        exit_status, said = read_log(runs / f"{name}.log", name)
+        if exit_status != 0:
+            failures.append((by_name[name], exit_status, said))
+            continue
+        values, count = read_figures(run_folder(runs, name, lo) / "command.log")
+        results[name] = values
+        draws.add(count)
+        sources.add(core_source(runs / name / "netlists"))
+    if len(draws) > 1:
+        raise InputError(f"{runs}: the runs made different numbers of draws ({sorted(draws)})")
+
+    where = " and ".join(names)
+    text = [
+        f"Generated by `{COMMAND}` (tools/offset_table.py) from commit {commit}; do not edit by hand.",
+        "",
+        "# HOOP baseband offset over mismatch draws",
+        "",
+        "HOOP has no trim, and no row of the specification judges its offset, so the sign-off does not run "
+        f"these draws. `{COMMAND}` runs them outside CI, one `signoff sim {config} {BENCH} --corner NAME "
+        f"--at flo={lo_text}` for each corner ({where}, LO {lo / 1e9:g} GHz). Each draw is one fixed seed of the "
+        "kit's mismatch sections. Its baseband offset BBP-BBN comes from the operating point, since the bbamp is "
+        "AC coupled, and its IF offset IFP-IFN is the mean over 3 to 5 ns of a transient with the LO running. "
+        "The IF offset without mismatch is read over 10 to 30 ns of the mixer running in the chain. The "
+        "self-mixing share is the model's: the LO at OUT times the conversion gain from OUT to IFP-IFN, a bound, "
+        "since its phase is unknown. How far the short readings lie from the settled ones is in the design "
+        "notes, section \"Offset readings of the model bench\".",
+        "",
+        "| corner | process | supply | temperature | passives (res, cap, hbt) |",
+        "|---|---|---|---|---|",
+    ]
+    text += [f"| {name} | {by_name[name]['process']} | {by_name[name]['vdd']:g} V | {by_name[name]['temp']:g} C | "
+             f"{passives(by_name[name])} |" for name in names]
+    text += ["", "## Results", ""]
+    if results:
+        count = draws.pop()
+        text += [
+            f"Every figure below comes from the {' and the '.join(sorted(sources))}, over {count} draws "
+            f"(seeds 1 to {count}) at LO {lo / 1e9:g} GHz, except the self-mixing shares, which the model "
+            "takes from the LO at OUT and the conversion gain.",
+            "",
+            "| figure | " + " | ".join(names) + " | from |",
+            "|---|" + "---|" * len(names) + "---|",
+        ]
+        for figure in FIGURES:
+            cells = " | ".join(f"{number(results[name][figure.name])} {figure.unit}" if name in results
+                               else "**could not run**" for name in names)
+            source = "model" if figure.model else ", ".join(SHORT.get(source, source) for source in sorted(sources))
+            text.append(f"| {figure.what} (`{figure.name}`) | {cells} | {source} |")
+    else:
+        text.append("No run gave a figure.")
+    text += ["", "## Runs that failed", ""]
+    if failures:
+        text += ["| corner | conditions | exit status | what signoff said |", "|---|---|---|---|"]
+        text += [f"| {corner['name']} | {conditions(corner)} | {status} | **could not run**: {said.replace('|', '/')} |"
+                 for corner, status, said in failures]
+    else:
+        text.append(f"Every run ended with exit status 0 ({where}).")
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="folder of the runs, e.g. build/offset")
+    parser.add_argument("--config", type=Path, default=Path("sweeps/offset.toml"))
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--lo", required=True, help="LO frequency of the runs, Hz, as given to signoff sim")
+    parser.add_argument("--out", type=Path, default=Path("doc/offset.md"))
+    args = parser.parse_args(argv)
+
+    try:
+        commit_file = args.runs / "commit"
+        if not commit_file.is_file():
+            raise InputError(f"{commit_file}: file not found")
+        commit = commit_file.read_text().strip()
+        if not commit:
+            raise InputError(f"{commit_file}: empty")
+        text = document(args.runs, args.config, args.corners, args.lo, commit)
+    except InputError as problem:
+        print(f"offset_table: {problem}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
