@@ -31,7 +31,9 @@ CLON lonc lon 10p
 CBBP bbp 0 1p
 CBBN bbn 0 1p
 
-.options reltol=1e-4
+* At reltol 1e-3 the step stays at its ceiling. At 1e-4 the step control takes uneven steps,
+* and a 6 ps step read the intercept 0.49 dB low.
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,10 +41,10 @@ set wr_vecnames
 * The post script reads 100 ns windows from 210 ns and from 260 ns, which must agree. The
 * bias filters and the bbamp's AC coupling leave a tail after the LO starts. On the extracted
 * core at ss_hot and 4.5 GHz the windows from 110 ns and 160 ns still differ by 1.6 dB.
-* We keep the fixed step at 4 ps because of the numerical floor. With the tones 6 dB lower
-* at tt, the intercept moved by 0.04 dB at 4 ps and by 0.12 dB at 5 ps.
+* A 10 ps step reads the intercept within 0.04 dB of a 4 ps step at reltol 1e-4, in two
+* fifths of the time; at 12 ps it moved by 0.13 dB at tt (doc/design_notes.md).
 save v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
-tran 4p 360n 0 4p
+tran 10p 360n 0 10p
 wrdata twotone_tran.txt v(rfin) v(bbp) v(bbn) v(xdut.out) v(xdut.ifp) v(xdut.ifn)
 .endc
 .end

@@ -201,6 +201,28 @@ The supply bench read conversion gain from a 10 ps step at reltol 1e-4 with 10 n
 
 At reltol 1e-4 the step control takes uneven steps and the record reads 0.24 dB high, at every window; at reltol 1e-3 the step stays at its ceiling and converges. A 5 ps step at reltol 1e-4 read the same as at 1e-3 on the core before (19.507 against 19.507 dB). The settling comes from the bbamp's input coupling (about 20 ns), which carries the IF tone's own start and the LO's self-mixing step. With the RF tone started at six phases from 0 to 270 degrees, the window after 6 ns of settling read 20.62 to 20.87 dB, after 10 ns 20.65 to 20.86 dB and after 20 ns 20.73 to 20.85 dB, against 20.76 dB at the end of the 60 ns record. Settling longer than 6 ns buys little, so the bench now runs a 15 ps step at reltol 1e-3 over 26 ns and reads within 0.15 dB of the steady state (0.145 dB low at the worst of the six phases), for 16.6 s a run in place of 33 s. Its operating points and the held-state .ac keep reltol 1e-4. These runs were made by hand on copies of the bench's run folder; the records are not kept.
 
+## Convergence of the two-tone transient
+
+The whole chain's two-tone transient ran at a fixed 4 ps step and reltol 1e-4 over 360 ns, in each of the model bench's 12 runs with an LO frequency. It took about 500 CPU seconds of the 773 of one such run (`signoff sim signoff/hoop.toml model --corner tt --at flo=4.5e9 -j 1` at commit eacf34d, extracted core, on the shared machine). Copies of the deck that the runs at tt and ss_hot with LO 4.5 GHz and at ss_cold with LO 3.5 GHz wrote were run by hand with other steps and tolerances (`ngspice -b`, one core each, other jobs sharing the machine), and read by the post script's two-tone code. The records are not kept.
+
+| step, reltol | tt, 4.5 GHz | ss_hot, 4.5 GHz | ss_cold, 3.5 GHz | CPU s (tt, ss_hot, ss_cold) |
+|---|---|---|---|---|
+| 4 ps, 1e-4 (before) | -11.493 (0.000) | -11.005 (+0.037) | -14.906 (-0.002) | 500; about 510 each inside the bench's runs, sampled every 5 s |
+| 4 ps, 1e-3 | -11.493 (0.000) | | | 489 |
+| 6 ps, 1e-4 | -11.984 (-0.036) | | | 335 |
+| 6 ps, 1e-3 | -11.488 (-0.001) | -11.004 (+0.037) | -14.909 (-0.002) | 333, 322, 313 |
+| 8 ps, 1e-3 | -11.480 (-0.001) | -11.005 (+0.037) | -14.913 (-0.002) | 250, 249, 254 |
+| 10 ps, 1e-3 | -11.461 (-0.002) | -11.023 (+0.043) | -14.918 (-0.002) | 207, 180, 179 |
+| 12 ps, 1e-3 | -11.625 (+0.027) | -11.016 (+0.002) | -14.929 (-0.005) | 185, 173, 178 |
+
+Each cell is the intercept in dBm from the window from 260 ns. In brackets is that reading less the one from 210 ns, which the post script holds within 0.5 dB. The rerun at 4 ps and 1e-4 at tt wrote the same record as the bench's run.
+
+At reltol 1e-4 the step control takes uneven steps below the ceiling (60,210 points at 6 ps against 60,008 at 1e-3), and the 6 ps record read the intercept 0.49 dB low, as uneven steps upset the supply bench's fit. At 4 ps the two tolerances read the same and cost about the same, since both hold the step at 4 ps nearly throughout. At reltol 1e-3 the intercept moves smoothly with the step up to 10 ps, by 0.005, 0.013 and 0.032 dB at tt. Part of that comes from the reading. The post script interpolates the record linearly onto its grid, which reads the pin's tones near 4.5 GHz low by about the square of the step (0.015, 0.036 and 0.063 dB below the 4 ps reading at tt), and the products' reading moves the other way. At 12 ps the intercept at tt fell by 0.13 dB, off that trend, so 12 ps lies outside the converged range.
+
+The deck now runs a 10 ps step at reltol 1e-3, which reads within 0.04 dB of the reference at the three runs above in two fifths of its CPU time. The same setting at the other nine LO frequencies and corners (tt, ss_hot, ss_cold and ff_cold at 3.5, 4 and 4.5 GHz, the deck moved to each corner's header) took 178 to 208 CPU s, 195 s on average. Its lowest intercepts are -12.908, -11.816, -14.918 and -13.413 dBm at tt, ss_hot, ss_cold and ff_cold, all at 3.5 GHz, against -12.91, -11.8, -14.91 and -13.45 dBm at 4 ps in the CI run of commit b4584b0. The windows differ by at most 0.043 dB.
+
+A shorter record was tried too. Read 50 ns earlier, as from a 310 ns record, the 10 ps records move by at most 0.061 dB from the reference at the three runs above, and over all twelve the windows differ by up to 0.158 dB, at ss_hot with LO 4.5 GHz. Runs stopped at 310 ns wrote the same points up to their end. From a 285 ns record the windows differ by 0.63 dB at ss_hot with LO 4 and 4.5 GHz, which fails. The record stays at 360 ns, for two reasons. The 310 ns runs at tt and ss_hot took 190 and 184 CPU s against 207 and 180 s at 360 ns, so the saving of a seventh is lost in the spread of the timing on the shared machine. And the margin of the windows' check at ss_hot would fall from 0.46 to 0.34 dB, with the failing edge only 25 ns away, on a tail that already made the record longer once.
+
 ## M3's running margin at ss_cold after the narrower column
 
 With the DC devices in fewer fingers, the headroom bench on the extracted core read M3's running margin at 48.9 mV at ss_cold, under its 50 mV budget (58.5 mV at ss_hot, X's response to VDD 0.098 V/V there), because the shorter wiring moved node X. X follows VBLO, which sits one ROFF drop above the M3 copy. On copies of the project with ROFF at 490 and 500 ohm (`signoff sim signoff/hoop.toml headroom --corner ss_hot` and `--corner ss_cold`, extracted core), M3's margin read 50.7 and 52.5 mV at ss_cold and 60.6 and 62.6 mV at ss_hot, the held margin 43.5 and 41.6 mV at ss_hot, and X's response 0.0986 and 0.0991 V/V at ss_hot. ROFF is now 500 ohm; VBLO is 0.885 V at tt.
