@@ -101,7 +101,7 @@ At tt, the three blocks alone gave -12.45, -12.04 and -10.32 dBm at LO 3.5, 4.0 
 
 ## Offset readings of the model bench
 
-The model bench reads the untrimmed offset over seeds 1 to 50 at tt and ss_hot with the LO at 4 GHz. Each draw is an operating point for the baseband and a 5 ns transient with the LO running for the IF, whose level is the mean of IFP-IFN over 3 to 5 ns (eight LO periods). A 20 ps step reads the IF within 4 uV of a 10 ps step in three quarters of the time, and a draw took 9 to 11 s on the extracted core with other runs sharing the machine.
+The model bench read the untrimmed offset over seeds 1 to 50 at tt and ss_hot with the LO at 4 GHz, in its runs of the gain rows there. No row judges it, so the draws now run outside CI, as the offset bench of `sweeps/offset.toml` (`make offset`, which writes doc/offset.md), with the same code and decks. Each draw is an operating point for the baseband and a 5 ns transient with the LO running for the IF, whose level is the mean of IFP-IFN over 3 to 5 ns (eight LO periods). A 20 ps step reads the IF within 4 uV of a 10 ps step in three quarters of the time, and a draw took 9 to 11 s on the extracted core with other runs sharing the machine.
 
 The baseband can't be read from such a short transient. When the LO starts, the IF's DC steps up, the bbamp's coupling passes the step on, and it decays with the 8 MHz corner. To see how far the short readings lie from the settled ones, we ran seed 1 once at each corner for 200 ns (`benches/model/offset_draw.sp` with tstop = 200 ns, outside CI, not kept).
 
