@@ -230,3 +230,5 @@ With the DC devices in fewer fingers, the headroom bench on the extracted core r
 ## CI still over its count
 
 The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs sum to 28,373 CPU seconds (59 minutes on 8 cores before the build, the tests and the faults): the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs. The model's runs are long and few, up to 23 minutes each, so the last of them ran alone at the end with most cores idle. The cause is the whole chain's two-tone transient at a 4 ps step over 360 ns in each of the 12 runs with an LO frequency, and the 50 offset draws inside the two runs at LO 4 GHz. The fix, not made yet: start the two-tone record from a steady state taken on a coarse step, and give the offset draws runs of their own. `ci_time` stays in `signoff/pending` until then.
+
+Three cuts to the model bench followed, without dropping a row, a corner, an LO frequency or a draw. The offset draws left the bench for `make offset`, outside CI. The runs without an LO frequency sweep the bbamp once, in place of once at each LO frequency, at the IF common mode of the first. That level is the mixer's operating point, with the LO sources at zero, so it is the same at each LO frequency; the run prints the three and fails where they spread over 1 mV. At ss_cold it printed 1.020721 V at all three, and its intercept, -14.799 dBm at 3.5 GHz, equals that of the run at LO 3.5 GHz (`signoff sim signoff/hoop.toml model --corner ss_cold -j 1` at commit 5039c28, extracted core). The bbamp's sweep takes about 3 s, so this cut saves little. The two-tone transient runs at a 10 ps step and reltol 1e-3 (section "Convergence of the two-tone transient"). A start from a steady state on a coarse step was not tried, since ngspice can't change its maximum step within one run and a restart from saved node voltages is not practical with the kit's compact models. One run at tt with LO 4.5 GHz took 773 CPU s before and 454 s after (`signoff sim signoff/hoop.toml model --corner tt --at flo=4.5e9 -j 1` at commits eacf34d and 4dd9c30, extracted core, on the shared machine). From these parts, the model bench's 16 runs should sum to about 9,200 s against the 13,836 s of the CI run of commit b4584b0. That is an estimate: about 320 s less in each of the 12 runs with an LO frequency, and about 420 s less in each of the two that held the draws, whose runs of their own took 416 and 412 s of wall time at tt and ss_hot (`make offset` at commit 07610ba, on a lightly loaded machine). CI has not been run since.
