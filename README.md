@@ -49,8 +49,9 @@ Figures from the extracted rf_core (capacitance only) with the bbamp and bias sc
 The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.89 dB of the two-tone transient at every corner, and its conversion gain within 0.39 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit b4584b0:
 
 - the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.37 to 3.29 dB over the corners and LO frequencies;
-- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 7.8 to 15.7 dB;
-- the baseband offset over 50 draws at LO 4 GHz, untrimmed: mean 0.53 mV and sigma 6.19 mV at tt, mean 0.56 mV and sigma 6.08 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.09 and 1.98 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 7.8 to 15.7 dB.
+
+The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 07610ba on the extracted core of the same layout: mean 0.53 mV and sigma 6.19 mV at tt, mean 0.56 mV and sigma 6.08 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.09 and 1.98 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
 
 Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 34.79 dB at ss_hot against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.7 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner; with the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.070 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.25 mW. Conversion gain at LO 4.5 GHz still spreads 6.81 dB over the four corners and the three crossings (15.31 dB at ss_hot_bcs to 22.12 dB at ff_cold), against 6 dB, which stays in `signoff/pending`.
 
@@ -96,7 +97,7 @@ The figures in this table come from the extracted core, from the operating point
 - The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT). The front end's noise figure is an estimate of the model bench, Friis over .noise of each block with the mixer held in each LO state.
-- The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit, and a goal of the sign-off can only bound the figure of a row, so it is reported here from the model bench's log, with the offset without mismatch and the model's self-mixing share beside it.
+- The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit, and a goal of the sign-off can only bound the figure of a row, so CI does not run it. `make offset` runs it outside CI and writes doc/offset.md, with the offset without mismatch and the model's self-mixing share beside it.
 - The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
 
 ## Getting started
@@ -111,7 +112,7 @@ The tests of the measurement code:
 
     make test
 
-CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `crossings.toml` for conversion gain at the three crossings where it ran shortest, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` runs outside CI and writes `doc/crossings.md`.
+CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `crossings.toml` for conversion gain at the three crossings where it ran shortest, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` and `make offset` run outside CI and write `doc/crossings.md` and `doc/offset.md`.
 
 ## Layout of the repository
 
@@ -122,12 +123,13 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | `design/rf_core.spice` | hand-written level of the drawn core, which places `lna` and `mixer` |
 | `layout/rf_core.tcl`, `layout/extblock.py` | Magic script that draws `rf_core` from the kit's generators, and the EXTBlock fix of its GDS (`make layout`) |
 | `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` with a deck |
-| `benches/model/*.sp` | the model bench's decks: each block alone, the whole chain's conversion-gain and two-tone transients, noise, supply paths and the offset draw |
+| `benches/model/*.sp` | the model bench's decks: each block alone, the whole chain's conversion-gain and two-tone transients, noise and supply paths; and the offset bench's draw |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
 | `hoop/model.py`, `hoop/modelbench/` | the model's equations, and the model bench that runs the block decks and prints the model beside the transistors (`python -m hoop.modelbench`) |
 | `tests/` | pytest cases; `tests/faults/` holds the planted faults (the VBL diode's width and the bbamp's tail width in the circuits, M5's gate straps in the layout) |
 | `tools/` | bench times, plots, the results table above, the datasheet's tables and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
+| `sweeps/offset.toml` | the offset bench over 50 mismatch draws, run outside CI by `make offset`, which writes `doc/offset.md` |
 | `doc/schematics/CELL.svg` | pictures of the four leaf schematics for the datasheet, generated by `make schematics` and committed |
 | `doc/design_review.rst`, `doc/design_notes.md` | review of the plan, and each design failure met with its fix |
 
@@ -140,7 +142,8 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
 | convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
 | supply | convgain transient (15 ps step at reltol 1e-3, one IF period after 6 ns), then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
-| model | command bench (`python3 -m hoop.modelbench`): each block alone (the LNA from the pin to OUT and the mixer from OUT to IFP-IFN on the extracted core, the bbamp on its schematic), small-signal gains and single-tone sweeps with a polynomial fit, then the model; beside it the chain's conversion-gain transient and the two-tone transient of `benches/model/twotone.sp` (tones at flo + 50 and flo + 70 MHz, -40 dBm each, 100 ns from 260 ns, checked against the window from 210 ns) | model gain and its error, model intercept (lowest of the three LO frequencies) and its error against the two-tone transient, the two-tone intercept, layout gain loss, noise figure estimate, offset, supply coupling |
+| model | command bench (`python3 -m hoop.modelbench`): each block alone (the LNA from the pin to OUT and the mixer from OUT to IFP-IFN on the extracted core, the bbamp on its schematic), small-signal gains and single-tone sweeps with a polynomial fit, then the model; without an LO frequency, the LNA and the mixer at each of the three and one bbamp sweep at the mixer's IF common mode, which is the same at each; at an LO frequency, beside it the chain's conversion-gain transient and the two-tone transient of `benches/model/twotone.sp` (tones at flo + 50 and flo + 70 MHz, -40 dBm each, 360 ns at a 10 ps step and reltol 1e-3, read over 100 ns from 260 ns and checked against the window from 210 ns) | model gain and its error, model intercept (lowest of the three LO frequencies) and its error against the two-tone transient, the two-tone intercept, layout gain loss, noise figure estimate, supply coupling |
+| offset | outside CI, in `sweeps/offset.toml` (`make offset`): command bench (`python3 -m hoop.modelbench.offset`) at tt and ss_hot with the LO at 4 GHz, 50 fixed-seed mismatch draws, each an operating point for the baseband and a 5 ns transient with the LO running for the IF, beside the mixer running in the chain without mismatch | baseband and IF offset, mean and sigma, the IF offset without mismatch and the model's self-mixing share, in doc/offset.md; no row |
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
