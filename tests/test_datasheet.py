@@ -52,8 +52,8 @@ def test_known_answer(case):
     assert "| nf_stretch | at most 4 dB | 3.75 dB | 3.75 dB | tt | extracted core | noise | stretch, met |" in text
     assert "| iip3_twotone | at least -16 dBm | -12.5 dBm | -13.5 dBm | ss_hot, LO 3.5 GHz |" in text
     assert "| conversion gain, worst LO (dB) | 17.25 | 15.75 | extracted core | convgain |" in text
-    assert "| offset, mean of 50 draws (mV) | 1.5 | -2.5 | model | model |" in text
-    assert "| `model.offset_mean_mv` | none | 1.5 mV | -2.5 mV | ss_hot | model | model | no limit |" in text
+    assert "| chain noise figure, estimate (dB) | 11.5 | 13.25 | model | model |" in text
+    assert "| `model.supply_coupling_db` | none | -17.5 dB | -16.25 dB | ss_hot | model | model | no limit |" in text
     assert ("| rf_core: s11 | at most -8 dB | -13.5 dB | -11.25 dB | ss_hot | extracted core | match | "
             "item s11/schematic met, open (pending) |") in text
     assert "- `hoop:spec:iip3`: the model bench is not built yet" in text
@@ -84,14 +84,14 @@ def test_worst_in_both_orders(case, order):
     assert NF in text
 
 
-@pytest.mark.parametrize("tt, ss_hot, worst", [("1.5", "-2.5", "-2.5 mV | ss_hot"), ("-2.5", "1.5", "-2.5 mV | tt")])
-def test_largest_offset_in_both_orders(case, tt, ss_hot, worst):
-    for corner, mean in (("tt", tt), ("ss_hot", ss_hot)):
+@pytest.mark.parametrize("tt, ss_hot, worst", [("-17.5", "-16.25", "-16.25 dB | ss_hot"), ("-16.25", "-17.5", "-16.25 dB | tt")])
+def test_highest_coupling_in_both_orders(case, tt, ss_hot, worst):
+    for corner, coupling in (("tt", tt), ("ss_hot", ss_hot)):
         log = case / "out" / "spec" / "model" / corner / "run.log"
-        log.write_text(f"offset_mean_mv = {mean}\n")
+        log.write_text(f"supply_coupling_db = {coupling}\n")
     done, text = generate(case)
     assert done.returncode == 0, done.stderr
-    assert f"| `model.offset_mean_mv` | none | {tt} mV | {worst} | model |" in line_of(text, "| baseband offset, mean")
+    assert f"| `model.supply_coupling_db` | none | {tt} dB | {worst} | model |" in line_of(text, "| supply coupling")
 
 
 def test_missing_figures_are_not_measured(case):
@@ -115,7 +115,7 @@ def test_unmet_row_off_the_pending_list(case):
 
 @pytest.mark.parametrize("file, old, new, message", [
     ("out/spec/values.csv", "5.25,dB", "5.2x,dB", "value '5.2x' is not a number"),
-    ("out/spec/model/ss_hot/run.log", "= -2.5", "= -2.5.1", "offset_mean_mv is '-2.5.1', not a number"),
+    ("out/spec/model/ss_hot/run.log", "= -16.25", "= -16.25.1", "supply_coupling_db is '-16.25.1', not a number"),
     ("out/report.json", '"verdict"', '"verdict" "OPEN"', "not a signoff report"),
     ("out/report.json", '"spec.nf": 5.25', '"spec.nf": 5.0', "row nf is 5.25 in values.csv and 5 in report.json"),
 ])

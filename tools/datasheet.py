@@ -56,7 +56,7 @@ class Figure:
 
 
 # Figures with no row of their own. worse is the direction in which a value is worse
-# ("low", "high" or "magnitude"); a figure without one is shown as its range.
+# ("low" or "high"); a figure without one is shown as its range.
 FIGURES = [
     Figure("model.gain_db", "conversion gain, model", "dB", "low"),
     Figure("model.layout_loss_db", "conversion gain lost in the drawn core, model", "dB", "high"),
@@ -64,9 +64,6 @@ FIGURES = [
     Figure("model.lna_iip3_dbm", "IIP3 of the LNA alone, model from its sweep", "dBm", "low"),
     Figure("model.twotone_lna_iip3_dbm", "IIP3 of the LNA at OUT, pin-referred, two-tone transient", "dBm", "low"),
     Figure("model.nf_estimate_db", "noise figure of the chain, estimate from .noise", "dB", "high"),
-    Figure("model.offset_mean_mv", "baseband offset, mean of 50 draws, untrimmed", "mV", "magnitude"),
-    Figure("model.offset_sigma_mv", "baseband offset, standard deviation of 50 draws", "mV", "high"),
-    Figure("model.selfmix_offset_mv", "baseband offset from LO self-mixing, model", "mV", "magnitude"),
     Figure("model.supply_coupling_db", "supply coupling to the baseband, model", "dB", "high"),
     Figure("convgain.i_vdd_ma", "supply power at the operating point, LO pins at their bias", "mW", "high",
            times_vdd=True),
@@ -82,9 +79,6 @@ BY_CORNER = [
     ("nf", "LNA noise figure, worst in band (dB)"),
     ("model.nf_estimate_db", "chain noise figure, estimate (dB)"),
     ("psr", "supply rejection, worst draw (dB)"),
-    ("model.offset_mean_mv", "offset, mean of 50 draws (mV)"),
-    ("model.offset_sigma_mv", "offset, standard deviation (mV)"),
-    ("model.selfmix_offset_mv", "offset from LO self-mixing (mV)"),
     ("power", "power, LO running (mW)"),
     ("convgain.i_vdd_ma", "power at the operating point (mW)"),
     (Figure("convgain.i_vdd_ma", "", "mA"), "supply current, EN high (mA)"),
@@ -341,8 +335,6 @@ def pick(values, worse):
         return min(values, key=lambda value: value.value)
     if worse == "high":
         return max(values, key=lambda value: value.value)
-    if worse == "magnitude":
-        return max(values, key=lambda value: abs(value.value))
     raise TableError(f"no worst direction '{worse}'")
 
 

@@ -92,7 +92,7 @@ The sign-off holds every row at four corners. The crossings of the supply and te
 
 The tables below and the plots are written by `make datasheet` (tools/datasheet.py and tools/plots.py) from one sign-off run, which the first line of each table names. Every row of the specification's limits is listed, with the project's own two-tone row, the drawn core's own S11 row and the figures that have no limit. A figure that the run did not make reads "not measured in this run".
 
-Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
+Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. No row judges the offset, so its 50 mismatch draws at tt and ss_hot (LO 4 GHz) run outside the sign-off, and [the offset record](offset.md) written by `make offset` gives them with the run that made them. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
