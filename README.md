@@ -51,7 +51,7 @@ The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoo
 - the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.37 to 3.29 dB over the corners and LO frequencies;
 - the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 7.8 to 15.7 dB.
 
-The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 07610ba on the extracted core of the same layout: mean 0.53 mV and sigma 6.19 mV at tt, mean 0.56 mV and sigma 6.08 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.09 and 1.98 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 083425f on the extracted core of the same layout: mean 0.54 mV and sigma 6.39 mV at tt, mean 0.57 mV and sigma 6.24 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.14 and 2.01 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
 
 Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 34.79 dB at ss_hot against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.7 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner; with the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.070 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.25 mW. Conversion gain at LO 4.5 GHz still spreads 6.81 dB over the four corners and the three crossings (15.31 dB at ss_hot_bcs to 22.12 dB at ff_cold), against 6 dB, which stays in `signoff/pending`.
 
