@@ -25,7 +25,10 @@ CLON lonc lon 10p
 CBBP bbp 0 1p
 CBBN bbn 0 1p
 
-.options reltol=1e-4
+* reltol 1e-3 keeps the 10 ps step at its ceiling. At 1e-4 the step control took uneven
+* steps, and the mixer's fitted intercept read 3 to 7 % above a 5 ps reference at ss_cold
+* (doc/design_notes.md, tolerance of the model's sweeps).
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

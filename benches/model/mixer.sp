@@ -35,7 +35,10 @@ XRLREF rlref 0 0 rppd w=2e-06 l=2.199e-06
 VRSREF rsref 0 0.1
 VRLREF rlref 0 0.1
 
-.options reltol=1e-4
+* reltol 1e-3 keeps the 10 ps step at its ceiling. At 1e-4 the step control took uneven
+* steps, and the mixer's fitted intercept read 3 to 7 % above a 5 ps reference at ss_cold
+* (doc/design_notes.md, tolerance of the model's sweeps).
+.options reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

@@ -308,3 +308,15 @@ The settling moves by one 2 ns window at most, the residual swing stays far belo
 These figures come from the extracted core with the bbamp and bias schematics. The 100 and 200 ps runs were made by hand on copies of the bench's run folder (`signoff sim signoff/hoop.toml startup --corner C`), and the 50 ps copies read the same as the signoff runs they came from. `signoff sim` of the bench at 200 ps reads the same figures at both corners.
 
 Three cuts to the model bench followed, without dropping a row, a corner, an LO frequency or a draw. The offset draws left the bench for `make offset`, outside CI. The runs without an LO frequency sweep the bbamp once, in place of once at each LO frequency, at the IF common mode of the first. That level is the mixer's operating point, with the LO sources at zero, so it is the same at each LO frequency; the run prints the three and fails where they spread over 1 mV. At ss_cold it printed 1.020721 V at all three, and its intercept, -14.799 dBm at 3.5 GHz, equals that of the run at LO 3.5 GHz (`signoff sim signoff/hoop.toml model --corner ss_cold -j 1` at commit 5039c28, extracted core). The bbamp's sweep takes about 3 s, so this cut saves little. The two-tone transient runs at a 10 ps step and reltol 1e-3 (section "Convergence of the two-tone transient"). A start from a steady state on a coarse step was not tried, since ngspice can't change its maximum step within one run and a restart from saved node voltages is not practical with the kit's compact models. One run at tt with LO 4.5 GHz took 773 CPU s before and 454 s after (`signoff sim signoff/hoop.toml model --corner tt --at flo=4.5e9 -j 1` at commits eacf34d and 4dd9c30, extracted core, on the shared machine). From these parts, the model bench's 16 runs should sum to about 9,200 s against the 13,836 s of the CI run of commit b4584b0. That is an estimate: about 320 s less in each of the 12 runs with an LO frequency, and about 420 s less in each of the two that held the draws, whose runs of their own took 416 and 412 s of wall time at tt and ss_hot (`make offset` at commit 07610ba, on a lightly loaded machine). CI has not been run since.
+
+## Tolerance of the model's sweeps
+
+The model bench's LNA and mixer sweeps and the chain's conversion-gain transient ran at a 10 ps step and reltol 1e-4, as the supply and two-tone transients did before their checks. On the extracted core at ss_cold (`signoff sim signoff/hoop.toml model --corner ss_cold`, commit 083425f and copies of the project with only the decks changed), the three decks read as follows:
+
+| deck setting | mixer intercept at OUT, LO 3.5 / 4 / 4.5 GHz (mV) | model intercept (dBm) | chain gain, transistors, LO 3.5 / 4.5 GHz (dB) |
+|---|---|---|---|
+| 10 ps, reltol 1e-4 (before) | 468.7 / 536.4 / 615.2 | -15.390 | 20.424 / 18.829 |
+| 10 ps, reltol 1e-3 | 453.4 / 501.1 / 566.6 | -15.476 | 20.409 / 18.553 |
+| 5 ps, reltol 1e-3 (reference; the LNA deck at 10 ps) | 453.9 / 501.3 / - | -15.464 | 20.395 / 18.549 |
+
+The LNA's sweep read -10.24, -9.59 and -8.43 dBm at the pin in every case. At reltol 1e-4 the step control takes uneven steps below the 10 ps ceiling, as in the supply bench, and the mixer's fitted intercept read 3 to 7 % high and the chain's gain 0.28 dB high at 4.5 GHz. At reltol 1e-3 the step stays at its ceiling, and the readings lie within 0.5 mV, 0.012 dB and 0.004 dB of the 5 ps reference. The three decks now run at reltol 1e-3. The model's intercept at ss_cold moves down by 0.09 dB to -15.48 dBm, and it now lies within 0.15 dB of the two-tone transient at every LO frequency there, against 0.31 dB before. At tt the same decks give -12.41 dBm (row iip3), at most 0.11 dB of gain error and at most 0.48 dB of intercept error. The sweeps take about a tenth less time (the run without an LO frequency at ss_cold, 420 s against 370 s on the shared machine). The records are not kept.
