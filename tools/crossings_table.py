@@ -194,6 +194,17 @@ def core_source(netlists):
     raise InputError(f"{netlists}: no netlist of rf_core")
 
 
+def read_commit(runs):
+    """The commit that the make target wrote beside its runs."""
+    path = runs / "commit"
+    if not path.is_file():
+        raise InputError(f"{path}: file not found")
+    commit = path.read_text().strip()
+    if not commit:
+        raise InputError(f"{path}: empty")
+    return commit
+
+
 def status_words(line):
     stretch = line["row"].get("stretch")
     if line["met"]:
@@ -290,13 +301,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        commit_file = args.runs / "commit"
-        if not commit_file.is_file():
-            raise InputError(f"{commit_file}: file not found")
-        commit = commit_file.read_text().strip()
-        if not commit:
-            raise InputError(f"{commit_file}: empty")
-        text = document(args.runs, args.config, args.benches, commit)
+        text = document(args.runs, args.config, args.benches, read_commit(args.runs))
     except InputError as problem:
         print(f"crossings_table: {problem}", file=sys.stderr)
         return 1

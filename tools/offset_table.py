@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from crossings_table import InputError, conditions, core_source, passives, read_config  # noqa: E402
+from crossings_table import InputError, conditions, core_source, passives, read_commit, read_config  # noqa: E402
 
 COMMAND = "make offset"
 BENCH = "offset"
@@ -177,13 +177,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        commit_file = args.runs / "commit"
-        if not commit_file.is_file():
-            raise InputError(f"{commit_file}: file not found")
-        commit = commit_file.read_text().strip()
-        if not commit:
-            raise InputError(f"{commit_file}: empty")
-        text = document(args.runs, args.config, args.corners, args.lo, commit)
+        text = document(args.runs, args.config, args.corners, args.lo, read_commit(args.runs))
     except InputError as problem:
         print(f"offset_table: {problem}", file=sys.stderr)
         return 1
