@@ -285,10 +285,11 @@ the bbamp and bias schematics, unless another run is named.
      - Constant-gm reference with an rppd resistor for M3, the bleed, VBLO
        and the bbamp tails. The bbamp's rsil loads over the reference's rppd
        keep their tempco against the chain's.
-     - ``gain_crossings`` row of ``signoff/crossings.toml``: 15.31, 15.72
-       and 17.44 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz.
-       The spread stays at 6.81 dB, above 6 dB (listed in
-       ``signoff/pending``).
+     - ``gain_crossings`` row of ``signoff/crossings.toml``: 15.72, 16.23
+       and 17.40 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz.
+       With the LNA's assists compensated for the supply, the spread over
+       the seven corners is 5.08 dB against 6 dB (CI run of commit
+       5f96022).
    * - D4
      - LOP's gate strap ran above the switching pair and LON's below, which
        coupled LOP and LON unevenly into IFN, IFP and X.
@@ -316,9 +317,10 @@ the bbamp and bias schematics, unless another run is named.
      - Runs counted and shortened, coverage kept: the DC devices in few
        wide fingers (588 extracted transistors to 349) and the supply
        transient from a convergence check (51 s a run to 18 s).
-     - The README's bench times: 77.7 minutes, over the count of 60.
-       The model bench's two-tone record and offset draws hold it
-       (``ci_time`` in ``signoff/pending``).
+     - The README's bench times: 44.3 minutes in the CI run of commit
+       5f96022, inside the count of 45, after the two-tone transient at
+       10 ps and reltol 1e-3, the offset draws in ``make offset`` and the
+       start-up bench at 200 ps. The aim of 30 stays open (``ci_time``).
    * - E1
      - A fixed ceiling on VBLO at VDD - 0.3 V left M3 without margin.
      - blocks gain
@@ -348,5 +350,5 @@ the bbamp and bias schematics, unless another run is named.
      - The CI count did not add up.
      - blocks the CI aim
      - Counted runs, shortened runs, crossings in their own configuration.
-     - ``signoff/crossings.toml`` (SIGNOFF PASS) and the README's count.
-       CI time is still open (``ci_time``).
+     - ``signoff/crossings.toml`` (SIGNOFF PASS) and the README's count,
+       17,458 CPU seconds of runs in the CI run of commit 5f96022.

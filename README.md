@@ -22,49 +22,51 @@ The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC 
 
 <!-- results table: written by tools/results_table.py -->
 
-Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s11 | at most -8 dB | -13.77 | -11.11 | -12.59 | -16.87 | met |
-| s11_stretch | at most -10 dB | -13.77 | -11.11 | -12.59 | -16.87 | stretch, met |
-| gain | at least 14 dB | 20.55 | 17.21 | 17.58 | 22.12 | met |
-| gain_typical | at least 14 dB | 20.55 | - | - | - | met |
-| nf | at most 5.5 dB | 3.9 | 5.051 | 3.423 | 3.047 | met |
-| nf_stretch | at most 4 dB | 3.9 | - | - | - | stretch, met |
-| psr | at least 30 dB | 37.34 | 34.79 | 36.93 | 37.68 | met |
-| iip3 | at least -16 dBm | -12.38 | -11.18 | -14.8 | -13.09 | met |
-| power | at most 16 mW | 15.25 | - | - | - | met |
-| model_gain | at most 1 dB | 0.2405 | 0.3865 | 0.2877 | 0.1938 | met |
-| stability | at least 1 | 5.658 | 5.801 | 5.581 | 5.653 | met |
-| startup | at most 1000 ns | 598 | 742 | 794 | 484 | met |
-| iip3_twotone | at least -16 dBm | -12.91 | -11.8 | -14.91 | -13.45 | met |
+| s11 | at most -8 dB | -13.71 | -11.76 | -13.61 | -14.91 | met |
+| s11_stretch | at most -10 dB | -13.71 | -11.76 | -13.61 | -14.91 | stretch, met |
+| gain | at least 14 dB | 20.5 | 17.97 | 18.45 | 20.8 | met |
+| gain_typical | at least 14 dB | 20.5 | - | - | - | met |
+| nf | at most 5.5 dB | 3.911 | 4.813 | 3.21 | 3.247 | met |
+| nf_stretch | at most 4 dB | 3.911 | - | - | - | stretch, met |
+| psr | at least 30 dB | 36.62 | 35.26 | 37.19 | 35.86 | met |
+| iip3 | at least -16 dBm | -12.41 | -11.55 | -15.48 | -12.58 | met |
+| power | at most 16 mW | 15.19 | - | - | - | met |
+| model_gain | at most 1 dB | 0.1072 | 0.06611 | 0.1254 | 0.2239 | met |
+| stability | at least 1 | 5.671 | 5.681 | 5.434 | 6.081 | met |
+| startup | at most 1000 ns | 598 | 742 | 792 | 484 | met |
+| iip3_twotone | at least -16 dBm | -12.88 | -12.14 | -15.51 | -12.74 | met |
 | headroom | at least 0 mV | 79.62 | 62.64 | 52.47 | 89.65 | met |
-| iip3_agreement | at most 1.5 dB | 0.708 | 0.8858 | 0.2911 | 0.6515 | met |
+| iip3_agreement | at most 1.5 dB | 0.4807 | 0.6754 | 0.1407 | 0.1635 | met |
 
 <!-- end of results table -->
 
-`signoff run signoff/hoop.toml` ended SIGNOFF PASS in that run, and so did `signoff/crossings.toml`, whose one row holds conversion gain at the three crossings where it ran shortest: 15.31, 15.72 and 17.44 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz (at least 14 dB), on the same extraction. `signoff/rf_core.toml` ended SIGNOFF OPEN with its S11 row alone open, because the match bench holds the bbamp and bias schematics (`signoff/pending`). The planted faults were all caught: the VBL diode's width failed the power row (27.2 mW at tt), the bbamp's tail width failed the model's intercept row, and M5's gate straps failed LVS.
+`signoff run signoff/hoop.toml` ended SIGNOFF PASS in that run, and so did `signoff/crossings.toml`, whose one row holds conversion gain at the three crossings where it ran shortest: 15.72, 16.23 and 17.40 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz (at least 14 dB), on the same extraction. `signoff/rf_core.toml` ended SIGNOFF OPEN with its S11 row alone open, because the match bench holds the bbamp and bias schematics (`signoff/pending`). The planted faults were all caught: the VBL diode's width failed the power row (27.49 mW at tt), the bbamp's tail width failed the model's intercept row (-18.52 dBm at ss_cold), and M5's gate straps failed LVS.
 
-The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.89 dB of the two-tone transient at every corner, and its conversion gain within 0.39 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit b4584b0:
+The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.68 dB of the two-tone transient at every corner, and its conversion gain within 0.23 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit 5f96022:
 
-- the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.37 to 3.29 dB over the corners and LO frequencies;
-- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 7.8 to 15.7 dB.
+- the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.27 to 3.29 dB over the corners and LO frequencies;
+- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 9.1 to 14.9 dB.
 
-The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 083425f on the extracted core of the same layout: mean 0.54 mV and sigma 6.39 mV at tt, mean 0.57 mV and sigma 6.24 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.14 and 2.01 mV; the switching pair, now strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 083425f on the extracted core of the same layout: mean 0.54 mV and sigma 6.39 mV at tt, mean 0.57 mV and sigma 6.24 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.14 and 2.01 mV. The switching pair, strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
 
-Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 34.79 dB at ss_hot against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.7 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner; with the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.070 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.25 mW. Conversion gain at LO 4.5 GHz still spreads 6.81 dB over the four corners and the three crossings (15.31 dB at ss_hot_bcs to 22.12 dB at ff_cold), against 6 dB, which stays in `signoff/pending`.
+Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 35.26 dB at ss_hot (draw 13, LO 4.5 GHz) against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.6 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner. With the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.098 V/V at ss_hot and 0.069 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.19 mW.
 
-The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --corner C --schematic` on a copy of the circuit of commit b4584b0.
+Conversion gain at LO 4.5 GHz spreads 5.08 dB over the four corners and the three crossings, from 15.72 dB at ss_hot_bcs to 20.80 dB at ff_cold (tt 20.50 dB), against a budget of 6 dB. The spread used to be 6.81 dB, because each LNA stage's load resistor passes more current as VDD rises. The bias block now takes a current that grows with VDD from the IREF diode, so the assists fall by about as much, and the LNA's stage currents hold within 3 % over 1.08 to 1.32 V (doc/design_notes.md). Over the supply row's 50 draws at LO 4.5 GHz, the same gain spreads from 18.32 to 22.17 dB at tt (sigma 0.91 dB) and from 13.02 to 21.40 dB at ss_cold (sigma 1.83 dB). That spread follows M3's current, which the constant-gm reference's mismatch moves by 8 to 14 % (sigma over 20 draws at tt), and no row judges it.
+
+The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --schematic` on the circuit of commit 5f96022.
 
 | corner | schematic | extracted core |
 |---|---|---|
-| tt | 3.69 dB | 3.90 dB |
-| ss_hot | 4.72 dB | 5.05 dB |
-| ss_cold | 3.21 dB | 3.42 dB |
-| ff_cold | 2.92 dB | 3.05 dB |
+| tt | 3.70 dB | 3.91 dB |
+| ss_hot | 4.53 dB | 4.81 dB |
+| ss_cold | 3.04 dB | 3.21 dB |
+| ff_cold | 3.07 dB | 3.25 dB |
 
-The drawn core is 178.2 by 214.0 um (38,138 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core by `make crossings` at commit 66e0d16 (ROFF 480 ohm, 20 ohm below the landed value), are in doc/crossings.md, and all 42 values of binding rows meet their limits there.
+The drawn core is 178.2 by 214.0 um (38,138 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core by `make crossings` at commit faf357c, are in doc/crossings.md, and all 42 values of binding rows meet their limits there.
 
 <p>
 <img src="doc/plots/rf_core.png" width="40%">
@@ -82,14 +84,14 @@ The datasheet for the SoC team, with its porting note from the 0.18 um original,
 
 | pin | direction | normal operation | EN low |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, 12.6 mA at tt (convgain operating point) | leakage only, 46 nA at tt and 286 nA at ss_hot |
+| VDD, VSS | supply | 1.08 to 1.32 V, 12.6 mA at tt (convgain operating point) | leakage only, 53 nA at tt and 330 nA at ss_hot |
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
 | LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.885 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
 | BBP, BBN | out | differential baseband, about 0.85 V common mode at tt (0.67 V at ss_hot), 1 pF load each | at VDD through the loads |
 | IREF | in | 50 uA into the pin. It sets the LNA's stage currents one for one, and the mixer and bbamp run from the bias block's constant-gm reference. | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
-The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit b4584b0 at tt and ss_hot. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
+The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit 5f96022 at tt and ss_hot. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
 
 ## What is not checked here
 
@@ -147,20 +149,20 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). `.ci/run` took 77.7 minutes (4662 s) on the clean clone with an empty HOME: `signoff run signoff/hoop.toml` 4445 s, of which the faults 582 s, `signoff/crossings.toml` 144 s and `signoff/rf_core.toml` 15 s; the build and the tests took the rest. That is over the 30 minutes that CI aims at and over the 60 minutes that the count was to be held to.
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). `.ci/run` took 44.3 minutes (2655 s) on the clean clone with an empty HOME: `signoff run signoff/hoop.toml` 2450 s, of which the faults 332 s, `signoff/crossings.toml` 137 s and `signoff/rf_core.toml` 13 s. The build and the tests took the rest. That is inside the 45 minutes that the count was held to, and over the 30 minutes that CI aims at.
 
 | bench | runs | median s | longest s | sum s |
 |---|---|---|---|---|
-| convgain (hoop) | 12 | 67.5 | 77.8 | 814 |
-| convgain (crossings) | 9 | 82.8 | 85.8 | 714 |
-| headroom | 4 | 3.2 | 4.1 | 13 |
-| match (hoop, rf_core) | 8 | 2.0 | 2.7 | 17 |
-| model | 16 | 850.4 | 1389.1 | 13836 |
-| noise | 4 | 1.5 | 1.6 | 6 |
-| power | 1 | 52.5 | 52.5 | 53 |
-| stability | 4 | 6.8 | 7.7 | 26 |
-| startup | 4 | 431.5 | 464.5 | 1708 |
-| supply | 600 | 18.1 | 33.0 | 11186 |
+| convgain (hoop) | 12 | 76.0 | 91.6 | 912 |
+| convgain (crossings) | 9 | 75.8 | 121.4 | 786 |
+| headroom | 4 | 2.2 | 4.0 | 10 |
+| match (hoop, rf_core) | 8 | 2.0 | 2.3 | 15 |
+| model | 16 | 387.1 | 407.6 | 6161 |
+| noise | 4 | 2.5 | 2.9 | 10 |
+| power | 1 | 39.5 | 39.5 | 40 |
+| stability | 4 | 4.1 | 4.3 | 15 |
+| startup | 4 | 82.1 | 87.0 | 332 |
+| supply | 600 | 14.4 | 26.3 | 9177 |
 
-The count: the runs sum to 28,373 s, which on 8 cores is 59 minutes before the build, the tests and the faults. Two items hold it. The supply row is 600 runs of 18 s (11,186 s, 23 minutes on 8 cores), after the DC devices went to few wide fingers (588 extracted transistors to 349, 51 s a run to 33 s) and the transient to a 15 ps step at reltol 1e-3 over 26 ns (16.6 s), both recorded with their convergence checks in doc/design_notes.md. The model bench is 16 runs of up to 23 minutes (13,836 s): each of its 12 runs with an LO frequency holds the whole chain's two-tone transient of 360 ns at a 4 ps step (about 8 minutes under load), and the two runs at LO 4 GHz at tt and ss_hot also hold the 50 offset draws, which alone make them the longest runs; the last of them set the end of the sign-off, with most cores idle. Not done yet, and counted here: a two-tone record that starts from a steady state taken on a coarse step, and the offset draws split out of the runs of the gain rows. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 582 s of wall time after the spec runs. The start-up deck runs at 50 ps.
+The count: the runs sum to 17,458 s, which on 8 cores is 36 minutes before the build, the tests and the faults (28,373 s in the CI run of commit b4584b0). The supply row is the largest item, 600 runs of about 14 s (9,177 s, 19 minutes on 8 cores). Its transient keeps the 15 ps step, because 20 ps read 0.12 dB high at ss_hot. The model bench is 16 runs of about 6.5 minutes (6,161 s against 13,836 s). Its two-tone transient runs at a 10 ps step and reltol 1e-3, its sweeps and its chain gain at reltol 1e-3, and its offset draws moved to `make offset`, each from a convergence check recorded in doc/design_notes.md. The start-up bench runs at 200 ps (332 s against 1,708 s). The locked rows run in their own order, so the model's 12 runs with an LO frequency start after the supply row and end the sign-off in two waves. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 332 s of wall time after the spec runs. On a machine half as fast the same count is about 90 minutes, inside the hard limit of 120, but on 2 cores it would take about 150 minutes of runs, so CI depends on 8 cores at the coverage that the locked rows ask for.
 

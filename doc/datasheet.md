@@ -96,38 +96,35 @@ Some definitions hold for every row. S11 is taken at the RF pin with the pad. Th
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
-Figures from the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24) (signoff verdict PASS). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+Figures from the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25) (signoff verdict PASS). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
 
 | parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | met |
-| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | stretch, met |
-| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 20.55 dB | 17.21 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
-| conversion gain at tt | gain_typical | at least 14 dB | 20.55 dB | 20.55 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
-| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.9 dB | 5.051 dB | ss_hot | extracted core | noise | met |
-| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.9 dB | 3.9 dB | tt | extracted core | noise | stretch, met |
-| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 37.34 dB | 34.79 dB | ss_hot, LO 4.5 GHz, draw 38 | extracted core | supply | met |
-| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.38 dBm | -14.8 dBm | ss_cold | model | model | met |
-| supply power, LO running | power | at most 16 mW | 15.25 mW | 15.25 mW | tt | extracted core | power | met |
-| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.2405 dB | 0.3865 dB | ss_hot, LO 4.5 GHz | model | model | met |
-| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.658 | 5.581 | ss_cold | extracted core | stability | met |
-| start-up after EN | startup | at most 1000 ns | 598 ns | 794 ns | ss_cold | extracted core | startup | met |
-| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.91 dBm | -14.91 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
+| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | met |
+| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | stretch, met |
+| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 20.5 dB | 17.97 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
+| conversion gain at tt | gain_typical | at least 14 dB | 20.5 dB | 20.5 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
+| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.911 dB | 4.813 dB | ss_hot | extracted core | noise | met |
+| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.911 dB | 3.911 dB | tt | extracted core | noise | stretch, met |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 36.62 dB | 35.26 dB | ss_hot, LO 4.5 GHz, draw 13 | extracted core | supply | met |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.41 dBm | -15.48 dBm | ss_cold | model | model | met |
+| supply power, LO running | power | at most 16 mW | 15.19 mW | 15.19 mW | tt | extracted core | power | met |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.1072 dB | 0.2239 dB | ff_cold, LO 3.5 GHz | model | model | met |
+| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.671 | 5.434 | ss_cold | extracted core | stability | met |
+| start-up after EN | startup | at most 1000 ns | 598 ns | 792 ns | ss_cold | extracted core | startup | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.88 dBm | -15.51 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
 | smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted core's node voltages | headroom | at least 0 mV | 79.62 mV | 52.47 mV | ss_cold | extracted core | headroom | met |
-| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.708 dB | 0.8858 dB | ss_hot, LO 4.5 GHz | model | model | met |
-| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.77 dB | -11.11 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
-| conversion gain, model | `model.gain_db` | none | 20.65 dB | 17.29 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 2.859 dB | 3.288 dB | ss_cold, LO 4.5 GHz | model | model | no limit |
-| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.38 dBm | -14.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.116 dBm | -10.8 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.777 dBm | -10.38 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
-| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 11.92 dB | 15.67 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| baseband offset, mean of 50 draws, untrimmed | `model.offset_mean_mv` | none | 0.5283 mV | 0.5649 mV | ss_hot, LO 4 GHz | model | model | no limit |
-| baseband offset, standard deviation of 50 draws | `model.offset_sigma_mv` | none | 6.193 mV | 6.193 mV | tt, LO 4 GHz | model | model | no limit |
-| baseband offset from LO self-mixing, model | `model.selfmix_offset_mv` | none | 0.1171 mV | 0.1171 mV | tt, LO 4 GHz | model | model | no limit |
-| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -17.59 dB | -16.2 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
-| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.15 mW | 20.48 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
-| supply current with EN low | `startup.off_vdd_na` | none | 46 nA | 286.3 nA | ss_hot | extracted core | startup | no limit |
+| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.4807 dB | 0.6754 dB | ss_hot, LO 4.5 GHz | model | model | met |
+| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
+| conversion gain, model | `model.gain_db` | none | 20.64 dB | 18.09 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 2.835 dB | 3.287 dB | ss_cold, LO 4.5 GHz | model | model | no limit |
+| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.41 dBm | -15.48 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.157 dBm | -10.24 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.829 dBm | -9.842 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 11.95 dB | 14.87 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -17.58 dB | -16.3 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
+| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.09 mW | 16.95 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
+| supply current with EN low | `startup.off_vdd_na` | none | 52.91 nA | 329.9 nA | ss_hot | extracted core | startup | no limit |
 
 Rows on the pending list, each with its reason:
 
@@ -139,29 +136,26 @@ Rows on the pending list, each with its reason:
 
 <!-- corners: written by make datasheet (tools/datasheet.py) -->
 
-Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24). A dash is a corner at which the figure was not run.
+Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25). A dash is a corner at which the figure was not run.
 
 | quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
 |---|---|---|---|---|---|---|
 | VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
-| conversion gain, worst LO (dB) | 20.55 | 17.21 | 17.58 | 22.12 | extracted core | convgain |
-| conversion gain, model, worst LO (dB) | 20.65 | 17.29 | 17.74 | 22.23 | model | model |
-| IIP3, two-tone transient, worst LO (dBm) | -12.91 | -11.8 | -14.91 | -13.45 | extracted core | model |
-| IIP3, model (dBm) | -12.38 | -11.18 | -14.8 | -13.09 | model | model |
-| LNA noise figure, worst in band (dB) | 3.9 | 5.051 | 3.423 | 3.047 | extracted core | noise |
-| chain noise figure, estimate (dB) | 11.92 | 15.67 | 12.33 | 9.353 | model | model |
-| supply rejection, worst draw (dB) | 37.34 | 34.79 | 36.93 | 37.68 | extracted core | supply |
-| offset, mean of 50 draws (mV) | 0.5283 | 0.5649 | - | - | model | model |
-| offset, standard deviation (mV) | 6.193 | 6.078 | - | - | model | model |
-| offset from LO self-mixing (mV) | 0.1171 | 0.08162 | - | - | model | model |
-| power, LO running (mW) | 15.25 | - | - | - | extracted core | power |
-| power at the operating point (mW) | 15.15 | 11.11 | 9.855 | 20.48 | extracted core | convgain |
-| supply current, EN high (mA) | 12.63 | 10.29 | 9.125 | 15.51 | extracted core | convgain |
+| conversion gain, worst LO (dB) | 20.5 | 17.97 | 18.45 | 20.8 | extracted core | convgain |
+| conversion gain, model, worst LO (dB) | 20.64 | 18.09 | 18.61 | 21 | model | model |
+| IIP3, two-tone transient, worst LO (dBm) | -12.88 | -12.14 | -15.51 | -12.74 | extracted core | model |
+| IIP3, model (dBm) | -12.41 | -11.55 | -15.48 | -12.58 | model | model |
+| LNA noise figure, worst in band (dB) | 3.911 | 4.813 | 3.21 | 3.247 | extracted core | noise |
+| chain noise figure, estimate (dB) | 11.95 | 14.87 | 11.43 | 10.55 | model | model |
+| supply rejection, worst draw (dB) | 36.62 | 35.26 | 37.19 | 35.86 | extracted core | supply |
+| power, LO running (mW) | 15.19 | - | - | - | extracted core | power |
+| power at the operating point (mW) | 15.09 | 12.46 | 11.58 | 16.95 | extracted core | convgain |
+| supply current, EN high (mA) | 12.58 | 11.53 | 10.73 | 12.84 | extracted core | convgain |
 | LO pin bias VBLO (V) | 0.8846 | 0.8562 | 0.8437 | 0.9126 | extracted core | convgain |
 | baseband common mode (V) | 0.8456 | 0.6737 | 0.9069 | 1.01 | extracted core | convgain |
-| start-up after EN (ns) | 598 | 742 | 794 | 484 | extracted core | startup |
+| start-up after EN (ns) | 598 | 742 | 792 | 484 | extracted core | startup |
 | settling after a supply ramp with EN high (ns) | 440 | 620 | 632 | 302 | extracted core | startup |
-| supply current, EN low (nA) | 46 | 286.3 | 18.39 | 9.483 | extracted core | startup |
+| supply current, EN low (nA) | 52.91 | 329.9 | 18.4 | 10.42 | extracted core | startup |
 | IREF pin, EN low (mV) | 16.73 | 24.64 | 20.15 | 13.26 | extracted core | startup |
 | LOP and LON, EN low (uV) | 0.5059 | 8.46 | 0.0274 | 0.5227 | extracted core | startup |
 | BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted core | startup |
@@ -188,7 +182,7 @@ The drawn core is 178.2 by 214.0 um (38,138 um2). It holds the LNA's capacitors 
 
 <!-- layout: written by make datasheet (tools/datasheet.py) -->
 
-From the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24), the sign-off of the drawn core (signoff verdict OPEN).
+From the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25), the sign-off of the drawn core (signoff verdict OPEN).
 
 | check | status | signoff reports |
 |---|---|---|
@@ -213,7 +207,11 @@ From the CI run of commit b4584b0 (`.ci/run` on a clean clone, 2026-12-24), the 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `gain_spread`: conversion gain at LO 4.5 GHz spreads 6.81 dB over the four corners and the three crossings of signoff/crossings.toml, against 6 dB: 15.30 dB at ss_hot_bcs (make crossings, commit 66e0d16) to 22.11 dB at ff_cold (convgain bench in the spec run that `signoff run signoff/hoop.toml --only faults` made of the same commit), extracted core; the constant-gm bias made the mixer's gain a ratio of rppd values, but the LNA's current comes from IREF through the VBL diode and its assists, so its gain still moves with the devices and the temperature
+- `ci_time`: .ci/run took 44.3 minutes on 8 cores in the CI run of commit 5f96022, inside the count of 45 and over the aim of 30: the runs sum to 17,458 CPU seconds, the supply row's 600 runs 9,177 s and the model bench's 16 runs 6,161 s, each step from a recorded convergence check; on 2 cores the runs alone would take about 150 minutes (README, bench times)
+- `hoop_iq`: the quadrature variant hoop_iq and its configuration are not built yet, so the locked rows of signoff/iq.limits.toml (gain_iq, gain_iq_typical, s11_iq, nf_iq, stability_iq, startup_iq) are not run
+- `rf_core_iq`: the drawn quadrature core rf_core_iq and its configuration are not built yet, so the S11 row of signoff/rf_core_iq.limits.toml is not run
+- `wake_correlator`: the wake-up slicers and correlator and their configuration are not built yet, so the locked rows of signoff/wake.limits.toml (wake_bench, wake_bench_cases, wake_reset, wake_setup, wake_hold, wake_routed) are not run
+- `fault_logic`: the planted fault in the logic comes with the correlator, which is not built yet
 
 <!-- end of open items -->
 

@@ -227,9 +227,9 @@ A shorter record was tried too. Read 50 ns earlier, as from a 310 ns record, the
 
 With the DC devices in fewer fingers, the headroom bench on the extracted core read M3's running margin at 48.9 mV at ss_cold, under its 50 mV budget (58.5 mV at ss_hot, X's response to VDD 0.098 V/V there), because the shorter wiring moved node X. X follows VBLO, which sits one ROFF drop above the M3 copy. On copies of the project with ROFF at 490 and 500 ohm (`signoff sim signoff/hoop.toml headroom --corner ss_hot` and `--corner ss_cold`, extracted core), M3's margin read 50.7 and 52.5 mV at ss_cold and 60.6 and 62.6 mV at ss_hot, the held margin 43.5 and 41.6 mV at ss_hot, and X's response 0.0986 and 0.0991 V/V at ss_hot. ROFF is now 500 ohm; VBLO is 0.885 V at tt.
 
-## CI still over its count
+## CI over its count
 
-The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs sum to 28,373 CPU seconds (59 minutes on 8 cores before the build, the tests and the faults): the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs. The model's runs are long and few, up to 23 minutes each, so the last of them ran alone at the end with most cores idle. The cause is the whole chain's two-tone transient at a 4 ps step over 360 ns in each of the 12 runs with an LO frequency, and the 50 offset draws inside the two runs at LO 4 GHz. The fix, not made yet: start the two-tone record from a steady state taken on a coarse step, and give the offset draws runs of their own. `ci_time` stays in `signoff/pending` until then.
+The CI run of commit b4584b0 (`.ci/run` on a clean clone with an empty HOME) was green, and took 77.7 minutes against an aim of 30 and a count held to 60. Its runs summed to 28,373 CPU seconds: the supply row 11,186 s over 600 runs and the model bench 13,836 s over 16 runs, whose two-tone transient at a 4 ps step over 360 ns and, in two runs, 50 offset draws made its runs up to 23 minutes long. The offset draws now run outside CI (`make offset`), the two-tone transient, the model's sweeps and the chain's gain run at reltol 1e-3, the two-tone at 10 ps, and the start-up bench at 200 ps, each from the checks in the sections on them. The CI run of commit 5f96022 took 44.3 minutes, and its runs sum to 17,458 CPU seconds (README, bench times).
 
 ## Conversion gain spread over the supply range
 
@@ -253,6 +253,8 @@ Two attempts were made, both on trial netlists of the bias block in a scratch co
 With attempt 2, the seven corners read 20.50 dB at tt, 17.97 at ss_hot, 18.45 at ss_cold, 20.80 at ff_cold, 15.72 at ss_hot_bcs, 16.23 at ss_cold_bcs and 17.40 dB at ff_hot_1v08 (LO 4.5 GHz, extracted core), a spread of 5.08 dB. The LNA now carries more current at 1.08 V than before and less at 1.32 V, which moves three thin rows in opposite directions. The noise figure at ss_hot improves from 5.05 to 4.81 dB and S11 there from -11.11 to -11.76 dB, while the model's intercept at ss_cold falls from -14.8 to -15.39 dBm (limit -16 dBm), because the LNA has 0.9 dB more gain there. We kept the full compensation, which leaves 0.6 to 0.9 dB on each of the three, and any later gain that the core's wiring gives back must not go into the LNA.
 
 The assist is now the difference of two currents. MREF keeps about 16 uA of the 50 uA, so the LNA's stage current follows IREF one for one (±10 % for ±10 % of IREF at tt, against ±4 % before), which the pin table states. Power at tt is 15.19 mW, start-up at ss_cold 794 ns and the EN-low supply current 18.4 nA at ss_cold, as before, and the planted VBL diode fault still fails the power row (27.49 mW at tt).
+
+The compensation's own devices also draw mismatch. Operating points over seeds 1 to 20 of the kit's mismatch sections (extracted core, commit 5f96022, hand-written decks, not kept) give stage 1's current a sigma of 2.5 % at tt and 2.7 % at ss_cold, against 1.6 % and 2.1 % with the bias of commit eacf34d, because MSC1 and MSC2 are small (2 by 0.5 um) and MREF now runs at 16 uA. M3's current varies far more in both, by 8 to 14 % (sigma over the same draws at tt), through the constant-gm reference. That sets the conversion gain's spread over the supply row's draws (sigma 0.91 dB at tt and 1.83 dB at ss_cold at LO 4.5 GHz in the CI run of commit 5f96022), so the compensation devices are to be sized for matching together with the reference, before the bias block is drawn.
 
 ## Convergence of the supply bench on the narrower core
 
