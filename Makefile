@@ -4,7 +4,7 @@
 #   make test       pytest cases of the measurement code
 #   make convgain   conversion-gain bench at the typical corner
 #   make signoff    every check of signoff/hoop.toml
-#   make layout     GDS of the drawn core rf_core into build/layout
+#   make layout     GDS of the drawn cells into build/layout
 #   make crossings  shortest benches at the corners of crossings/crossings.toml, then doc/crossings.md
 #   make offset     offset over 50 mismatch draws by sweeps/offset.toml at tt and ss_hot, then doc/offset.md
 #   make datasheet  tables and plots of doc/datasheet.md from the sign-off runs in build/signoff
@@ -46,17 +46,19 @@ doc/schematics/%.svg: design/%.sch
 	@test -s $@ || { echo "xschem wrote no $@" >&2; exit 1; }
 	sed -i '1a <!-- generated from design/$*.sch by make schematics -->' $@
 
-# Magic reads .mag files left in its folder, so every run starts from an empty one.
-layout: build/layout/rf_core.gds
+# Magic reads .mag files left in its folder, so every cell is drawn in an empty folder of its own.
+LAYOUT_CELLS := rf_core
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@test -f $(MAGICRC) || { echo "$(MAGICRC) not found" >&2; exit 1; }
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rf_core.tcl > magic.log 2>&1 < /dev/null
-	@test -s build/layout/rf_core.gds || { echo "Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/$*/$*.gds || { echo "Magic wrote no GDS, see build/layout/$*/magic.log" >&2; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py build/layout/rf_core.gds
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds
+	mv build/layout/$*/$*.gds $@
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q tests
