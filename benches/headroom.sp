@@ -86,7 +86,7 @@ let m9_vds = v(xdut.sp)
 let m9_vdss = @n.xm9.xm.nsg13_lv_nmos[vdss]
 let m10_vds = v(xdut.sn)
 let m10_vdss = @n.xm10.xm.nsg13_lv_nmos[vdss]
-print v(vdd) v(xdut.x) v(xdut.s3) v(xdut.y) v(xdut.ifp) v(xdut.ifn) v(xdut.vblo) v(xdut.vbm) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbg) v(xdut.sp) v(xdut.sn) v(bbp) v(bbn)
+print v(vdd) v(xdut.nr) v(xdut.x) v(xdut.s3) v(xdut.y) v(xdut.ifp) v(xdut.ifn) v(xdut.vblo) v(xdut.vbm) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbg) v(xdut.sp) v(xdut.sn) v(bbp) v(bbn)
 wrdata headroom_running.txt m3_vds m3_vdss m4_vds m4_vdss m5_vds m5_vdss m6_vds m6_vdss m6c_vds m6c_vdss m7_vds m7_vdss m8_vds m8_vdss m9_vds m9_vdss m10_vds m10_vdss
 
 * LO held, LOP high

@@ -14,7 +14,7 @@ XLS2 s2 0 hoop_inductor l=0.3n
 XCORE vdd 0 enb vbl rfi s1 d1 l2 s2 out lop1 lon1 vbm vbp vbpc vblo ifp ifn x s3 y rf_core
 XPLOP lop1 0 hoop_pad
 XPLON lon1 0 hoop_pad
-XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt bias
+XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt nr bias
 IREF vdd iref 50u
 VEN enemf 0 {vdd}
 REN enemf en 100

@@ -43,15 +43,11 @@ N 2080 -360 2080 -300 {lab=PG}
 N 2120 130 2120 270 {lab=NR}
 N 2340 -270 2340 70 {lab=SU}
 N 2560 -270 2560 70 {lab=PG}
-N 3220 -270 3220 70 {lab=VMD}
+N 3220 -270 3220 -130 {lab=VBLO}
+N 3220 -70 3220 70 {lab=VMD}
 N 3180 100 3180 70 {lab=VMD}
 N 3180 70 3220 70 {lab=VMD}
 N 3220 130 3220 270 {lab=SMD}
-N 3880 -270 3880 -130 {lab=VBLO}
-N 3880 -70 3880 70 {lab=XR}
-N 3840 100 3840 70 {lab=XR}
-N 3840 70 3880 70 {lab=XR}
-N 3880 130 3880 270 {lab=SX}
 N 4540 -270 4540 70 {lab=VBT}
 N 4500 100 4500 70 {lab=VBT}
 N 4500 70 4540 70 {lab=VBT}
@@ -71,6 +67,7 @@ C {opin.sym} -200 -440 0 0 {name=p9 lab=VBP}
 C {opin.sym} -200 -400 0 0 {name=p10 lab=VBPC}
 C {opin.sym} -200 -360 0 0 {name=p11 lab=VBLO}
 C {opin.sym} -200 -320 0 0 {name=p12 lab=VBT}
+C {opin.sym} -200 -280 0 0 {name=p13 lab=NR}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -300 0 0 {name=MIP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=EN}
@@ -120,13 +117,14 @@ from MREF, so the assists fall with VDD at
 about the rate at which RD1's current rises.
 18 kohm holds stage 1 within 3 % and stage 2
 within 2 % over 1.08 to 1.32 V at tt} 1020 -180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MSC1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MSC1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 70 0 1 {name=l157 lab=ND}
 C {lab_pin.sym} 980 130 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 980 100 0 1 {name=l151 lab=VSS}
 T {MSC1  diode of the
-compensation current} 900 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=MSC2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+compensation current,
+4 um at 1 um for matching} 900 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=MSC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 1 {name=l152 lab=IREF}
 C {lab_pin.sym} 1160 100 0 0 {name=l153 lab=ND}
 C {lab_pin.sym} 1200 130 0 1 {name=l154 lab=VSS}
@@ -161,42 +159,45 @@ C {sg13g2_pr/cap_cmim.sym} 1640 -500 0 0 {name=CBL model=cap_cmim w=3.651e-05 l=
 C {lab_pin.sym} 1640 -530 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1640 -470 0 1 {name=l34 lab=VBL}
 T {CBL  VBL decoupling to VDD} 1670 -510 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MGP1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MGP1 l=1.4u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 -330 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1860 -300 0 0 {name=l36 lab=PG}
 C {lab_pin.sym} 1900 -270 0 1 {name=l37 lab=NG}
 C {lab_pin.sym} 1900 -300 0 1 {name=l38 lab=VDD}
 T {MGP1  mirror of the reference
-with MGP2. 16 um at 0.5 um keeps the
-PMOS overdrive near 0.15 V at ss_hot,
-so every PMOS copy of VBP saturates} 1820 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MGP2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+with MGP2. 1.4 um at the old 16/0.5
+W/L, for matching, keeps the PMOS
+overdrive near 0.15 V at ss_hot.
+The copies stay at 0.5 um} 1820 -460 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MGP2 l=1.4u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 2080 -300 0 0 {name=l40 lab=PG}
 C {lab_pin.sym} 2120 -270 0 1 {name=l41 lab=PG}
 C {lab_pin.sym} 2120 -300 0 1 {name=l42 lab=VDD}
 T {MGP2  matched to MGP1} 2060 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 100 0 0 {name=MGN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 100 0 0 {name=MGN1 l=1.4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 1 {name=l43 lab=NG}
 C {lab_pin.sym} 1860 100 0 0 {name=l44 lab=NG}
 C {lab_pin.sym} 1900 130 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 1900 100 0 1 {name=l46 lab=VSS}
-T {MGN1  reference diode at M3's
-length and current density,
-so gm tracks M3's} 1820 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MGN2 l=0.13u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MGN1  reference diode, 1.4 um long
+at the old 1.5/0.13 W/L, because
+the kit draws L at 2 nm per device.
+It no longer sits at M3's length} 1820 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MGN2 l=1.4u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l47 lab=PG}
 C {lab_pin.sym} 2080 100 0 0 {name=l48 lab=NG}
 C {lab_pin.sym} 2120 130 0 1 {name=l49 lab=NR}
 C {lab_pin.sym} 2120 100 0 1 {name=l50 lab=VSS}
 T {MGN2  4 x MGN1, so that
 gm of MGN1 is 1/RGM} 2060 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2120 300 0 0 {name=RGM w=2e-06 l=1.5932e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.1k}
+C {sg13g2_pr/rsil.sym} 2120 300 0 0 {name=RGM w=1e-06 l=2.15e-04 model=rsil body=VSS spiceprefix=X b=0 m=1 value=1.5k}
 C {lab_pin.sym} 2120 270 0 1 {name=l51 lab=NR}
 C {lab_pin.sym} 2120 330 0 1 {name=l52 lab=VSS}
-T {RGM  rppd, as RL and RS.
-Sets M3's gm: 2.1 kohm puts
-M3 at 1.9 mA at tt} 2160 280 0 0 0.18 0.18 {}
+T {RGM  rsil, not rppd: its +3100 ppm/K
+holds M3's current over temperature
+as the short pair did. 1.5 kohm
+puts M3 at 1.9 mA at tt} 2160 280 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 -300 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -330 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2300 -300 0 0 {name=l54 lab=ENB}
@@ -204,14 +205,15 @@ C {lab_pin.sym} 2340 -270 0 1 {name=l55 lab=SU}
 C {lab_pin.sym} 2340 -300 0 1 {name=l56 lab=VDD}
 T {MS1  weak pull-up of SU,
 off when disabled} 2270 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 100 0 0 {name=MS2 l=1.4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 70 0 1 {name=l57 lab=SU}
 C {lab_pin.sym} 2300 100 0 0 {name=l58 lab=NG}
 C {lab_pin.sym} 2340 130 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2340 100 0 1 {name=l60 lab=VSS}
-T {MS2  drops SU once NG
-is up. Wide, so that it
-wins over MS1 at ss_cold} 2280 200 0 0 0.18 0.18 {}
+T {MS2  drops SU once NG is up.
+A copy of MGN1 at its length,
+so it wins over MS1 wherever
+the reference runs} 2280 200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2540 100 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2560 70 0 1 {name=l61 lab=PG}
 C {lab_pin.sym} 2520 100 0 0 {name=l62 lab=SU}
@@ -253,25 +255,28 @@ C {lab_pin.sym} 3000 -270 0 1 {name=l79 lab=VBP}
 C {lab_pin.sym} 3000 -300 0 1 {name=l80 lab=VDD}
 T {MUP  pulls VBP to VDD
 when disabled} 2940 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MPM l=0.5u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MPM l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -330 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 3180 -300 0 0 {name=l82 lab=VBP}
-C {lab_pin.sym} 3220 -270 0 1 {name=l83 lab=VMD}
+C {lab_pin.sym} 3220 -270 0 1 {name=l83 lab=VBLO}
 C {lab_pin.sym} 3220 -300 0 1 {name=l84 lab=VDD}
-T {MPM  8 x the reference into M3D,
-so M3D runs at MGN1's density} 3140 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M3D l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPM  VBLO and M3D source, 15 x the
+reference. Saturated, as VBLO stays
+0.2 V below VDD at ss_hot, and large
+enough to charge the LO pins} 3140 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M3D l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=VMD}
 C {lab_pin.sym} 3180 100 0 0 {name=l86 lab=VMD}
 C {lab_pin.sym} 3220 130 0 1 {name=l87 lab=SMD}
 C {lab_pin.sym} 3220 100 0 1 {name=l88 lab=VSS}
-T {M3D  M3 replica at 1:5, four
+T {M3D  M3 replica at 1:2.5, eight
 3 um fingers at M3's length,
 so its mismatch moves M3 little} 3140 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3220 300 0 0 {name=RSD w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
+C {sg13g2_pr/rppd.sym} 3220 300 0 0 {name=RSD w=3.2e-06 l=9.6e-07 model=rppd body=VSS spiceprefix=X b=0 m=1 value=100}
 C {lab_pin.sym} 3220 270 0 1 {name=l89 lab=SMD}
 C {lab_pin.sym} 3220 330 0 1 {name=l90 lab=VSS}
-T {RSD  5 x RS} 3260 290 0 0 0.18 0.18 {}
+T {RSD  2.5 x RS, RS's length
+at 1/2.5 of its width} 3260 290 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3420 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
 C {lab_pin.sym} 3420 -130 0 1 {name=l91 lab=VMD}
 C {lab_pin.sym} 3420 -70 0 1 {name=l92 lab=VBM}
@@ -287,36 +292,15 @@ C {lab_pin.sym} 3660 130 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 3660 100 0 1 {name=l98 lab=VSS}
 T {MDM  pulls VBM to VSS
 when disabled} 3600 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -300 0 0 {name=MPX l=0.5u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 -330 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 3840 -300 0 0 {name=l100 lab=VBP}
-C {lab_pin.sym} 3880 -270 0 1 {name=l101 lab=VBLO}
-C {lab_pin.sym} 3880 -300 0 1 {name=l102 lab=VDD}
-T {MPX  VBLO source, 7 x the reference.
-Saturated, since VBLO stays 0.2 V
-below VDD at ss_hot, and large enough
-to charge 22 pF on each LO pin} 3800 -460 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3880 -100 0 0 {name=ROFF w=2e-06 l=3.588e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=500}
-C {lab_pin.sym} 3880 -130 0 1 {name=l103 lab=VBLO}
-C {lab_pin.sym} 3880 -70 0 1 {name=l104 lab=XR}
-T {ROFF  rppd shift above the M3 copy.
-Its drop follows the overdrive of the
-reference and stands for the switch's
-VGS above M3's threshold plus margin.
-500 ohm holds M3 50 mV past vdsat at
-ss_cold with X under 0.1 V/V at ss_hot} 3920 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 100 0 0 {name=M3X l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 70 0 1 {name=l105 lab=XR}
-C {lab_pin.sym} 3840 100 0 0 {name=l106 lab=XR}
-C {lab_pin.sym} 3880 130 0 1 {name=l107 lab=SX}
-C {lab_pin.sym} 3880 100 0 1 {name=l108 lab=VSS}
-T {M3X  M3 copy as M3D, a diode,
-so VBLO is a low-impedance node
-that settles fast} 3800 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3880 300 0 0 {name=RSX w=2e-06 l=1.273e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=200}
-C {lab_pin.sym} 3880 270 0 1 {name=l109 lab=SX}
-C {lab_pin.sym} 3880 330 0 1 {name=l110 lab=VSS}
-T {RSX  as RSD} 3920 290 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3220 -100 0 0 {name=ROFF w=4e-06 l=1.66e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=125}
+C {lab_pin.sym} 3220 -130 0 1 {name=l103 lab=VBLO}
+C {lab_pin.sym} 3220 -70 0 1 {name=l104 lab=VMD}
+T {ROFF  rppd shift above the M3 replica.
+VBLO and VBM share the branch,
+so M3D's error moves X with VBM.
+125 ohm holds M3 50 mV past
+vdsat at ss_cold with X under
+0.1 V/V at ss_hot} 3260 -110 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4080 100 0 0 {name=MDX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4100 70 0 1 {name=l111 lab=VBLO}
 C {lab_pin.sym} 4060 100 0 0 {name=l112 lab=ENB}

@@ -31,5 +31,5 @@ XLS2 S2 VSS hoop_inductor l=0.3n
 * blocks
 XCORE VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT LOP LON VBM VBP VBPC VBLO IFP IFN X S3 Y rf_core
 XBB VDD VSS IFP IFN VBT BBP BBN SP SN VBG bbamp
-XBIAS VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO VBT bias
+XBIAS VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO VBT NR bias
 .ends hoop_rx

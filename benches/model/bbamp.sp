@@ -8,7 +8,7 @@ IREF vdd iref 50u
 VEN enemf 0 {vdd}
 REN enemf en 100
 
-XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt bias
+XBIAS vdd 0 iref en enb vbl vbm vbn vbp vbpc vblo vbt nr bias
 XBB vdd 0 inp inn vbt bbp bbn sp sn vbg bbamp
 
 * differential tone about the mixer's output common mode
