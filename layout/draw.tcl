@@ -179,6 +179,86 @@ proc resistor {name top bottom {top_drop 0} {bottom_drop 0}} {
     }
 }
 
+# Units of an rsil array in series. ends holds {far near} for each device of the array. Its units
+# are joined from the one farthest from the channel, whose top head goes to far, to the nearest,
+# whose free head goes to near. The other units are dummies with both heads shorted to the ring,
+# which is tied to body. Far ends share level 0 above the ring, so they must be one net, and the
+# n-th device takes level n on both sides.
+proc chains {name ends body} {
+    global arrays track_x
+    lassign [parameters $name] type values
+    # the generator's rsil spacing and head contact
+    set pitch [expr {[dict get $values w] + 0.18}]
+    set head [expr {[dict get $values l] / 2.0 + 0.2}]
+    set order [dict get $arrays $name]
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    lassign [center $name] cx cy
+    set leftward [expr {[lindex [dict get $track_x [lindex [dict values $ends] 0 0]] 0] < $cx}]
+    set positions {}
+    foreach device $order {
+        lappend positions [expr {$cx + ([llength $positions] - ([llength $order] - 1) / 2.0) * $pitch}]
+    }
+
+    foreach device $order x $positions {
+        if {![dict exists $ends $device]} {
+            rect metal1 [expr {$x - 0.3}] [expr {$cy + $head}] [expr {$x + 0.3}] $y2
+            rect metal1 [expr {$x - 0.3}] [expr {$cy - $head}] [expr {$x + 0.3}] $y1
+        }
+    }
+
+    set level 0
+    dict for {device nets} $ends {
+        lassign $nets far near
+        set units {}
+        foreach one $order x $positions {
+            if {$one eq $device} {
+                lappend units $x
+            }
+        }
+        if {$leftward} {
+            set units [lreverse $units]
+        }
+        lead $far [lindex $units 0] [expr {$cy + $head}] [chain_height $y1 $y2 1 0] $leftward
+        incr level
+        set side 1
+        foreach x [lrange $units 0 end-1] next [lrange $units 1 end] {
+            set side [expr {-$side}]
+            set y [chain_height $y1 $y2 $side $level]
+            riser $x [expr {$cy + $side * $head}] $y
+            riser $next [expr {$cy + $side * $head}] $y
+            rect metal3 [expr {min($x, $next) - 0.3}] [expr {$y - 0.15}] [expr {max($x, $next) + 0.3}] [expr {$y + 0.15}]
+        }
+        set side [expr {-$side}]
+        lead $near [lindex $units end] [expr {$cy + $side * $head}] [chain_height $y1 $y2 $side $level] $leftward
+    }
+
+    # Ring to body through a stack right of its top corner, above every chain's level and
+    # clear of the units' risers
+    set x [expr {$x2 + 0.6}]
+    set y [chain_height $y1 $y2 1 [expr {$level + 1}]]
+    rect metal1 [expr {$x2 - 0.08}] $y2 [expr {$x + 0.3}] [expr {$y + 0.2}]
+    stack $x [expr {$y - 0.15}] [expr {$y + 0.15}]
+    strap $body [expr {$leftward ? $x + 0.35 : $x - 0.35}] [expr {$y - 0.19}] [expr {$y + 0.19}]
+}
+
+# Height of a chain's level above (side 1) or below (side -1) the ring
+proc chain_height {y1 y2 side level} {
+    return [expr {($side > 0 ? $y2 : $y1) + $side * (0.5 + 0.7 * $level)}]
+}
+
+# Metal2 from a resistor head to a strap's height, with Via2 at its end
+proc riser {x from to} {
+    set sign [expr {$to > $from ? 1 : -1}]
+    rect metal2 [expr {$x - 0.2}] $from [expr {$x + 0.2}] [expr {$to + $sign * 0.25}]
+    rect via2 [expr {$x - 0.2}] [expr {$to - 0.1}] [expr {$x + 0.2}] [expr {$to + 0.1}]
+}
+
+# Head of an array unit up to height y and over to its net's track
+proc lead {net x from y leftward} {
+    riser $x $from $y
+    strap $net [expr {$leftward ? $x + 0.3 : $x - 0.3}] [expr {$y - 0.15}] [expr {$y + 0.15}]
+}
+
 # Capacitor: top plate on a TopMetal1 strip, bottom plate on a Metal5 strip,
 # each dropped to its Metal4 track
 proc capacitor {name top bottom} {
@@ -206,9 +286,24 @@ proc capacitor {name top bottom} {
     }
 }
 
-# Generator and parameters of a unit (a dummy is named D<device>_<n>)
+# Generator and parameters of a unit (a dummy is named D<device>_<n>). A script's arrays dict
+# names rsil arrays, each a list of its units' devices from left to right: the generator draws
+# them in one guard ring, each unit its device's length over the units it has there. No rppd
+# array: the generator's ring merges with an rppd's pSD, and extblock.py's EXTBlock would cover it.
 proc parameters {name} {
-    global size
+    global size arrays
+    if {[info exists arrays] && [dict exists $arrays $name]} {
+        set order [dict get $arrays $name]
+        foreach device $order {
+            if {[dict exists $size $device]} break
+        }
+        lassign [dict get $size $device] type width length
+        set unit [expr {round($length / [llength [lsearch -all -exact $order $device]] * 100) / 100.0}]
+        # The generator's 0.48 um from the units to the ring leaves Magic's EXTBlock 0.2 um
+        # from the ring's pSD, where EXTB.c asks 0.31, so arrays take 0.65 um.
+        return [list $type [list w $width l $unit nx [llength $order] bar 0 guard 1 \
+            res_diff_spacing 0.65 end_spacing 0.65]]
+    }
     set entry [dict get $size [base $name]]
     if {[lindex $entry 0] in {nmos pmos}} {
         lassign $entry type width fingers length
