@@ -58,8 +58,12 @@ proc center {name} {
 
 # Long-channel devices take shorter source and drain vias, because at full
 # length their Metal2 ends within 0.21 um of the joined gate bars (M2.b).
-proc coverage {length} {
-    return [expr {$length > 0.3 ? 90 : 100}]
+# Under 1 um of width they take shorter ones still.
+proc coverage {length {width 1}} {
+    if {$length <= 0.3} {
+        return 100
+    }
+    return [expr {$width < 1 ? 60 : 90}]
 }
 
 # Each strap records its net and height, and the channel track is drawn
@@ -114,7 +118,7 @@ proc mos {name levels gate gate_sides body} {
     lassign [dict get $size [base $name]] type width fingers length
     lassign [center $name] cx cy
     set pitch [expr {$length + 0.38}]
-    set reach [expr {[coverage $length] / 100.0 * ($width / 2.0 - 0.07) - 0.125}]
+    set reach [expr {[coverage $length $width] / 100.0 * ($width / 2.0 - 0.07) - 0.125}]
     set count [llength $levels]
     set step [expr {(2 * $reach + 0.25) / $count}]
     set first [expr {$cx - $fingers * $pitch / 2.0}]
@@ -140,6 +144,30 @@ proc mos {name levels gate gate_sides body} {
         strap $gate $first $inner [expr {$cy + $sign * ($bar + 0.3)}]
     }
     tie $name $body
+}
+
+# One-finger unit with its source at the body's net: the source strip joined to the guard
+# ring on Metal1 and the drain taken up at its middle, so that a finger too narrow for two
+# levels (1 um and less) needs one strap. The gate bars and the strips get Metal2 pads, because
+# a short gate's bar and a narrow finger's strips alone are under the minimum area (M2.d).
+proc one_finger {name drain gate gate_sides body} {
+    global size
+    lassign [dict get $size [base $name]] type width fingers length
+    lassign [center $name] cx cy
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set pitch [expr {$length + 0.38}]
+    set half [expr {$width / 2.0 - 0.07}]
+    rect metal1 [expr {$cx + $pitch / 2.0}] [expr {$cy - $half}] $x2 [expr {$cy + $half}]
+    foreach sign {1 -1} {
+        rect metal2 [expr {$cx - 0.4}] [expr {$cy + $sign * ($width / 2.0 + 0.12)}] \
+            [expr {$cx + 0.4}] [expr {$cy + $sign * ($width / 2.0 + 0.32)}]
+    }
+    set x [expr {$cx - $pitch / 2.0}]
+    rect metal2 [expr {$x - 0.4}] [expr {$cy - 0.15}] [expr {$x + 0.1}] [expr {$cy + 0.15}]
+    rect metal2 [expr {$x + $pitch - 0.1}] [expr {$cy - 0.15}] [expr {$x + $pitch + 0.4}] [expr {$cy + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
+    strap $drain [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$cy + 0.15}]
+    mos $name {{}} $gate $gate_sides $body
 }
 
 # Dummy MOS unit: the lower half of every strip and the gate bars joined on
@@ -212,7 +240,7 @@ proc parameters {name} {
     set entry [dict get $size [base $name]]
     if {[lindex $entry 0] in {nmos pmos}} {
         lassign $entry type width fingers length
-        set coverage [coverage $length]
+        set coverage [coverage $length $width]
         return [list sg13_lv_$type [list w $width l $length nf $fingers guard 1 conn_gates 1 topc 1 botc 1 \
             viasrc $coverage viadrn $coverage]]
     }
