@@ -47,7 +47,7 @@ doc/schematics/%.svg: design/%.sch
 	sed -i '1a <!-- generated from design/$*.sch by make schematics -->' $@
 
 # Magic reads .mag files left in its folder, so every cell is drawn in an empty folder of its own.
-LAYOUT_CELLS := rf_core
+LAYOUT_CELLS := rf_core bias
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
