@@ -34,6 +34,13 @@ RHOLDN lonc lon 1e12
 CBBP bbp 0 1p
 CBBN bbn 0 1p
 
+* Bench copies of the bbamp's input pair, for their margins with the LO held
+.include $ROOT/benches/copies.sp
+XIRB1 i7 vdd bbn sensed_rsil w=2e-06 l=4.725e-04
+XIRB2 i8 vdd bbp sensed_rsil w=2e-06 l=4.725e-04
+XM7 i7 xdut.vbg bbn xdut.sp copy_n w=48u l=0.26u ng=8
+XM8 i8 xdut.vbg bbp xdut.sn copy_n w=48u l=0.26u ng=8
+
 .options reltol=1e-4 keepopinfo
 .control
 set wr_singlescale
@@ -41,7 +48,7 @@ set wr_vecnames
 
 * operating point
 op
-print v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
+print v(xdut.nr) v(xdut.d1) v(xdut.out) v(xdut.x) v(xdut.vblo) v(xdut.vbm) v(xdut.ifp) v(xdut.ifn) v(bbp) v(bbn) i(vdd)
 let hold_high = v(xdut.vblo) + 0.3
 let hold_low = v(xdut.vblo) - 0.3
 set lo_high = "$&hold_high"
@@ -74,8 +81,8 @@ setplot previous
 let imbalance_lo_high = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_high = v(xdut.x)
 let vblo_lo_high = v(xdut.vblo)
-let margin_m7_lo_high = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
-let margin_m8_lo_high = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
+let margin_m7_lo_high = v(bbn) - v(xdut.sp) - @n.xm7.xm.nsg13_lv_nmos[vdss]
+let margin_m8_lo_high = v(bbp) - v(xdut.sn) - @n.xm8.xm.nsg13_lv_nmos[vdss]
 print imbalance_lo_high x_lo_high vblo_lo_high margin_m7_lo_high margin_m8_lo_high
 
 * LO held, LOP low
@@ -87,8 +94,8 @@ setplot previous
 let imbalance_lo_low = v(xdut.ifp) - v(xdut.ifn)
 let x_lo_low = v(xdut.x)
 let vblo_lo_low = v(xdut.vblo)
-let margin_m7_lo_low = @n.xdut.xbb.xm7.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm7.nsg13_lv_nmos[vdss]
-let margin_m8_lo_low = @n.xdut.xbb.xm8.nsg13_lv_nmos[vds] - @n.xdut.xbb.xm8.nsg13_lv_nmos[vdss]
+let margin_m7_lo_low = v(bbn) - v(xdut.sp) - @n.xm7.xm.nsg13_lv_nmos[vdss]
+let margin_m8_lo_low = v(bbp) - v(xdut.sn) - @n.xm8.xm.nsg13_lv_nmos[vdss]
 print imbalance_lo_low x_lo_low vblo_lo_low margin_m7_lo_low margin_m8_lo_low
 .endc
 .end

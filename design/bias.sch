@@ -156,8 +156,8 @@ T {MUL  pulls VBL
 to VDD when
 disabled} 1580 -230 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1640 -500 0 0 {name=CBL model=cap_cmim w=3.651e-05 l=3.651e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 1640 -530 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1640 -470 0 1 {name=l34 lab=VBL}
+C {lab_pin.sym} 1640 -530 0 1 {name=l33 lab=VBL}
+C {lab_pin.sym} 1640 -470 0 1 {name=l34 lab=VDD}
 T {CBL  VBL decoupling to VDD} 1670 -510 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -300 0 0 {name=MGP1 l=1.4u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 -330 0 1 {name=l35 lab=VDD}
@@ -243,9 +243,9 @@ T {RBP  filter with CBPF. 3 kohm holds VBP
 to VDD at 20 MHz. More would keep
 the gates from settling in the
 start-up time with CBPF at 4 pF} 2800 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2760 -500 0 0 {name=CBPF model=cap_cmim w=5.164e-05 l=5.164e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 2760 -530 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 2760 -470 0 1 {name=l76 lab=VBP}
+C {sg13g2_pr/cap_cmim.sym} 2760 -500 0 0 {name=CBPF model=cap_cmim w=7.303e-05 l=7.303e-05 m=1 spiceprefix=X}
+C {lab_pin.sym} 2760 -530 0 1 {name=l75 lab=VBP}
+C {lab_pin.sym} 2760 -470 0 1 {name=l76 lab=VDD}
 T {CBPF  holds VSG of every
 VBP copy against VDD} 2790 -510 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -367,7 +367,7 @@ C {lab_pin.sym} 5420 -300 0 1 {name=l144 lab=VDD}
 T {MUC  pulls VBPC to VDD
 when disabled} 5360 -230 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 5620 -500 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 5620 -530 0 1 {name=l145 lab=VDD}
-C {lab_pin.sym} 5620 -470 0 1 {name=l146 lab=VBPC}
+C {lab_pin.sym} 5620 -530 0 1 {name=l145 lab=VBPC}
+C {lab_pin.sym} 5620 -470 0 1 {name=l146 lab=VDD}
 T {CBPCF  holds the cascode
 gate against VDD} 5540 -600 0 0 0.18 0.18 {}

@@ -14,6 +14,7 @@ RUNNING = ("m3", "m4", "m5", "m6", "m6c", "m7", "m8", "m9", "m10")
 HELD = ("m3", "m6", "m6c")
 
 BUDGET = 0.05
+MISMATCH_BUDGET = 0.04
 
 
 def margins(data, devices, path=""):
@@ -34,6 +35,16 @@ def margins(data, devices, path=""):
             raise MeasurementError(f"{path}: {device} saturation voltage {vdsat:g} V is not positive")
         found[device] = vds - vdsat
     return found
+
+
+def reference(data, path=""):
+    """Drop across the reference resistor RGM (V), from the column reference."""
+    if "reference" not in data:
+        raise MeasurementError(f"{path}: column reference absent")
+    values = np.real(np.asarray(data["reference"], dtype=complex))
+    if values.size != 1 or not values[0] > 0:
+        raise MeasurementError(f"{path}: reference drop {values} is not one positive value")
+    return float(values[0])
 
 
 def smallest(found):

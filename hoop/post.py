@@ -107,6 +107,8 @@ def supply(folder, flo):
     _show("vdd_gain_db", supply_gains[worst])
     _show("psr_db", rejection)
     print(f"# worst supply gain with {worst}")
+    reference = wrdata.read_scalars(folder / "run.log", ["v(xdut.nr)"])["v(xdut.nr)"]
+    _show("reference_mv", reference * 1e3)
 
     # bbamp pair in saturation in both held states, or the .ac gains mean nothing
     names = [f"margin_{device}_{state}" for state in ("lo_high", "lo_low") for device in ("m7", "m8")]
@@ -246,8 +248,11 @@ def headroom(folder, flo):
         _show(f"margin_{device}_mv", margin * 1e3)
     device, smallest = margins.smallest(running)
     _show("margin_min_mv", smallest * 1e3)
-    verdict = "met" if smallest >= margins.BUDGET else "short"
-    print(f"# smallest running margin at {device}, budget {margins.BUDGET * 1e3:g} mV {verdict}")
+    verdicts = ", ".join(f"{budget * 1e3:g} mV {kind} {'met' if smallest >= budget else 'short'}"
+                         for kind, budget in (("budget", margins.BUDGET),
+                                              ("budget over mismatch draws", margins.MISMATCH_BUDGET)))
+    print(f"# smallest running margin at {device}, {verdicts}")
+    _show("reference_mv", margins.reference(wrdata.read(path), path) * 1e3)
 
     held, responses = {}, {}
     for state in ("lo_high", "lo_low"):

@@ -55,7 +55,7 @@ set resistors {
     ROFF rppd   125 4   1
 }
 set capacitors {
-    CBM 10  CBPCF 10  CBN 4  CBPF 4  CBL 2  CBLO 2  CBT 2
+    CBM 10  CBPCF 10  CBN 4  CBPF 8  CBL 2  CBLO 2  CBT 2
 }
 
 # Channel tracks on Metal4, left to right, with their widths (um).
@@ -203,8 +203,8 @@ foreach {name x unit top bottom} {
 # Capacitors left of the bank and right of the channel. CBM and CBPCF are drawn as the two
 # halves of their square, because one MIM may not exceed 5625 um2 (MIM.g). The right
 # stack starts 3 um higher, so that its Metal5 strips pass clear of the left ones' pads.
-foreach {x y units} [list [expr {-12.0 - 3.0}] 0.0 {CBM_1 VBM VSS CBM_2 VBM VSS CBPCF_1 VDD VBPC CBPCF_2 VDD VBPC CBT VBT VSS} \
-                          [expr {$channel_right + 3.0}] 3.0 {CBN VBN VSS CBPF VDD VBP CBL VDD VBL CBLO VBLO VSS}] {
+foreach {x y units} [list [expr {-12.0 - 3.0}] 0.0 {CBM_1 VBM VSS CBM_2 VBM VSS CBPCF_1 VBPC VDD CBPCF_2 VBPC VDD CBT VBT VSS} \
+                          [expr {$channel_right + 3.0}] 3.0 {CBN VBN VSS CBPF VBP VDD CBL VBL VDD CBLO VBLO VSS}] {
     foreach {name top bottom} $units {
         set side [dict get $size [base $name]]
         set height [expr {$name eq [base $name] ? $side : $side / 2.0}]
