@@ -110,3 +110,76 @@ def test_copied_device_missing_from_the_schematic():
     assert design_sizes(lambda cell: mixer)["XRSREF"] == ("rppd", pytest.approx(8e-6), pytest.approx(0.96e-6))
     with pytest.raises(ValueError, match="no RS"):
         design_sizes(lambda cell: mixer.replace("name=RS ", "name=RSX "))
+
+
+# The headroom and supply benches read the mixer's and bbamp's margins through bench copies
+# of their devices and of the resistors that carry their currents.
+DEVICE_COPIES = {
+    "XM3": ("mixer", "M3"), "XM4": ("mixer", "M4"), "XM5": ("mixer", "M5"), "XM6": ("mixer", "M6"),
+    "XM6C": ("mixer", "M6C"), "XM7": ("bbamp", "M7"), "XM8": ("bbamp", "M8"), "XM9": ("bbamp", "M9"),
+    "XM10": ("bbamp", "M10"), "XIRS": ("mixer", "RS"), "XIRL1": ("mixer", "RL1"), "XIRL2": ("mixer", "RL2"),
+    "XIRB1": ("bbamp", "RB1"), "XIRB2": ("bbamp", "RB2"), "XIRDEG": ("bbamp", "RDEG"),
+}
+KINDS = {"copy_n": "sg13_lv_nmos", "copy_p": "sg13_lv_pmos", "sensed_rppd": "rppd", "sensed_rsil": "rsil"}
+
+
+def number(text):
+    """A SPICE size such as 48u or 2e-06, in metres."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text)
+    if not match:
+        raise ValueError(f"unreadable size {text}")
+    return float(match.group(1)) * (1e-6 if match.group(2) else 1)
+
+
+def device_copies(text):
+    """{instance: (model, w, l, ng)} of the device and resistor copies in a bench."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(X\w+)\s.*?\s(copy_n|copy_p|sensed_rppd|sensed_rsil)\s+(.*)$", line.strip())
+        if match:
+            attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(3)))
+            found[match.group(1)] = (KINDS[match.group(2)], number(attributes["w"]), number(attributes["l"]),
+                                     int(attributes.get("ng", 1)))
+    return found
+
+
+def schematic_device(cell, name, read=schematic):
+    match = re.search(rf"^C {{sg13g2_pr/\w+\.sym}} .*{{name={name} (.*)}}$", read(cell), re.MULTILINE)
+    if not match:
+        raise ValueError(f"no {name} in design/{cell}.sch")
+    attributes = dict(re.findall(r"(\w+)=(\S+)", match.group(1)))
+    return attributes["model"], number(attributes["w"]), number(attributes["l"]), int(attributes.get("ng", 1))
+
+
+def copy_differences(text):
+    problems = []
+    for instance, found in device_copies(text).items():
+        if instance not in DEVICE_COPIES:
+            problems.append(f"{instance} copies no listed device")
+            continue
+        wanted = schematic_device(*DEVICE_COPIES[instance])
+        if found[0] != wanted[0] or found[3] != wanted[3] or \
+                found[1:3] != pytest.approx(wanted[1:3], rel=1e-3):
+            problems.append(f"{instance}: {found} in the bench, {wanted} in design/{DEVICE_COPIES[instance][0]}.sch")
+    return problems
+
+
+@pytest.mark.parametrize("deck, count", [("headroom.sp", 15), ("supply.sp", 4)])
+def test_device_copies_follow_the_schematics(deck, count):
+    text = (ROOT / "benches" / deck).read_text()
+    assert len(device_copies(text)) == count
+    assert copy_differences(text) == []
+
+
+def test_device_copy_drift_is_caught():
+    text = (ROOT / "benches" / "headroom.sp").read_text()
+    drifted = text.replace("copy_p w=400u l=0.5u ng=40", "copy_p w=400u l=0.5u ng=100")
+    problems = copy_differences(drifted)
+    assert len(problems) == 1 and problems[0].startswith("XM6: ") and ", 100) in the bench" in problems[0]
+
+
+def test_size_numbers():
+    assert number("48u") == pytest.approx(48e-6)
+    assert number("2e-06") == pytest.approx(2e-6)
+    with pytest.raises(ValueError):
+        number("48um")

@@ -50,3 +50,15 @@ def test_supply_response_at_20_mhz():
 def test_supply_response_wrong_frequency():
     with pytest.raises(MeasurementError):
         headroom.supply_response(np.array([50e6]), np.array([0.1]))
+
+
+def test_reference_drop():
+    assert headroom.reference(columns(reference=0.105)) == pytest.approx(0.105)
+
+
+@pytest.mark.parametrize("data, text", [({}, "reference absent"),
+                                        ({"reference": np.array([0.0])}, "not one positive"),
+                                        ({"reference": np.array([0.1, 0.1])}, "not one positive")])
+def test_reference_drop_unreadable(data, text):
+    with pytest.raises(MeasurementError, match=text):
+        headroom.reference(data, "x.txt")

@@ -168,7 +168,8 @@ MARGINS = {"margin_m7_lo_high": 0.31, "margin_m8_lo_high": 0.29, "margin_m7_lo_l
 
 def write_margins(folder, **changed):
     margins = {**MARGINS, **changed}
-    (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in margins.items()))
+    (folder / "run.log").write_text("v(xdut.nr) = 1.05e-01\n"
+                                    + "".join(f"{name} = {value:.6e}\n" for name, value in margins.items()))
 
 
 def supply_records(folder, high=0.01, low=0.001):
@@ -189,6 +190,7 @@ def test_supply(tmp_path, high, low, worst):
     assert figures["vdd_gain_db"] == pytest.approx(-40.0, abs=1e-6)
     assert figures["psr_db"] == pytest.approx(60.0, abs=0.05)
     assert figures["bbamp_margin_min_mv"] == pytest.approx(290.0)
+    assert figures["reference_mv"] == pytest.approx(105.0)
     assert worst in run.stdout
 
 
@@ -202,9 +204,18 @@ def test_supply_fails_out_of_saturation(tmp_path, name):
 
 def test_supply_needs_margins(tmp_path):
     supply_records(tmp_path)
-    (tmp_path / "run.log").write_text("margin_m7_lo_high = 0.3\n")
+    (tmp_path / "run.log").write_text("v(xdut.nr) = 0.1\nmargin_m7_lo_high = 0.3\n")
     run, _ = post("supply", tmp_path)
     assert_failed(run, "margin_m8_lo_high not found")
+
+
+def test_supply_needs_the_reference(tmp_path):
+    supply_records(tmp_path)
+    write_margins(tmp_path)
+    text = (tmp_path / "run.log").read_text().replace("v(xdut.nr) = 1.05e-01\n", "")
+    (tmp_path / "run.log").write_text(text)
+    run, _ = post("supply", tmp_path)
+    assert_failed(run, "v(xdut.nr) not found")
 
 
 def test_supply_missing_state(tmp_path):

@@ -82,7 +82,8 @@ def results(tmp_path, rows, netlist="rf_core.spice"):
 ALL_ROWS = [f"{name},{corner},{value},dB,schematic"
             for name, value in [("s11", -12), ("s11_stretch", -12), ("gain", 20), ("gain_typical", 20),
                                 ("nf", 4), ("nf_stretch", 3.5), ("psr", 40), ("power", 13),
-                                ("stability", 3), ("startup", 400), ("headroom", 60), ("iip3_twotone", -14),
+                                ("stability", 3), ("startup", 400), ("headroom", 60), ("headroom_mismatch", 45),
+                                ("iip3_twotone", -14),
                                 ("iip3_agreement", 0.3)]
             for corner in ["tt"]]
 

@@ -22,6 +22,7 @@ PARAMETERS = {"flo": ("LO", 1e9, "GHz"), "sample": ("draw", 1, "")}
 
 # results_table.source names what a run simulated, and the tables say it in short
 SOURCES = {
+    "the extraction of rf_core, bbamp and bias (capacitance only)": "extracted chain",
     "the extracted rf_core (capacitance only) with the bbamp and bias schematics": "extracted core",
     "the schematic": "schematic",
 }

@@ -33,6 +33,8 @@ def limits(*paths):
 def source(out):
     """What the run simulated: the drawn core's extraction or its schematic."""
     netlists = Path(out) / "netlists"
+    if all((netlists / f"{cell}.spice").is_file() for cell in ("rf_core", "bbamp", "bias")):
+        return "the extraction of rf_core, bbamp and bias (capacitance only)"
     if (netlists / "rf_core.spice").is_file():
         return "the extracted rf_core (capacitance only) with the bbamp and bias schematics"
     if (netlists / "rf_core.schematic.spice").is_file():
