@@ -14,7 +14,7 @@ The text beside each device gives the reason for its size. M3, the bleed, the VB
 constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist,
 less a current that grows with VDD (RSC), so that the LNA's stage currents hold over the supply range although RD1 and RD2 pass more with VDD.} -250 -860 0 0 0.25 0.25 {}
 T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from the headroom bench with the LO pins at their bias and 50 uA into IREF:
-VBN 0.37 V, VBL 0.42 V, ND 0.52 V, NG 0.66 V, PG and VBP 0.64 V, VBM 0.74 V, VBLO 0.885 V, XR 0.71 V, VBT 0.39 V, VBPC 0.19 V, SU 3 mV.
+VBN 0.36 V, VBL 0.45 V, ND 0.48 V, NG 0.40 V, PG and VBP 0.63 V, NR 0.105 V (70 uA), VBM and VMD 0.74 V, VBLO 0.85 V, VBT 0.40 V, VBPC 0.19 V, SU 12 mV.
 EN low: ENB rises to VDD, MSH sinks IREF, MS1 leaves the start-up idle, MDN holds NG at VSS, MUG, MUP, MUL and MUC pull PG, VBP, VBL and VBPC to VDD,
 MSE and MNS open RSC and RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
 N 120 -270 120 70 {lab=ENB}
@@ -242,12 +242,15 @@ C {lab_pin.sym} 2760 -70 0 1 {name=l74 lab=VBP}
 T {RBP  filter with CBPF. 3 kohm holds VBP
 to VDD at 20 MHz. More would keep
 the gates from settling in the
-start-up time with CBPF at 4 pF} 2800 -110 0 0 0.18 0.18 {}
+start-up time with CBPF at 8 pF} 2800 -110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 2760 -500 0 0 {name=CBPF model=cap_cmim w=7.303e-05 l=7.303e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 2760 -530 0 1 {name=l75 lab=VBP}
 C {lab_pin.sym} 2760 -470 0 1 {name=l76 lab=VDD}
-T {CBPF  holds VSG of every
-VBP copy against VDD} 2790 -510 0 0 0.18 0.18 {}
+T {CBPF  holds VSG of every VBP copy
+against VDD. 8 pF, with VDD on the
+plate over the substrate, because the
+drawn VBP's 50 fF to other nets put
+3 % of the ripple on the bleed's VSG} 2790 -510 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 -330 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 2960 -300 0 0 {name=l78 lab=EN}
@@ -277,21 +280,22 @@ C {lab_pin.sym} 3220 270 0 1 {name=l89 lab=SMD}
 C {lab_pin.sym} 3220 330 0 1 {name=l90 lab=VSS}
 T {RSD  2.5 x RS, RS's length
 at 1/2.5 of its width} 3260 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3420 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
-C {lab_pin.sym} 3420 -130 0 1 {name=l91 lab=VMD}
-C {lab_pin.sym} 3420 -70 0 1 {name=l92 lab=VBM}
-T {RBF  filter with CBM} 3460 -110 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3420 300 0 0 {name=CBM model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
-C {lab_pin.sym} 3420 270 0 1 {name=l93 lab=VBM}
-C {lab_pin.sym} 3420 330 0 1 {name=l94 lab=VSS}
-T {CBM  VBM decoupling} 3450 360 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3640 100 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3660 70 0 1 {name=l95 lab=VBM}
-C {lab_pin.sym} 3620 100 0 0 {name=l96 lab=ENB}
-C {lab_pin.sym} 3660 130 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 3660 100 0 1 {name=l98 lab=VSS}
+C {sg13g2_pr/rppd.sym} 3560 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
+C {lab_pin.sym} 3560 -130 0 1 {name=l91 lab=VMD}
+C {lab_pin.sym} 3560 -70 0 1 {name=l92 lab=VBM}
+T {RBF  filter with CBM} 3600 -110 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3560 300 0 0 {name=CBM model=cap_cmim w=4.083e-05 l=8.165e-05 m=2 spiceprefix=X}
+C {lab_pin.sym} 3560 270 0 1 {name=l93 lab=VBM}
+C {lab_pin.sym} 3560 330 0 1 {name=l94 lab=VSS}
+T {CBM  VBM decoupling, two halves,
+since one MIM holds 5,625 um2 at most} 3590 360 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 100 0 0 {name=MDM l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3800 70 0 1 {name=l95 lab=VBM}
+C {lab_pin.sym} 3760 100 0 0 {name=l96 lab=ENB}
+C {lab_pin.sym} 3800 130 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 3800 100 0 1 {name=l98 lab=VSS}
 T {MDM  pulls VBM to VSS
-when disabled} 3600 160 0 0 0.18 0.18 {}
+when disabled} 3740 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 3220 -100 0 0 {name=ROFF w=4e-06 l=1.66e-06 model=rppd body=VSS spiceprefix=X b=0 m=1 value=125}
 C {lab_pin.sym} 3220 -130 0 1 {name=l103 lab=VBLO}
 C {lab_pin.sym} 3220 -70 0 1 {name=l104 lab=VMD}
@@ -366,8 +370,8 @@ C {lab_pin.sym} 5420 -270 0 1 {name=l143 lab=VBPC}
 C {lab_pin.sym} 5420 -300 0 1 {name=l144 lab=VDD}
 T {MUC  pulls VBPC to VDD
 when disabled} 5360 -230 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 5620 -500 0 0 {name=CBPCF model=cap_cmim w=8.165e-05 l=8.165e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5620 -500 0 0 {name=CBPCF model=cap_cmim w=4.083e-05 l=8.165e-05 m=2 spiceprefix=X}
 C {lab_pin.sym} 5620 -530 0 1 {name=l145 lab=VBPC}
 C {lab_pin.sym} 5620 -470 0 1 {name=l146 lab=VDD}
 T {CBPCF  holds the cascode
-gate against VDD} 5540 -600 0 0 0.18 0.18 {}
+gate against VDD, two halves as CBM} 5540 -600 0 0 0.18 0.18 {}
