@@ -87,14 +87,15 @@ C {lab_pin.sym} 340 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 340 100 0 1 {name=l12 lab=VSS}
 T {MSH  sinks IREF
 when disabled} 260 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MREF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 100 0 0 {name=MREF l=0.5u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 70 0 1 {name=l13 lab=IREF}
 C {lab_pin.sym} 520 100 0 0 {name=l14 lab=IREF}
 C {lab_pin.sym} 560 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 560 100 0 1 {name=l16 lab=VSS}
 T {MREF  IREF diode, IREF less
 the compensation current,
-about 21 uA at tt} 480 160 0 0 0.18 0.18 {}
+about 14 uA at tt. 12 um for
+matching with MNL and MSC2} 480 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=RBN w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
 C {lab_pin.sym} 540 -130 0 1 {name=l17 lab=IREF}
 C {lab_pin.sym} 540 -70 0 1 {name=l18 lab=VBN}
@@ -117,36 +118,37 @@ from MREF, so the assists fall with VDD at
 about the rate at which RD1's current rises.
 18 kohm holds stage 1 within 3 % and stage 2
 within 2 % over 1.08 to 1.32 V at tt} 1020 -180 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MSC1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=MSC1 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 70 0 1 {name=l157 lab=ND}
 C {lab_pin.sym} 980 130 0 1 {name=l150 lab=VSS}
 C {lab_pin.sym} 980 100 0 1 {name=l151 lab=VSS}
 T {MSC1  diode of the
 compensation current,
-4 um at 1 um for matching} 900 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=MSC2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+12 um at 3 um for matching,
+since MREF keeps only a third} 900 160 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 100 0 0 {name=MSC2 l=3u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1200 70 0 1 {name=l152 lab=IREF}
 C {lab_pin.sym} 1160 100 0 0 {name=l153 lab=ND}
 C {lab_pin.sym} 1200 130 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 1200 100 0 1 {name=l155 lab=VSS}
 T {MSC2  takes the compensation
 current from the IREF diode, 1:1} 1120 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 0 {name=MDL l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -300 0 0 {name=MDL l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1440 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1400 -300 0 0 {name=l22 lab=VBL}
 C {lab_pin.sym} 1440 -270 0 1 {name=l23 lab=VBL}
 C {lab_pin.sym} 1440 -300 0 1 {name=l24 lab=VDD}
-T {MDL  VBL diode,
-reference of the
-LNA assists} 1340 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=MNL l=0.5u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MDL  VBL diode, reference of
+the LNA assists, two 2 um fingers
+at their length, for matching} 1340 -410 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 100 0 0 {name=MNL l=0.5u w=54u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1440 70 0 1 {name=l25 lab=VBL}
 C {lab_pin.sym} 1400 100 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 1440 130 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1440 100 0 1 {name=l28 lab=VSS}
-T {MNL  2.25 x MREF into MDL,
+T {MNL  4.5 x MREF into MDL,
 which makes up for what MSC2
-takes, 45 uA at tt} 1360 160 0 0 0.18 0.18 {}
+takes, 60 uA at tt} 1360 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 -300 0 0 {name=MUL l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 1620 -300 0 0 {name=l30 lab=EN}
@@ -316,7 +318,7 @@ C {sg13g2_pr/cap_cmim.sym} 4300 300 0 0 {name=CBLO model=cap_cmim w=3.651e-05 l=
 C {lab_pin.sym} 4300 270 0 1 {name=l115 lab=VBLO}
 C {lab_pin.sym} 4300 330 0 1 {name=l116 lab=VSS}
 T {CBLO  VBLO decoupling} 4330 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -300 0 0 {name=MPT l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4520 -300 0 0 {name=MPT l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4540 -330 0 1 {name=l117 lab=VDD}
 C {lab_pin.sym} 4500 -300 0 0 {name=l118 lab=VBP}
 C {lab_pin.sym} 4540 -270 0 1 {name=l119 lab=VBT}
@@ -324,7 +326,7 @@ C {lab_pin.sym} 4540 -300 0 1 {name=l120 lab=VDD}
 T {MPT  copy of the reference for
 the bbamp tails, so their gm
 also follows 1/RGM} 4460 -410 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4520 100 0 0 {name=MTD l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4520 100 0 0 {name=MTD l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4540 70 0 1 {name=l121 lab=VBT}
 C {lab_pin.sym} 4500 100 0 0 {name=l122 lab=VBT}
 C {lab_pin.sym} 4540 130 0 1 {name=l123 lab=VSS}

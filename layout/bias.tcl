@@ -15,21 +15,21 @@ set mos {
     MGP2 pmos  44.8  8 1.4  2
     DMGP pmos   5.6  1 1.4  1
     MPM  pmos 240   24 0.5  1
-    MPT  pmos   6    2 0.5  1
+    MPT  pmos  12    4 0.5  1
     M3D  nmos  24    8 0.13 1
     DM3D nmos   6    2 0.13 1
-    MSC1 nmos   4    1 1    1
-    MSC2 nmos   4    1 1    1
-    MREF nmos   4    1 0.5  1
-    MNL  nmos   9    1 0.5  1
-    DMSC nmos   4    1 1    1
+    MSC1 nmos  12    3 3    1
+    MSC2 nmos  12    3 3    1
+    MREF nmos  12    3 0.5  1
+    MNL  nmos  54    6 0.5  1
+    DMSC nmos   4    1 3    1
     DMNL nmos   9    1 0.5  1
     MS1  pmos   0.5  1 4    1
     MS2  nmos   8    1 1.4  1
     MS3  nmos   1    1 0.13 1
-    MTD  nmos   4    1 0.5  1
+    MTD  nmos   8    2 0.5  1
     MBC  pmos   4    1 4    1
-    MDL  pmos   2    1 0.26 1
+    MDL  pmos   4    2 0.26 1
     MIP  pmos   2    1 0.13 1
     MSE  pmos   2    1 0.13 1
     MSH  nmos   2    1 0.13 1
@@ -163,7 +163,7 @@ one_finger MDX VBLO ENB top VSS
 one_finger MDM VBM ENB top VSS
 
 # bbamp tail copy and the cascode reference
-one_finger MTD VBT VBT top VSS
+mos MTD {{VBT 0} {VSS 1}} VBT top VSS
 one_finger MDT VBT ENB bottom VSS
 one_finger MBC VBPC VBPC top VDD
 one_finger MUC VBPC EN bottom VDD
@@ -179,7 +179,7 @@ foreach unit {DMSC_1 DMNL_1} {
     dummy $unit VSS
 }
 one_finger MSH IREF ENB top VSS
-one_finger MDL VBL VBL top VDD
+mos MDL {{VBL 0} {VDD 1}} VBL top VDD
 one_finger MUL VBL EN top VDD
 one_finger MSE RT ENB top VDD
 
