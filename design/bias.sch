@@ -253,6 +253,16 @@ against VDD. 8 pF, with VDD on the
 plate over the substrate, because the
 drawn VBP's 50 fF to other nets put
 3 % of the ripple on the bleed's VSG} 2790 -510 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2980 100 0 0 {name=MS4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3000 70 0 1 {name=l160 lab=VBP}
+C {lab_pin.sym} 2960 100 0 0 {name=l161 lab=SU}
+C {lab_pin.sym} 3000 130 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 3000 100 0 1 {name=l163 lab=VSS}
+T {MS4  kicks VBP with PG, so that
+CBPF is not left near VDD to pull
+PG back up through RBP when the
+kick ends. Without it the loop
+re-kicked seven times at ss_cold} 2920 200 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -300 0 0 {name=MUP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3000 -330 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 2960 -300 0 0 {name=l78 lab=EN}

@@ -27,6 +27,7 @@ set mos {
     MS1  pmos   0.5  1 4    1
     MS2  nmos   8    1 1.4  1
     MS3  nmos   1    1 0.13 1
+    MS4  nmos   4    1 0.5  1
     MTD  nmos   8    2 0.5  1
     MBC  pmos   4    1 4    1
     MDL  pmos   4    2 0.26 1
@@ -80,7 +81,7 @@ set span {}
 # Device column, rows from the constant-gm pair up
 set rows {
     {DMGN_1 MGN2_1 MGN2_2 MGN1 MGN2_3 MGN2_4 DMGN_2}
-    {MDN} {MS2 MS3} {MS1} {MUG}
+    {MDN} {MS2 MS3} {MS4} {MS1} {MUG}
     {DMGP_1 MGP1_1 MGP2_1 MGP2_2 MGP1_2 DMGP_2 MPT}
     {MPM MUP}
     {MDX} {ROFF} {RSD}
@@ -148,6 +149,7 @@ mos MPM {{} {VDD 1} {VBLO 0}} VBP {top bottom} VDD
 one_finger MS1 SU ENB top VDD
 one_finger MS2 SU NG top VSS
 one_finger MS3 PG SU top VSS
+one_finger MS4 VBP SU top VSS
 one_finger MDN NG ENB top VSS
 one_finger MUG PG EN top VDD
 one_finger MUP VBP EN top VDD
