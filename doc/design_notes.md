@@ -322,3 +322,75 @@ The model bench's LNA and mixer sweeps and the chain's conversion-gain transient
 | 5 ps, reltol 1e-3 (reference; the LNA deck at 10 ps) | 453.9 / 501.3 / - | -15.464 | 20.395 / 18.549 |
 
 The LNA's sweep read -10.24, -9.59 and -8.43 dBm at the pin in every case. At reltol 1e-4 the step control takes uneven steps below the 10 ps ceiling, as in the supply bench, and the mixer's fitted intercept read 3 to 7 % high and the chain's gain 0.28 dB high at 4.5 GHz. At reltol 1e-3 the step stays at its ceiling, and the readings lie within 0.5 mV, 0.012 dB and 0.004 dB of the 5 ps reference. The three decks now run at reltol 1e-3. The model's intercept at ss_cold moves down by 0.09 dB to -15.48 dBm, and it now lies within 0.15 dB of the two-tone transient at every LO frequency there, against 0.31 dB before. At tt the same decks give -12.41 dBm (row iip3), at most 0.11 dB of gain error and at most 0.48 dB of intercept error. The sweeps take about a tenth less time (the run without an LO frequency at ss_cold, 420 s against 370 s on the shared machine). The records are not kept.
+
+## The constant-gm reference matched
+
+Over 50 draws at tt the drop across RGM, which sets the reference's current, had a sigma of 9.9 % (111.99 mV, sigma 11.13 mV), because the pair MGN1 and MGN2 sat at the minimum length and the kit draws each device's length at 2 nm whatever its area. The figures below come from the headroom bench on the schematic, 50 fixed-seed draws (`build/w/hm.sh`-style runs of `signoff sim signoff/hoop.toml headroom --schematic --samples 50`, on the working tree between commits fe6b343 and 019b739). S3 is M3's source, which stands for M3's current.
+
+| step | reference sigma at tt | S3 at tt | what went wrong |
+|---|---|---|---|
+| landed, pair at 0.13 um | 9.9 % | 75.2 mV | |
+| pair and PMOS mirror at 1.4 um, same W/L, RGM 2.1 kohm rppd | 2.35 % | 68 mV | the start-up kick never released: NG fell from 0.66 to 0.38 V, so the 4 um MS2 no longer pulled SU down and MS3 fed 7.8 uA into PG |
+| MS2 a copy of MGN1 at 1.4 um (8 um) | 1.39 % | 46 mV | the long pair is nearer the square law, so every current fell by about 40 % |
+| RGM 1.5 kohm rppd | 1.28 % | 75.3 mV | the current now rose with temperature, see below |
+
+With the pair at 1.4 um the reference holds the gm of a long device, which needs more current at 105 C than the short M3 does. At ss_hot S3 read 79.6 mV against 65.7 mV before, the bleed's margin fell to 1 mV, the held margin to -20 mV, and node X's response to VDD rose to 0.15 V/V. We put rsil into RGM, whose +3100 ppm/K lowers the current at heat, and swept its share of RGM's 1.5 kohm (S3 in mV, headroom bench on the schematic without mismatch):
+
+| RGM | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| landed (0.13 um pair, rppd) | 75.1 | 49.2 | 65.7 | 87.1 |
+| rppd | 75.3 | 43.0 | 79.6 | 65.0 |
+| 41 % rsil | 75.6 | 48.1 | 72.9 | 75.9 |
+| 55 % rsil | 75.7 | 50.1 | 70.5 | 80.4 |
+| 80 % rsil | 75.6 | 54.0 | 66.6 | 89.0 |
+| all rsil | 75.8 | 57.4 | 62.6 | 98.5 |
+
+With ROFF at 125 ohm, M3's margin at ss_cold and X's response at ss_hot read 45.6 mV and 0.110 V/V at 55 %, 48.4 mV and 0.104 V/V at 80 %, and 50.9 mV and 0.0996 V/V with RGM all rsil, which we kept (rsil, 1 um by 215 um). The rsil's own mismatch moves the reference by 0.05 % over 30 draws. The gain is no longer a pure ratio of rppd values across the resistor corners, since rsil spreads 14 % where rppd spreads 10 %, and the crossings configuration judges that in CI.
+
+Two other trials were not kept. The PMOS mirror at 0.5 um and 64 um wide gave 1.62 % but shrank every copy's ratio fourfold. Lengthening the copies too (MPM, MPT and the mixer's M6 at 1.4 um) halved the currents and left ss_cold at 0.53 of tt, against 0.65 before, so the copies stay at 0.5 um beside a mirror at 1.4 um, and their ratio is set at tt.
+
+VBM and VBLO now come from one branch (H2): MPM (15 times the reference) feeds VBLO, ROFF drops from VBLO to M3D's drain, and VBM is taken from there through RBF, so that M3D's error moves node X with VBM. M3X's current went into M3D, now 24 um (M3 to its replica 2.5 to 1), with RSD at 2.5 times RS in RS's length. Over 50 draws at ss_cold M3's smallest margin on the schematic is 39.1 mV and on the extraction of all three cells 43.8 mV (`signoff sim signoff/hoop.toml headroom --corner ss_cold`, commit 019b739 with the drawn cells).
+
+## Headroom bench copies without a threshold draw
+
+The headroom bench's copies were biased at their devices' gate voltages and took a mismatch draw of their own, so over draws the margin mixed two random thresholds. Each copy now takes no mismatch (mm_ok=0) and carries its device's current, read from a bench copy of the resistor that current flows through, at the device's gate voltage and vds: the current is drawn from the copy's source, which settles where the copy's own vgs carries it, and the drain follows by the device's vds. Over the same 50 draws at ss_cold on the schematic, the bench read against direct probes of the devices as follows (bench less probe):
+
+| device | smallest margin, probe | smallest margin, bench | mean difference | sigma of difference |
+|---|---|---|---|---|
+| M3 | 40.05 mV | 39.07 mV | 0.00 mV | 0.48 mV |
+| M6 | 66.89 mV | 67.00 mV | 0.03 mV | 0.39 mV |
+| M6C | 384.20 mV | 384.15 mV | -0.25 mV | 1.25 mV |
+| M7 | 471.11 mV | 471.24 mV | 0.01 mV | 0.06 mV |
+| M9 | 126.87 mV | 126.79 mV | -0.01 mV | 0.08 mV |
+| M4 | 626.95 mV | 626.73 mV | -0.04 mV | 0.28 mV |
+
+What is left comes from the resistor copies, which carry no mismatch while RS and RL do. A first version closed a loop on each copy's gate, 1 V per uA. Its linear form found a solution with the gate at -9 V, where gate leakage carried the current, and its limited form sent every operating point on the extraction into gmin stepping, so a supply run took 23 s against 14 s. The source-fed copy converges directly. The held states are read from the operating point each .ac keeps, so one headroom run on the extraction takes 6.6 s.
+
+## Supply rejection lost when the bias block was drawn
+
+Drawn, the bias block cost 4.4 dB of supply rejection at tt and LO 4.5 GHz (36.63 dB with the bias schematic, 32.20 dB with its extraction, no mismatch, commit 019b739). The drawn VBP has about 50 fF to nets other than VDD against CBPF's 4 pF, so VBP followed VDD at 20 MHz by 0.970 where it had 0.980, and the bleed M6, whose gm is about 8 mS, put that 3 % of the ripple on the on side of the IF. Turning the bias MIMs so that the plate on VDD faces the substrate gave back 0.4 dB, and CBPF at 8 pF the rest (36.75 dB). CBPF is below the kit's 5,625 um2 limit on one MIM. CBM and CBPCF, at 10 pF, are each two halves in the schematic as in the layout.
+
+## Gain spread over the supply draws
+
+The aim is a conversion-gain sigma under 0.25 dB over the supply row's 50 draws at tt and LO 4.5 GHz. We reran the 50 draws on the extraction with mismatch removed from one group at a time (copies of the run folders of `signoff sim signoff/hoop.toml supply --corner tt --at flo=4.5e9`, each cell's devices given mm_ok=0):
+
+| mismatch removed from | gain sigma |
+|---|---|
+| nothing | 0.256 dB |
+| the bias block | 0.123 dB |
+| the LNA's bias mirror (MREF, MSC1, MSC2, MNL, MDL) | 0.220 dB |
+| the reference (MGN, MGP, RGM, start-up) | 0.207 dB |
+| the replica branch (MPM, ROFF, M3D, RSD) | 0.205 dB |
+| MDL alone | 0.237 dB |
+| rf_core | 0.202 dB |
+| bbamp | 0.222 dB |
+
+The bias block dominates because the switches carry only M3's current less the bleed's (0.46 of 1.90 mA at tt), so a small error in either moves the switch current four times as much. The IREF diode keeps only about a third of IREF after the supply compensation, which multiplies the error of MSC2. Three attempts, each on the extraction at tt and LO 4.5 GHz over the row's 50 draws: the reference matched (0.91 dB in the CI run of commit 5f96022, 0.243 dB after), then MSC1 and MSC2 at 12 um by 3 um, MREF at 12 um, MNL at 27 um and the bbamp-tail copy doubled (0.256 dB, inside the sampling error of a 50-draw sigma, about 10 %), then MDL at 4 um with MNL at 54 um (0.208 dB). Every finger width was kept, because the bbamp's tail and the IREF mirror's ratios move with finger width (one 8 um finger for MTD read 1 dB less gain). The larger NMOS at VBL leaks with EN low, 0.88 uA at ss_hot against 0.57 uA before.
+
+## Start-up kick handed over many times
+
+With CBPF at 8 pF and the long mirror, the start-up bench at ss_cold showed SU, the kick's gate, switching 16 times in the first 150 ns on the schematic. When the kick ends, VBP is still near VDD behind RBP and CBPF, and RBP's current into PG turns the loop off again. MS4 (4 um by 0.5 um, gate SU) now pulls VBP down with PG during the kick. SU then rises once and falls once at every corner on the extraction of all three cells (edges at 32 and 56 ns at ss_cold, 35 and 63 ns at ss_hot), and start-up takes 552 ns at ss_cold and 638 ns at ss_hot (`signoff sim signoff/hoop.toml startup` with SU written out, commit cfd42cb's circuit). RBP at 1.5 kohm without MS4 still switched eight times and was not kept.
+
+## Bench nets made ports before the drawing
+
+NR, the reference's node across RGM, is a port of the bias cell, and the bbamp already had its gate bias and both tail nodes as ports. The supply bench read the bbamp pair through device probes, which an extraction voids, so it now reads them through bench copies as the headroom bench does. On the schematic at ss_hot and LO 4.5 GHz over the row's 50 draws, the bbamp margin's smallest value moved from 140.37 to 140.71 mV and gain and supply rejection stayed within 0.001 dB (`signoff sim signoff/hoop.toml supply --corner ss_hot --schematic --at flo=4.5e9` before and after, working tree of commit 019b739). The headroom bench's margins without mismatch are the same with either kind of copy at all four corners to 0.01 mV. The model bench's decks gained only the NR connection and were not rerun for this change alone.
