@@ -344,8 +344,9 @@ the bbamp and bias schematics, unless another run is named.
      - blocks psr
      - Y, the bbamp's gate bias and tail nodes are ports. The headroom
        bench reads node voltages and bench copies.
-     - ``headroom`` bench. The supply bench still probes the bbamp pair,
-       which stays a schematic for now.
+     - ``headroom`` and ``supply`` benches, both through bench copies
+       (``benches/copies.sp``) now that the bbamp and the bias block are
+       drawn; NR is a port of the bias cell.
    * - E5
      - The CI count did not add up.
      - blocks the CI aim

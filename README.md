@@ -2,7 +2,7 @@
 
 HOOP is the wake-up receiver front end of a UWB asset-tag chip in IHP SG13G2. It takes a 50 ohm antenna signal anywhere in 3.1 to 4.8 GHz and delivers a differential baseband with at least 14 dB of conversion gain, from one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C) that the tag's switching logic shares. It ports a published 0.18 um CMOS UWB front end to the kit's sg13_lv devices. The chain is a two-stage LNA with resistive shunt feedback and inductive source degeneration, a single-balanced active mixer with a cascoded PMOS bleed, a degenerated differential baseband stage and a bias mirror fed by a reference current.
 
-The LNA and the mixer are drawn as one core, `rf_core`, in Magic. It passes DRC and LVS, and every figure below comes from its extraction (capacitance only) with the bbamp and bias schematics, the 150 fF pads and the lumped inductors around it.
+The LNA and the mixer are drawn as one core, `rf_core`, and the bbamp and the bias block as cells of their own, all in Magic. Each cell passes DRC and LVS, and every figure below comes from the extraction of all three (capacitance only), with the 150 fF pads and the lumped inductors around them.
 
 ```
           pad      Lg1        +----------------------- lna -----------------------+
@@ -96,7 +96,6 @@ The figures in this table come from the extracted core, from the operating point
 ## What is not checked here
 
 - The substrate-tie distance (LU.b) and the wide-line spacing rules (M1.e and the like) are rules of the kit's KLayout deck, which the drc check of `signoff run signoff/rf_core.toml` runs on the drawn core. The project writes no copy of a check that signoff makes, so it has no script of its own for them (`kit_rule_scripts` in `signoff/pending`).
-- The bbamp and the bias block are not drawn. Their schematics are simulated, with no wiring capacitance.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT). The front end's noise figure is an estimate of the model bench, Friis over .noise of each block with the mixer held in each LO state.
 - The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit, and a goal of the sign-off can only bound the figure of a row, so CI does not run it. `make offset` runs it outside CI and writes doc/offset.md, with the offset without mismatch and the model's self-mixing share beside it.
@@ -114,7 +113,7 @@ The tests of the measurement code:
 
     make test
 
-CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `crossings.toml` for conversion gain at the three crossings where it ran shortest, `rf_core.toml` for the drawn core's DRC, LVS and its own S11 row), and prints `signoff/pending`. `make crossings` and `make offset` run outside CI and write `doc/crossings.md` and `doc/offset.md`.
+CI runs `.ci/run`, which checks for the tools, builds everything from source (the layout included), runs the tests, then `signoff run` whole on each configuration in `signoff/` (`hoop.toml` for every row of the specification, `crossings.toml` for conversion gain at the three crossings where it ran shortest, `rf_core.toml` for the three drawn cells' DRC and LVS and the core's own S11 row), and prints `signoff/pending`. `make crossings` and `make offset` run outside CI and write `doc/crossings.md` and `doc/offset.md`.
 
 ## Layout of the repository
 
@@ -123,12 +122,13 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | `design/lna.sch`, `mixer.sch`, `bbamp.sch`, `bias.sch` | xschem leaf schematics, drawn by hand, with the reason for each size and the typical operating point beside the devices |
 | `design/hoop_rx.spice` | hand-written top level with the pads and the lumped inductors (Q = 10 at 4 GHz) |
 | `design/rf_core.spice` | hand-written level of the drawn core, which places `lna` and `mixer` |
-| `layout/rf_core.tcl`, `layout/extblock.py` | Magic script that draws `rf_core` from the kit's generators, and the EXTBlock fix of its GDS (`make layout`) |
-| `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` with a deck |
+| `layout/rf_core.tcl`, `bbamp.tcl`, `bias.tcl` | Magic scripts that draw each cell from the kit's generators (`make layout`) |
+| `layout/draw.tcl`, `layout/extblock.py` | the drawing procedures the three scripts share, and the EXTBlock fix of each GDS |
+| `benches/*.sp` | ngspice decks, one for each bench of `signoff/hoop.toml` with a deck; `benches/copies.sp` holds the bench copies of devices that the headroom and supply benches read margins from |
 | `benches/model/*.sp` | the model bench's decks: each block alone, the whole chain's conversion-gain and two-tone transients, noise and supply paths; and the offset bench's draw |
 | `hoop/` | measurement code, the benches' post scripts (`python -m hoop.post BENCH`) |
 | `hoop/model.py`, `hoop/modelbench/` | the model's equations, and the model bench that runs the block decks and prints the model beside the transistors (`python -m hoop.modelbench`) |
-| `tests/` | pytest cases; `tests/faults/` holds the planted faults (the VBL diode's width and the bbamp's tail width in the circuits, M5's gate straps in the layout) |
+| `tests/` | pytest cases; `tests/faults/` holds the planted faults (the VBL diode's length and the bbamp's tail length in the circuits and their layout tables, M5's gate straps in the layout) |
 | `tools/` | bench times, plots, the results table above, the datasheet's tables and the layout picture |
 | `crossings/crossings.toml` | the crossing corners, run outside CI by `make crossings`, which writes `doc/crossings.md` |
 | `sweeps/offset.toml` | the offset bench over 50 mismatch draws, run outside CI by `make offset`, which writes `doc/offset.md` |
@@ -143,7 +143,8 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | stability | .ac of the drawn core as a two-port from RFIN to OUT, the mixer attached, port 2 through a bench DC block, operating point compared with the whole front end | Rollett K, mu, delta over 0.1 to 20 GHz |
 | noise | .noise at the LNA output with the mixer attached, noiseless 50 ohm source, F referred to 290 K | NF worst over the band |
 | convgain | transient with RF at flo + 50 MHz, coherent fit of the IF tone over one IF period beside the decaying offset of LO self-mixing; stage currents from resistor drops | conversion gain |
-| supply | convgain transient (15 ps step at reltol 1e-3, one IF period after 6 ns), then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device leaves saturation | supply rejection |
+| supply | convgain transient (15 ps step at reltol 1e-3, one IF period after 6 ns), then .ac from VDD at 20 MHz with the LO held in each state; fails a run where a bbamp input device, read through its bench copy, leaves saturation | supply rejection, and the reference's drop across RGM |
+| headroom | operating points of the whole front end with the LO at its bias and held in each state, beside bench copies of M3, the switches, the bleed and its cascode and the bbamp's pair and tails, each without mismatch of its own and carrying its device's current at the device's gate voltage and vds; .ac from VDD at 20 MHz in each held state | margins over vdsat, the reference's drop across RGM, node X's response to VDD; also over 50 draws at ss_cold for `headroom_mismatch` |
 | model | command bench (`python3 -m hoop.modelbench`): each block alone (the LNA from the pin to OUT and the mixer from OUT to IFP-IFN on the extracted core, the bbamp on its schematic), small-signal gains and single-tone sweeps with a polynomial fit, then the model; without an LO frequency, the LNA and the mixer at each of the three and one bbamp sweep at the mixer's IF common mode, which is the same at each; at an LO frequency, beside it the chain's conversion-gain transient and the two-tone transient of `benches/model/twotone.sp` (tones at flo + 50 and flo + 70 MHz, -40 dBm each, 360 ns at a 10 ps step and reltol 1e-3, read over 100 ns from 260 ns and checked against the window from 210 ns) | model gain and its error, model intercept (lowest of the three LO frequencies) and its error against the two-tone transient, the two-tone intercept, layout gain loss, noise figure estimate, supply coupling |
 | offset | outside CI, in `sweeps/offset.toml` (`make offset`): command bench (`python3 -m hoop.modelbench.offset`) at tt and ss_hot with the LO at 4 GHz, 50 fixed-seed mismatch draws, each an operating point for the baseband and a 5 ns transient with the LO running for the IF, beside the mixer running in the chain without mismatch | baseband and IF offset, mean and sigma, the IF offset without mismatch and the model's self-mixing share, in doc/offset.md; no row |
 | power | transient with the LO running, power averaged over whole LO periods | power |

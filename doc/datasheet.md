@@ -2,7 +2,7 @@
 
 HOOP is the wake-up receiver front end of a UWB asset-tag chip in IHP SG13G2. It takes a single-ended 50 ohm antenna signal anywhere in 3.1 to 4.8 GHz, converts it to a differential baseband with a differential LO, and drives 1 pF on each baseband output. It runs from one 1.2 V supply (1.08 to 1.32 V, -40 to 105 C), which the tag's switching logic shares. Every device of its four cells is an sg13_lv transistor, an rppd or rsil resistor or a cap_cmim capacitor. The four inductors are lumped models with a Q of 10 at 4 GHz and stay outside the drawn cell.
 
-The chain is a two-stage LNA with resistive shunt feedback and inductive source degeneration, a single-balanced active mixer whose switches are relieved by a cascoded PMOS bleed, an AC-coupled degenerated baseband stage (bbamp) and a bias block fed by a reference current. The LNA and the mixer are drawn together as one cell, `rf_core`. The bbamp and the bias block are schematics only and are not drawn.
+The chain is a two-stage LNA with resistive shunt feedback and inductive source degeneration, a single-balanced active mixer whose switches are relieved by a cascoded PMOS bleed, an AC-coupled degenerated baseband stage (bbamp) and a bias block fed by a reference current. The LNA and the mixer are drawn together as one cell, `rf_core`, and the bbamp and the bias block are drawn as cells of their own.
 
 ## Block diagram
 
@@ -199,7 +199,6 @@ From the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25), the 
 - The substrate-tie distance (LU.b) and the wide-line spacing rules (M1.e and the like) are left to the kit's KLayout deck, which the DRC of `signoff run signoff/rf_core.toml` runs on the drawn core. The project has no script of its own for them.
 - There are no ESD devices on any pin, and the pads are 150 fF capacitors.
 - The inductors are lumped models with a Q of 10 at 4 GHz outside the core. The kit has no inductor model, and none is drawn.
-- The bbamp and the bias block are simulated as schematics, with no wiring capacitance.
 - Noise in transient is not simulated, so no record carries noise, and the chain's noise figure is the model's estimate.
 - The specification has no synthesised logic (enable is one inverter inside the bias block), so there is no logic bench, reset test, flow or logic fault.
 - The rows open in the run are listed under the electrical characteristics. The other open items of signoff/pending are these:
