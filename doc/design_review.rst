@@ -353,3 +353,72 @@ the bbamp and bias schematics, unless another run is named.
      - Counted runs, shortened runs, crossings in their own configuration.
      - ``signoff/crossings.toml`` (SIGNOFF PASS) and the README's count,
        17,458 CPU seconds of runs in the CI run of commit 5f96022.
+
+Findings of the review of the headroom landing
+----------------------------------------------
+
+A later review ran the headroom landing over mismatch draws and worked the
+kit's mismatch library by hand. The covers below hold for the CI run of
+commit cfd42cb, on the extraction of the core, the bbamp and the bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The headroom bench's copies of M6 and M6C had other finger counts
+       than the schematic.
+     - misleading
+     - The copies take the schematic's sizes.
+     - pytest on the headroom and supply decks against the schematics
+   * - G6
+     - The constant-gm reference's current had a sigma of 8.9 % over 50
+       draws at tt, so gain spread with a sigma of 0.69 dB over the supply
+       draws and M3's margin at ss_cold fell to 25.8 mV in one draw.
+     - costs margin
+     - The reference sized for matching and drawn in common centroid, one
+       replica branch for VBM and VBLO, the IREF mirror and the bbamp-tail
+       copy widened.
+     - ``headroom_mismatch`` row (44.41 mV at ss_cold); the README's aims
+       (reference sigma 1.39 % and gain sigma 0.229 dB at tt)
+   * - H1
+     - Width alone can't reach 2 %, since each device draws its length at
+       2 nm.
+     - blocks the aim
+     - The pair and the PMOS mirror at 1.4 um at their W/L, the copies at
+       0.5 um with their ratio set at tt, RGM in rsil to hold M3's current
+       over temperature.
+     - the reference sigma printed by the supply bench; ``gain_crossings``
+       row (14.96 dB at ss_hot_bcs)
+   * - H2
+     - M3 against its replica and VBLO's own replica left 7 to 9 mV of
+       margin sigma.
+     - blocks the aim
+     - VBM and VBLO from one branch through ROFF, M3X's current in a
+       24 um M3D.
+     - ``headroom_mismatch`` row; power row (15.12 mW)
+   * - H3
+     - Longer mirror devices slow VBP and the start-up kick.
+     - blocks startup
+     - The copies stay at 0.5 um. CBPF went to 8 pF for the drawn VBP's
+       supply path, and MS4 kicks VBP with PG, so the kick hands over once
+       at every corner.
+     - ``startup`` row (638 ns at ss_hot); design notes
+   * - H4
+     - The bench copies took their own mismatch draw.
+     - misleading
+     - Copies without mismatch, each carrying its device's current at its
+       gate voltage and vds, compared once with direct probes over 50
+       draws at ss_cold (0.48 mV of sigma at M3).
+     - design notes; pytest on the decks' copies
+   * - H5
+     - The plan made 40 mV a row while the issue set it at 0 mV.
+     - misleading
+     - The row holds 0 mV in every draw and the headroom post prints the
+       40 mV budget beside it.
+     - ``headroom_mismatch`` row and its printed budget

@@ -26,7 +26,8 @@ SOURCES = {
     "the extracted rf_core (capacitance only) with the bbamp and bias schematics": "extracted core",
     "the schematic": "schematic",
 }
-NETLISTS = {"layout": "extracted", "configured": "configured netlist"}
+# signoff names a run "configured" once every listed cell is simulated from its layout
+NETLISTS = {"layout": "extracted", "configured": "extracted chain"}
 
 # short names of the sign-off rows; a row missing here is shown by its about text
 LABELS = {
@@ -289,7 +290,7 @@ class Run:
         if row.get("stretch"):
             said = [note for note in self.notes if note.startswith(f"stretch row {name},")]
             if said:
-                return "stretch, " + said[0].split(",")[1].split()[0]
+                return "stretch, " + said[0].split(",")[1].split()[0].rstrip(":")
             if values:
                 raise TableError(f"{self.out / 'report.json'}: no word on stretch row {name}")
             return "stretch, not measured"

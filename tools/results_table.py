@@ -70,7 +70,9 @@ def worst_by_corner(values_csv, rows):
             pick = min if "min" in rows[name] else max
             key = (name, corner)
             worst[key] = pick(worst.get(key, value), value)
-            if record["netlist"] != "schematic":
+            # signoff names the netlists "schematic" while a listed cell is undrawn and
+            # "configured" once every cell has its layout; the caption says which from netlists/
+            if record["netlist"] not in ("schematic", "configured"):
                 raise TableError(f"{path}: {name} at {where} is from '{record['netlist']}'")
     if not worst:
         raise TableError(f"{path}: no values")

@@ -22,54 +22,71 @@ The LNA and the mixer are drawn as one core, `rf_core`, and the bbamp and the bi
 
 <!-- results table: written by tools/results_table.py -->
 
-Figures from the extracted rf_core (capacitance only) with the bbamp and bias schematics, the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
+Figures from the extraction of rf_core, bbamp and bias (capacitance only), the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25). Each cell is the worst over the LO frequencies and mismatch draws of that corner. A dash is a corner where the row does not apply.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| s11 | at most -8 dB | -13.71 | -11.76 | -13.61 | -14.91 | met |
-| s11_stretch | at most -10 dB | -13.71 | -11.76 | -13.61 | -14.91 | stretch, met |
-| gain | at least 14 dB | 20.5 | 17.97 | 18.45 | 20.8 | met |
-| gain_typical | at least 14 dB | 20.5 | - | - | - | met |
-| nf | at most 5.5 dB | 3.911 | 4.813 | 3.21 | 3.247 | met |
-| nf_stretch | at most 4 dB | 3.911 | - | - | - | stretch, met |
-| psr | at least 30 dB | 36.62 | 35.26 | 37.19 | 35.86 | met |
-| iip3 | at least -16 dBm | -12.41 | -11.55 | -15.48 | -12.58 | met |
-| power | at most 16 mW | 15.19 | - | - | - | met |
-| model_gain | at most 1 dB | 0.1072 | 0.06611 | 0.1254 | 0.2239 | met |
-| stability | at least 1 | 5.671 | 5.681 | 5.434 | 6.081 | met |
-| startup | at most 1000 ns | 598 | 742 | 792 | 484 | met |
-| iip3_twotone | at least -16 dBm | -12.88 | -12.14 | -15.51 | -12.74 | met |
-| headroom | at least 0 mV | 79.62 | 62.64 | 52.47 | 89.65 | met |
-| iip3_agreement | at most 1.5 dB | 0.4807 | 0.6754 | 0.1407 | 0.1635 | met |
+| s11 | at most -8 dB | -13.51 | -11.72 | -13.44 | -13.65 | met |
+| s11_stretch | at most -10 dB | -13.51 | -11.72 | -13.44 | -13.65 | stretch, met |
+| gain | at least 14 dB | 19.71 | 16.55 | 18.85 | 20 | met |
+| gain_typical | at least 14 dB | 19.71 | - | - | - | met |
+| nf | at most 5.5 dB | 3.957 | 4.831 | 3.245 | 3.375 | met |
+| nf_stretch | at most 4 dB | 3.957 | - | - | - | stretch, met |
+| psr | at least 30 dB | 36.27 | 36.39 | 36.08 | 33.42 | met |
+| iip3 | at least -16 dBm | -12.38 | -11.53 | -14.85 | -12.34 | met |
+| power | at most 16 mW | 15.12 | - | - | - | met |
+| model_gain | at most 1 dB | 0.04946 | 0.03227 | 0.05517 | 0.1594 | met |
+| stability | at least 1 | 5.719 | 5.679 | 5.445 | 6.449 | met |
+| startup | at most 1000 ns | 458 | 638 | 552 | 382 | met |
+| iip3_twotone | at least -16 dBm | -13.04 | -12.24 | -15.34 | -12.57 | met |
+| headroom | at least 0 mV | 63.29 | 53.48 | 50.92 | 74.89 | met |
+| headroom_mismatch | at least 0 mV | - | - | 44.41 | - | met |
+| iip3_agreement | at most 1.5 dB | 0.6889 | 0.8084 | 0.6011 | 0.2311 | met |
 
 <!-- end of results table -->
 
-`signoff run signoff/hoop.toml` ended SIGNOFF PASS in that run, and so did `signoff/crossings.toml`, whose one row holds conversion gain at the three crossings where it ran shortest: 15.72, 16.23 and 17.40 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz (at least 14 dB), on the same extraction. `signoff/rf_core.toml` ended SIGNOFF OPEN with its S11 row alone open, because the match bench holds the bbamp and bias schematics (`signoff/pending`). The planted faults were all caught: the VBL diode's width failed the power row (27.49 mW at tt), the bbamp's tail width failed the model's intercept row (-18.52 dBm at ss_cold), and M5's gate straps failed LVS.
+`signoff run signoff/hoop.toml` ended SIGNOFF PASS in that run, and so did `signoff/crossings.toml`, whose one row holds conversion gain at the three crossings where it ran shortest: 14.96, 17.35 and 16.30 dB at ss_hot_bcs, ss_cold_bcs and ff_hot_1v08, LO 4.5 GHz (at least 14 dB), and `signoff/rf_core.toml`, which checks the three drawn cells and judges the core's S11 row on their extraction (-11.72 dB at ss_hot). The planted faults were all caught: the VBL diode entered ten times too long failed the power row (27.88 mW at tt), the bbamp's tails entered ten times too long failed the model's intercept row (-16.76 dBm at ss_cold), and M5's gate straps failed LVS.
 
-The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.68 dB of the two-tone transient at every corner, and its conversion gain within 0.23 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit 5f96022:
+The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoop.modelbench`), whose block parameters are simulated on the same extraction at the same corner. The model's intercept lies within 0.81 dB of the two-tone transient at every corner, and its conversion gain within 0.16 dB of the transistors'. The same runs print, from the model bench's log of the CI run of commit cfd42cb:
 
-- the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.27 to 3.29 dB over the corners and LO frequencies;
-- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 9.1 to 14.9 dB.
+- the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.50 to 3.94 dB over the corners and LO frequencies;
+- the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 9.5 to 16.0 dB.
 
-The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 083425f on the extracted core of the same layout: mean 0.54 mV and sigma 6.39 mV at tt, mean 0.57 mV and sigma 6.24 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.07 mV at tt and -1.12 mV at ss_hot, beside a sigma over the draws of 2.14 and 2.01 mV. The switching pair, strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+The baseband offset over 50 draws at LO 4 GHz, untrimmed, is in doc/offset.md, written by `make offset` outside CI (the commit it names there). At the IF, before the AC-coupled bbamp, it gives the offset without mismatch beside its sigma over the draws. The switching pair, strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
 
-Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 35.26 dB at ss_hot (draw 13, LO 4.5 GHz) against 30 dB. The headroom row reads M3's running margin at 79.6, 62.6, 52.5 and 89.6 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner. With the LO held, the smallest margin is 41.6 mV at ss_hot, and node X follows VDD at 0.098 V/V at ss_hot and 0.069 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.19 mW.
+Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 33.42 dB at ff_cold (draw 49, LO 4.5 GHz) against 30 dB. The headroom row reads M3's running margin at 63.3, 53.5, 50.9 and 74.9 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner. Over 50 draws at ss_cold (row headroom_mismatch) the smallest margin of any device is 44.41 mV (draw 27), against the row's 0 mV and a budget of 40 mV. With the LO held, the smallest margin is 50.9 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.079 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.12 mW.
 
-Conversion gain at LO 4.5 GHz spreads 5.08 dB over the four corners and the three crossings, from 15.72 dB at ss_hot_bcs to 20.80 dB at ff_cold (tt 20.50 dB), against a budget of 6 dB. The spread used to be 6.81 dB, because each LNA stage's load resistor passes more current as VDD rises. The bias block now takes a current that grows with VDD from the IREF diode, so the assists fall by about as much, and the LNA's stage currents hold within 3 % over 1.08 to 1.32 V (doc/design_notes.md). Over the supply row's 50 draws at LO 4.5 GHz, the same gain spreads from 18.32 to 22.17 dB at tt (sigma 0.91 dB) and from 13.02 to 21.40 dB at ss_cold (sigma 1.83 dB). That spread follows M3's current, which the constant-gm reference's mismatch moves by 8 to 14 % (sigma over 20 draws at tt), and no row judges it.
+The bias block's constant-gm reference is sized for matching: its pair and PMOS mirror are 1.4 um long, its resistor RGM is rsil, whose temperature coefficient holds M3's current over temperature as the short pair did, and VBM and VBLO come from one replica branch (doc/design_notes.md). The three aims for it, from the same run, are met:
 
-The noise figure of the extracted core stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --schematic` on the circuit of commit 5f96022.
-
-| corner | schematic | extracted core |
+| aim | figure | from |
 |---|---|---|
-| tt | 3.70 dB | 3.91 dB |
-| ss_hot | 4.53 dB | 4.81 dB |
-| ss_cold | 3.04 dB | 3.21 dB |
-| ff_cold | 3.07 dB | 3.25 dB |
+| reference current's sigma under 2 % over 50 draws at tt | 1.39 % (104.47 mV across RGM, sigma 1.45 mV) | supply bench, `reference_mv` over the psr row's draws at tt |
+| conversion gain's sigma under 0.25 dB over the supply row's draws at tt, LO 4.5 GHz | 0.229 dB | supply bench, `gain_db` over the same draws |
+| M3's margin at least 40 mV in the worst of 50 draws at ss_cold | 44.41 mV | row headroom_mismatch |
 
-The drawn core is 178.2 by 214.0 um (38,138 um2). From left to right it holds the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors. The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes its GDS into build/layout, and `tools/layout_png.py` draws the picture. The crossings of the supply and temperature ranges, run outside CI on the extracted core by `make crossings` at commit faf357c, are in doc/crossings.md, and all 42 values of binding rows meet their limits there.
+Over the supply row's 50 draws at LO 4.5 GHz, conversion gain spreads from 19.42 to 20.44 dB at tt (sigma 0.229 dB), 16.23 to 17.42 dB at ss_hot (0.254 dB), 18.21 to 19.76 dB at ss_cold (0.341 dB) and 19.81 to 20.66 dB at ff_cold (0.185 dB). These come from the supply bench's `gain_db` of each draw in that run, read from its run folders. The spread over the draws was 0.91 dB of sigma at tt before the reference was matched. Across the four corners and the three crossings, gain at LO 4.5 GHz spreads 5.04 dB, from 14.96 dB at ss_hot_bcs to 20.00 dB at ff_cold (tt 19.71 dB), against a budget of 6 dB. The bias block takes a current that grows with VDD from the IREF diode, so the LNA assists fall by about as much as each stage's load resistor passes more, and the stage currents hold within 3 % over 1.08 to 1.32 V.
+
+The noise figure of the extraction stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --schematic` on the circuit of commit cfd42cb.
+
+| corner | schematic | extraction |
+|---|---|---|
+| tt | 3.74 dB | 3.96 dB |
+| ss_hot | 4.55 dB | 4.83 dB |
+| ss_cold | 3.07 dB | 3.25 dB |
+| ff_cold | 3.16 dB | 3.38 dB |
+
+The level above the three cells, `hoop_rx`, stays hand-written SPICE, and no layout places them together yet.
+
+| cell | size | area | holds |
+|---|---|---|---|
+| rf_core | 178.2 by 214.0 um | 38,138 um2 | from left to right, the LNA's capacitors, one column of devices with the LNA at the bottom and the mixer above it, the channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors |
+| bbamp | 117.2 by 125.4 um | 14,699 um2 | the input pair as a cross-quad and the tails in common centroid between dummies, the rsil loads as four units each in series, interleaved in one ringed array, and the input capacitors |
+| bias | 263.8 by 220.5 um | 58,153 um2 | the reference's pair and its PMOS mirror in common-centroid rows with dummies, the replica branch's M3D in a row of its own between dummies, the IREF mirror and its compensation between dummies, a bank of long resistors, and the decoupling capacitors, which set most of the area |
+
+The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes each GDS into build/layout, and `tools/layout_png.py` draws the pictures. The crossings of the supply and temperature ranges, run outside CI on the extraction by `make crossings`, are in doc/crossings.md, which names its commit.
 
 <p>
-<img src="doc/plots/rf_core.png" width="40%">
+<img src="doc/plots/rf_core.png" width="32%"> <img src="doc/plots/bbamp.png" width="24%"> <img src="doc/plots/bias.png" width="36%">
 </p>
 
 <p>
@@ -84,18 +101,19 @@ The datasheet for the SoC team, with its porting note from the 0.18 um original,
 
 | pin | direction | normal operation | EN low |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V, 12.6 mA at tt (convgain operating point) | leakage only, 53 nA at tt and 330 nA at ss_hot |
+| VDD, VSS | supply | 1.08 to 1.32 V, 12.5 mA at tt (convgain operating point) | leakage only, 140 nA at tt and 0.88 uA at ss_hot |
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
-| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.885 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
-| BBP, BBN | out | differential baseband, about 0.85 V common mode at tt (0.67 V at ss_hot), 1 pF load each | at VDD through the loads |
+| LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.848 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
+| BBP, BBN | out | differential baseband, about 0.80 V common mode at tt (0.64 V at ss_hot), 1 pF load each | at VDD through the loads |
 | IREF | in | 50 uA into the pin. It sets the LNA's stage currents one for one, and the mixer and bbamp run from the bias block's constant-gm reference. | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
-The figures in this table come from the extracted core, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit 5f96022 at tt and ss_hot. The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
+The figures in this table come from the extraction of all three cells, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit cfd42cb at tt and ss_hot. The EN-low leakage at ss_hot was 330 nA in the CI run of commit 5f96022 and rose as the bias block's mirrors were widened for matching (doc/design_notes.md). The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.
 
 ## What is not checked here
 
 - The substrate-tie distance (LU.b) and the wide-line spacing rules (M1.e and the like) are rules of the kit's KLayout deck, which the drc check of `signoff run signoff/rf_core.toml` runs on the drawn core. The project writes no copy of a check that signoff makes, so it has no script of its own for them (`kit_rule_scripts` in `signoff/pending`).
+- The kit draws each transistor instance's threshold, length and width apart, and Magic extracts one device a finger, so on the extraction a device of many fingers takes as many draws, while the schematic takes one. The mismatch figures above come from the extraction.
 - The inductors are lumped models with a Q of 10 outside the core, and the pads are 150 fF capacitors. There are no ESD devices on the pins.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so only the LNA's noise figure is simulated (.noise at OUT). The front end's noise figure is an estimate of the model bench, Friis over .noise of each block with the mixer held in each LO state.
 - The baseband offset over 50 mismatch draws at tt and ss_hot (LO 4 GHz) has no limit, and a goal of the sign-off can only bound the figure of a row, so CI does not run it. `make offset` runs it outside CI and writes doc/offset.md, with the offset without mismatch and the model's self-mixing share beside it.
@@ -150,20 +168,20 @@ CI runs `.ci/run`, which checks for the tools, builds everything from source (th
 | power | transient with the LO running, power averaged over whole LO periods | power |
 | startup | EN edge of 100 ps from the EN-low operating point, LO and RF undriven with the LO pins discharged through 22 pF, then a supply ramp with EN high | settling time, residual ripple at D1 and OUT |
 
-Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). `.ci/run` took 44.3 minutes (2655 s) on the clean clone with an empty HOME: `signoff run signoff/hoop.toml` 2450 s, of which the faults 332 s, `signoff/crossings.toml` 137 s and `signoff/rf_core.toml` 13 s. The build and the tests took the rest. That is inside the 45 minutes that the count was held to, and over the 30 minutes that CI aims at.
+Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wall time of one run, from its deck or command to the end of its log, with the other runs sharing the cores). `.ci/run` took 74.9 minutes (4495 s) on the clean clone with an empty HOME: `signoff run signoff/hoop.toml` 4235 s, of which the faults 634 s, `signoff/crossings.toml` 194 s and `signoff/rf_core.toml` 19 s. The build and the tests took the rest. That is over the 44.3 minutes of the run before the bbamp and bias were drawn, and over the 30 minutes that CI aims at (`ci_time` in `signoff/pending`).
 
 | bench | runs | median s | longest s | sum s |
 |---|---|---|---|---|
-| convgain (hoop) | 12 | 76.0 | 91.6 | 912 |
-| convgain (crossings) | 9 | 75.8 | 121.4 | 786 |
-| headroom | 4 | 2.2 | 4.0 | 10 |
-| match (hoop, rf_core) | 8 | 2.0 | 2.3 | 15 |
-| model | 16 | 387.1 | 407.6 | 6161 |
-| noise | 4 | 2.5 | 2.9 | 10 |
-| power | 1 | 39.5 | 39.5 | 40 |
-| stability | 4 | 4.1 | 4.3 | 15 |
-| startup | 4 | 82.1 | 87.0 | 332 |
-| supply | 600 | 14.4 | 26.3 | 9177 |
+| convgain (hoop) | 12 | 118.4 | 130.2 | 1414 |
+| convgain (crossings) | 9 | 91.4 | 104.6 | 822 |
+| headroom | 54 | 10.7 | 14.1 | 566 |
+| match (hoop, rf_core) | 8 | 2.6 | 3.5 | 21 |
+| model | 16 | 668.5 | 720.9 | 10675 |
+| noise | 4 | 2.4 | 3.6 | 10 |
+| power | 1 | 65.9 | 65.9 | 66 |
+| stability | 4 | 4.8 | 6.2 | 20 |
+| startup | 4 | 150.6 | 160.1 | 602 |
+| supply | 600 | 24.0 | 72.1 | 15342 |
 
-The count: the runs sum to 17,458 s, which on 8 cores is 36 minutes before the build, the tests and the faults (28,373 s in the CI run of commit b4584b0). The supply row is the largest item, 600 runs of about 14 s (9,177 s, 19 minutes on 8 cores). Its transient keeps the 15 ps step, because 20 ps read 0.12 dB high at ss_hot. The model bench is 16 runs of about 6.5 minutes (6,161 s against 13,836 s). Its two-tone transient runs at a 10 ps step and reltol 1e-3, its sweeps and its chain gain at reltol 1e-3, and its offset draws moved to `make offset`, each from a convergence check recorded in doc/design_notes.md. The start-up bench runs at 200 ps (332 s against 1,708 s). The locked rows run in their own order, so the model's 12 runs with an LO frequency start after the supply row and end the sign-off in two waves. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 332 s of wall time after the spec runs. On a machine half as fast the same count is about 90 minutes, inside the hard limit of 120, but on 2 cores it would take about 150 minutes of runs, so CI depends on 8 cores at the coverage that the locked rows ask for.
+The count: the runs sum to 29,538 s, which on 8 cores is 62 minutes before the build, the tests and the faults (17,458 s in the CI run of commit 5f96022). The supply row is the largest item, 600 runs of about 24 s (15,342 s, 32 minutes on 8 cores), and the model bench is 16 runs of about 11 minutes (10,675 s). Both grew by about two thirds because the drawn bbamp and bias, extracted one device a finger, take a supply run from 363 to 525 transistor instances, and each transient's time goes with the device count: a supply run of the same draw took twice as long with the two cells extracted as with their schematics, at the same 1,743 time points and about 6,100 Newton iterations (doc/design_notes.md). The new row headroom_mismatch adds 50 operating-point runs, 566 s with the headroom row's four. Every step and record length is still the one its recorded convergence check chose. The locked rows run in their own order, so the model's 12 runs with an LO frequency start after the supply row and end the sign-off in two waves. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 634 s of wall time after the spec runs. On a machine half as fast the same run would take about 150 minutes, over the hard limit of 120, so the count is open in `signoff/pending` until the device count falls.
 

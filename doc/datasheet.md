@@ -18,8 +18,8 @@ The chain is a two-stage LNA with resistive shunt feedback and inductive source 
  LON ---+---------------->| LON  RLO to VBLO    loads RL1, RL2 and CIF --> IFP, IFN       |
      pads 150 fF          +-------------------------------------------|-------------------+
                                                                       v
-                        bbamp: CAP, CAN (8 MHz), M7, M8, RDEG, rsil loads RB1, RB2 --> BBP, BBN
- IREF, EN --> bias: enable inverter, IREF diode with its supply compensation, constant-gm reference, VBM and VBLO replicas --> ENB VBL VBM VBN VBP VBPC VBLO VBT
+                        bbamp (drawn): CAP, CAN (8 MHz), M7, M8, RDEG, rsil loads RB1, RB2 --> BBP, BBN
+ IREF, EN --> bias (drawn): enable inverter, IREF diode with its supply compensation, constant-gm reference, VBM and VBLO replica branch --> ENB VBL VBM VBN VBP VBPC VBLO VBT
 ```
 
 The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/mixer.svg), [bbamp](schematics/bbamp.svg) and [bias](schematics/bias.svg). Each schematic gives the reason for each size beside its device and the typical operating point beside its nodes. The top level with the pads and inductors is `design/hoop_rx.spice`.
@@ -92,43 +92,46 @@ The sign-off holds every row at four corners. The crossings of the supply and te
 
 The tables below and the plots are written by `make datasheet` (tools/datasheet.py and tools/plots.py) from one sign-off run, which the first line of each table names. Every row of the specification's limits is listed, with the project's own two-tone row, the drawn core's own S11 row and the figures that have no limit. A figure that the run did not make reads "not measured in this run".
 
+Unit to unit, conversion gain at LO 4.5 GHz spreads over the supply row's 50 mismatch draws from 19.42 to 20.44 dB at tt (sigma 0.229 dB), 16.23 to 17.42 dB at ss_hot (0.254 dB), 18.21 to 19.76 dB at ss_cold (0.341 dB) and 19.81 to 20.66 dB at ff_cold (0.185 dB), from the supply bench's gain of each draw in the CI run of commit cfd42cb on the extraction of all three cells. The constant-gm reference's current has a sigma of 1.39 % over the same draws at tt.
+
 Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. No row judges the offset, so its 50 mismatch draws at tt and ss_hot (LO 4 GHz) run outside the sign-off, and [the offset record](offset.md) written by `make offset` gives them with the run that made them. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
-Figures from the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25) (signoff verdict PASS). In the from column, extracted core means the extracted rf_core (capacitance only) with the bbamp and bias schematics, and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+Figures from the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25) (signoff verdict PASS). In the from column, extracted chain means the extraction of rf_core, bbamp and bias (capacitance only), and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
 
 | parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | met |
-| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | stretch, met |
-| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 20.5 dB | 17.97 dB | ss_hot, LO 4.5 GHz | extracted core | convgain | met |
-| conversion gain at tt | gain_typical | at least 14 dB | 20.5 dB | 20.5 dB | tt, LO 4.5 GHz | extracted core | convgain | met |
-| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.911 dB | 4.813 dB | ss_hot | extracted core | noise | met |
-| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.911 dB | 3.911 dB | tt | extracted core | noise | stretch, met |
-| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 36.62 dB | 35.26 dB | ss_hot, LO 4.5 GHz, draw 13 | extracted core | supply | met |
-| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.41 dBm | -15.48 dBm | ss_cold | model | model | met |
-| supply power, LO running | power | at most 16 mW | 15.19 mW | 15.19 mW | tt | extracted core | power | met |
-| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.1072 dB | 0.2239 dB | ff_cold, LO 3.5 GHz | model | model | met |
-| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.671 | 5.434 | ss_cold | extracted core | stability | met |
-| start-up after EN | startup | at most 1000 ns | 598 ns | 792 ns | ss_cold | extracted core | startup | met |
-| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -12.88 dBm | -15.51 dBm | ss_cold, LO 3.5 GHz | extracted core | model | met |
-| smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted core's node voltages | headroom | at least 0 mV | 79.62 mV | 52.47 mV | ss_cold | extracted core | headroom | met |
-| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.4807 dB | 0.6754 dB | ss_hot, LO 4.5 GHz | model | model | met |
-| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.71 dB | -11.76 dB | ss_hot | extracted core | match | item s11/schematic met, open (pending) |
-| conversion gain, model | `model.gain_db` | none | 20.64 dB | 18.09 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 2.835 dB | 3.287 dB | ss_cold, LO 4.5 GHz | model | model | no limit |
-| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.41 dBm | -15.48 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.157 dBm | -10.24 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.829 dBm | -9.842 dBm | ss_cold, LO 3.5 GHz | extracted core | model | no limit |
-| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 11.95 dB | 14.87 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -17.58 dB | -16.3 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
-| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.09 mW | 16.95 mW | ff_cold, LO 3.5 GHz | extracted core | convgain | no limit |
-| supply current with EN low | `startup.off_vdd_na` | none | 52.91 nA | 329.9 nA | ss_hot | extracted core | startup | no limit |
+| S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.51 dB | -11.72 dB | ss_hot | extracted chain | match | met |
+| S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.51 dB | -11.72 dB | ss_hot | extracted chain | match | stretch, met |
+| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 19.71 dB | 16.55 dB | ss_hot, LO 4.5 GHz | extracted chain | convgain | met |
+| conversion gain at tt | gain_typical | at least 14 dB | 19.71 dB | 19.71 dB | tt, LO 4.5 GHz | extracted chain | convgain | met |
+| LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.957 dB | 4.831 dB | ss_hot | extracted chain | noise | met |
+| LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.957 dB | 3.957 dB | tt | extracted chain | noise | stretch, met |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 36.27 dB | 33.42 dB | ff_cold, LO 4.5 GHz, draw 49 | extracted chain | supply | met |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.38 dBm | -14.85 dBm | ss_cold | model | model | met |
+| supply power, LO running | power | at most 16 mW | 15.12 mW | 15.12 mW | tt | extracted chain | power | met |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.04946 dB | 0.1594 dB | ff_cold, LO 3.5 GHz | model | model | met |
+| Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.719 | 5.445 | ss_cold | extracted chain | stability | met |
+| start-up after EN | startup | at most 1000 ns | 458 ns | 638 ns | ss_hot | extracted chain | startup | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -13.04 dBm | -15.34 dBm | ss_cold, LO 3.5 GHz | extracted chain | model | met |
+| smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted chain's node voltages and device currents | headroom | at least 0 mV | 63.29 mV | 50.92 mV | ss_cold | extracted chain | headroom | met |
+| smallest vds less vdsat of the headroom row's devices in each of 50 fixed-seed mismatch draws at ss_cold, from bench copies at the extracted chain's node voltages and device currents | headroom_mismatch | at least 0 mV | - | 44.41 mV | ss_cold, draw 27 | extracted chain | headroom | met |
+| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.6889 dB | 0.8084 dB | ss_hot, LO 4.5 GHz | model | model | met |
+| S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.51 dB | -11.72 dB | ss_hot | extracted | match | met |
+| conversion gain, model | `model.gain_db` | none | 19.82 dB | 16.67 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 3.181 dB | 3.936 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.38 dBm | -14.85 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.298 dBm | -10.53 dBm | ff_cold, LO 3.5 GHz | model | model | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.945 dBm | -10.22 dBm | ff_cold, LO 3.5 GHz | extracted chain | model | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 12.68 dB | 15.96 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -16.67 dB | -13.58 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
+| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.01 mW | 15.85 mW | ff_cold, LO 3.5 GHz | extracted chain | convgain | no limit |
+| supply current with EN low | `startup.off_vdd_na` | none | 139.8 nA | 882.7 nA | ss_hot | extracted chain | startup | no limit |
 
 Rows on the pending list, each with its reason:
 
-- `rf_core:spec:s11`: the match bench places the whole chain, and in kind analog a row is judged on the extraction only where every cell its bench simulates is drawn; the bbamp and the bias block are not drawn yet, so the row is counted as unmeasured; its own item s11/schematic simulates the extracted rf_core with the bbamp and bias schematics and stands in; the row closes when the bbamp and the bias block are drawn
+- none
 
 <!-- end of characteristics -->
 
@@ -136,29 +139,29 @@ Rows on the pending list, each with its reason:
 
 <!-- corners: written by make datasheet (tools/datasheet.py) -->
 
-Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25). A dash is a corner at which the figure was not run.
+Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25). A dash is a corner at which the figure was not run.
 
 | quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
 |---|---|---|---|---|---|---|
 | VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
-| conversion gain, worst LO (dB) | 20.5 | 17.97 | 18.45 | 20.8 | extracted core | convgain |
-| conversion gain, model, worst LO (dB) | 20.64 | 18.09 | 18.61 | 21 | model | model |
-| IIP3, two-tone transient, worst LO (dBm) | -12.88 | -12.14 | -15.51 | -12.74 | extracted core | model |
-| IIP3, model (dBm) | -12.41 | -11.55 | -15.48 | -12.58 | model | model |
-| LNA noise figure, worst in band (dB) | 3.911 | 4.813 | 3.21 | 3.247 | extracted core | noise |
-| chain noise figure, estimate (dB) | 11.95 | 14.87 | 11.43 | 10.55 | model | model |
-| supply rejection, worst draw (dB) | 36.62 | 35.26 | 37.19 | 35.86 | extracted core | supply |
-| power, LO running (mW) | 15.19 | - | - | - | extracted core | power |
-| power at the operating point (mW) | 15.09 | 12.46 | 11.58 | 16.95 | extracted core | convgain |
-| supply current, EN high (mA) | 12.58 | 11.53 | 10.73 | 12.84 | extracted core | convgain |
-| LO pin bias VBLO (V) | 0.8846 | 0.8562 | 0.8437 | 0.9126 | extracted core | convgain |
-| baseband common mode (V) | 0.8456 | 0.6737 | 0.9069 | 1.01 | extracted core | convgain |
-| start-up after EN (ns) | 598 | 742 | 792 | 484 | extracted core | startup |
-| settling after a supply ramp with EN high (ns) | 440 | 620 | 632 | 302 | extracted core | startup |
-| supply current, EN low (nA) | 52.91 | 329.9 | 18.4 | 10.42 | extracted core | startup |
-| IREF pin, EN low (mV) | 16.73 | 24.64 | 20.15 | 13.26 | extracted core | startup |
-| LOP and LON, EN low (uV) | 0.5059 | 8.46 | 0.0274 | 0.5227 | extracted core | startup |
-| BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted core | startup |
+| conversion gain, worst LO (dB) | 19.71 | 16.55 | 18.85 | 20 | extracted chain | convgain |
+| conversion gain, model, worst LO (dB) | 19.82 | 16.67 | 18.97 | 20.18 | model | model |
+| IIP3, two-tone transient, worst LO (dBm) | -13.04 | -12.24 | -15.34 | -12.57 | extracted chain | model |
+| IIP3, model (dBm) | -12.38 | -11.53 | -14.85 | -12.34 | model | model |
+| LNA noise figure, worst in band (dB) | 3.957 | 4.831 | 3.245 | 3.375 | extracted chain | noise |
+| chain noise figure, estimate (dB) | 12.68 | 15.96 | 11.58 | 11.73 | model | model |
+| supply rejection, worst draw (dB) | 36.27 | 36.39 | 36.08 | 33.42 | extracted chain | supply |
+| power, LO running (mW) | 15.12 | - | - | - | extracted chain | power |
+| power at the operating point (mW) | 15.01 | 12.45 | 11.8 | 15.85 | extracted chain | convgain |
+| supply current, EN high (mA) | 12.51 | 11.53 | 10.93 | 12 | extracted chain | convgain |
+| LO pin bias VBLO (V) | 0.8482 | 0.8134 | 0.8514 | 0.9086 | extracted chain | convgain |
+| baseband common mode (V) | 0.8001 | 0.6391 | 0.8568 | 0.939 | extracted chain | convgain |
+| start-up after EN (ns) | 458 | 638 | 552 | 382 | extracted chain | startup |
+| settling after a supply ramp with EN high (ns) | 314 | 498 | 430 | 196 | extracted chain | startup |
+| supply current, EN low (nA) | 139.8 | 882.7 | 0.4548 | 21.15 | extracted chain | startup |
+| IREF pin, EN low (mV) | 16.73 | 24.63 | 20.15 | 13.26 | extracted chain | startup |
+| LOP and LON, EN low (uV) | 0.7366 | 15.3 | 0.02938 | 0.5575 | extracted chain | startup |
+| BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted chain | startup |
 
 <!-- end of corners -->
 
@@ -176,21 +179,29 @@ The two-tone spectrum is the differential baseband over the same 100 ns window t
 
 ## Layout
 
-![Drawn core rf_core](plots/rf_core.png)
+![Drawn core rf_core](plots/rf_core.png) ![Drawn bbamp](plots/bbamp.png) ![Drawn bias block](plots/bias.png)
 
-The drawn core is 178.2 by 214.0 um (38,138 um2). It holds the LNA's capacitors on the left, one column of devices with the LNA at the bottom and the mixer above it, a channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors on the right. `signoff run signoff/rf_core.toml` checks it against the kit's DRC deck and its schematic (LVS) and extracts it (capacitance only), and every RF figure above comes from that extraction. The picture is drawn by `tools/layout_png.py` from the GDS that `make layout` writes.
+Each of the three cells is drawn by its own Magic script from the kit's device generators, and `signoff run signoff/rf_core.toml` checks each against the kit's DRC deck and its schematic (LVS) and extracts it (capacitance only). Every figure above comes from the extraction of all three, with the pads and the lumped inductors around them. The core (178.2 by 214.0 um, 38,138 um2) holds the LNA's capacitors on the left, one column of devices with the LNA at the bottom and the mixer above it, a channel of Metal4 tracks (one net each, with the port labels) and the mixer's capacitors on the right. The bbamp (117.2 by 125.4 um, 14,699 um2) holds its input pair as a cross-quad and its tails in common centroid between dummies, and its rsil loads interleaved in one ringed array. The bias block (263.8 by 220.5 um, 58,153 um2) holds the reference's pair and PMOS mirror in common-centroid rows with dummies, the M3 replica in a row of its own, a bank of long resistors and the decoupling capacitors, which set most of its area. The pictures are drawn by `tools/layout_png.py` from the GDS that `make layout` writes.
 
 <!-- layout: written by make datasheet (tools/datasheet.py) -->
 
-From the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25), the sign-off of the drawn core (signoff verdict OPEN).
+From the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25), the sign-off of the drawn core (signoff verdict PASS).
 
 | check | status | signoff reports |
 |---|---|---|
+| drc bbamp | pass | no violation |
+| drc bias | pass | no violation |
 | drc rf_core | pass | no violation |
+| lvs bbamp | pass | 14 devices and 10 ports match |
+| lvs bias | pass | 46 devices and 13 ports match |
 | lvs rf_core | pass | 29 devices and 21 ports match |
+| pex bbamp | pass | 778.6 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bbamp.spice |
+| pex bias | pass | 1299 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bias.spice |
 | pex rf_core | pass | 1562 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/rf_core.spice |
 | faults lo_gate_swap | pass | caught by lvs:rf_core: in the layout, port LOP also has 1 sg13_lv_nmos gate; in the layout, port LON lacks 1 sg13_lv_nmos gate |
+| area of bbamp | figure bbamp.area_um2 | 14699 um2 |
 | area of rf_core | figure rf_core.area_um2 | 38138 um2 |
+| area of bias | figure bias.area_um2 | 58153 um2 |
 
 <!-- end of layout -->
 
@@ -206,7 +217,7 @@ From the CI run of commit 5f96022 (`.ci/run` on a clean clone, 2026-12-25), the 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `ci_time`: .ci/run took 44.3 minutes on 8 cores in the CI run of commit 5f96022, inside the count of 45 and over the aim of 30: the runs sum to 17,458 CPU seconds, the supply row's 600 runs 9,177 s and the model bench's 16 runs 6,161 s, each step from a recorded convergence check; on 2 cores the runs alone would take about 150 minutes (README, bench times)
+- `ci_time`: .ci/run took 74.9 minutes on 8 cores in the CI run of commit cfd42cb, over the 44.3 minutes of the run before it and the aim of 30: the runs sum to 29,538 CPU seconds, the supply row's 600 runs 15,342 s (24.0 s a run against 14.4 s) and the model bench's 16 runs 10,675 s (669 s a run against 387 s), because the drawn bbamp and bias add 162 extracted transistors, one a finger, and each transient's time goes with the device count; on a machine half as fast it would take about 150 minutes, over the hard limit of 120 (README, bench times)
 - `hoop_iq`: the quadrature variant hoop_iq and its configuration are not built yet, so the locked rows of signoff/iq.limits.toml (gain_iq, gain_iq_typical, s11_iq, nf_iq, stability_iq, startup_iq) are not run
 - `rf_core_iq`: the drawn quadrature core rf_core_iq and its configuration are not built yet, so the S11 row of signoff/rf_core_iq.limits.toml is not run
 - `wake_correlator`: the wake-up slicers and correlator and their configuration are not built yet, so the locked rows of signoff/wake.limits.toml (wake_bench, wake_bench_cases, wake_reset, wake_setup, wake_hold, wake_routed) are not run

@@ -394,3 +394,7 @@ With CBPF at 8 pF and the long mirror, the start-up bench at ss_cold showed SU, 
 ## Bench nets made ports before the drawing
 
 NR, the reference's node across RGM, is a port of the bias cell, and the bbamp already had its gate bias and both tail nodes as ports. The supply bench read the bbamp pair through device probes, which an extraction voids, so it now reads them through bench copies as the headroom bench does. On the schematic at ss_hot and LO 4.5 GHz over the row's 50 draws, the bbamp margin's smallest value moved from 140.37 to 140.71 mV and gain and supply rejection stayed within 0.001 dB (`signoff sim signoff/hoop.toml supply --corner ss_hot --schematic --at flo=4.5e9` before and after, working tree of commit 019b739). The headroom bench's margins without mismatch are the same with either kind of copy at all four corners to 0.01 mV. The model bench's decks gained only the NR connection and were not rerun for this change alone.
+
+## Simulation time with the drawn bbamp and bias
+
+With the bbamp and the bias block drawn, the CI run of commit cfd42cb took 74.9 minutes against 44.3 before. A supply run of the same draw (tt, LO 4.5 GHz, draw 1 of that run) was rerun by hand from its run folder with the bbamp and bias subcircuits taken from their extractions and from their schematics, side by side on the loaded machine: 43.2 s against 22.2 s of analysis time, at the same 1,743 time points and 6,125 against 6,083 Newton iterations. The run holds 525 transistor instances against 363, since Magic extracts one device a finger. Leaving out the 50 shorted dummies saved about 7 %, and the direct linear solver KLU did not help (28.9 s against 25.2 s). The time goes with the device count, so the count of fingers in the three cells is what CI time now hangs on.
