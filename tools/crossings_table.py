@@ -10,7 +10,8 @@ import tomllib
 from pathlib import Path
 
 COMMAND = "make crossings"
-SOURCES = {"schematic": "schematic", "layout": "extraction", "configured": "configured netlist"}
+# signoff names a run "configured" once every listed cell is simulated from its layout
+SOURCES = {"schematic": "schematic", "layout": "extraction", "configured": "extraction of rf_core, bbamp and bias"}
 PARAMETERS = {"flo": ("LO", 1e9, "GHz")}
 
 
@@ -187,6 +188,8 @@ def bench_results(folder, corner, bench, rows):
 
 def core_source(netlists):
     """signoff calls a run "schematic" while any cell is; the drawn core may still be extracted."""
+    if all((netlists / f"{cell}.spice").is_file() for cell in ("rf_core", "bbamp", "bias")):
+        return "extraction of rf_core, bbamp and bias"
     if (netlists / "rf_core.spice").is_file():
         return "extracted rf_core with the bbamp and bias schematics"
     if (netlists / "rf_core.schematic.spice").is_file():

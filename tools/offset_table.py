@@ -15,7 +15,8 @@ from crossings_table import InputError, conditions, core_source, passives, read_
 COMMAND = "make offset"
 BENCH = "offset"
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$", re.MULTILINE)
-SHORT = {"extracted rf_core with the bbamp and bias schematics": "extracted core", "schematic": "schematic"}
+SHORT = {"extraction of rf_core, bbamp and bias": "extracted chain",
+         "extracted rf_core with the bbamp and bias schematics": "extracted core", "schematic": "schematic"}
 DRAWS = re.compile(r"^# (\d+) draws, seeds 1 to (\d+),", re.MULTILINE)
 
 

@@ -52,7 +52,7 @@ The iip3, model_gain and iip3_agreement rows come from the model (`python -m hoo
 - the layout's gain loss, LNA and mixer on the schematic against the extraction: 2.50 to 3.94 dB over the corners and LO frequencies;
 - the front end's noise figure as an estimate, Friis over .noise of each block with the mixer held in each LO state: 9.5 to 16.0 dB.
 
-The baseband offset over 50 draws at LO 4 GHz, untrimmed, is in doc/offset.md, written by `make offset` outside CI (the commit it names there). At the IF, before the AC-coupled bbamp, it gives the offset without mismatch beside its sigma over the draws. The switching pair, strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
+The baseband offset over 50 draws at LO 4 GHz, untrimmed, comes from doc/offset.md, written by `make offset` outside CI at commit 1d274da (the circuit of cfd42cb) on the extraction of all three cells: mean -0.60 mV and sigma 6.09 mV at tt, mean -0.58 mV and sigma 5.90 mV at ss_hot. At the IF, before the AC-coupled bbamp, the offset without mismatch is -1.00 mV at both corners, beside a sigma over the draws of 1.85 and 1.66 mV. The switching pair, strapped alternately in two rows, no longer adds the 4.3 mV of the earlier drawing.
 
 Supply rejection holds at every corner over its 600 runs (50 draws, three LO frequencies, four corners), worst 33.42 dB at ff_cold (draw 49, LO 4.5 GHz) against 30 dB. The headroom row reads M3's running margin at 63.3, 53.5, 50.9 and 74.9 mV past vdsat at tt, ss_hot, ss_cold and ff_cold, within the 50 mV budget at every corner. Over 50 draws at ss_cold (row headroom_mismatch) the smallest margin of any device is 44.41 mV (draw 27), against the row's 0 mV and a budget of 40 mV. With the LO held, the smallest margin is 50.9 mV at ss_hot, and node X follows VDD at 0.099 V/V at ss_hot and 0.079 V/V at ss_cold (headroom bench). Power is a row at tt alone, 15.12 mW.
 
@@ -83,7 +83,7 @@ The level above the three cells, `hoop_rx`, stays hand-written SPICE, and no lay
 | bbamp | 117.2 by 125.4 um | 14,699 um2 | the input pair as a cross-quad and the tails in common centroid between dummies, the rsil loads as four units each in series, interleaved in one ringed array, and the input capacitors |
 | bias | 263.8 by 220.5 um | 58,153 um2 | the reference's pair and its PMOS mirror in common-centroid rows with dummies, the replica branch's M3D in a row of its own between dummies, the IREF mirror and its compensation between dummies, a bank of long resistors, and the decoupling capacitors, which set most of the area |
 
-The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes each GDS into build/layout, and `tools/layout_png.py` draws the pictures. The crossings of the supply and temperature ranges, run outside CI on the extraction by `make crossings`, are in doc/crossings.md, which names its commit.
+The DC devices are drawn in few fingers of at most 10 um, because Magic extracts one device a finger and the simulation time goes with the device count (doc/design_notes.md). `make layout` writes each GDS into build/layout, and `tools/layout_png.py` draws the pictures. The crossings of the supply and temperature ranges, run outside CI on the extraction of all three cells by `make crossings` at commit 1d274da (the circuit of cfd42cb), are in doc/crossings.md, and all 42 values of binding rows meet their limits there.
 
 <p>
 <img src="doc/plots/rf_core.png" width="32%"> <img src="doc/plots/bbamp.png" width="24%"> <img src="doc/plots/bias.png" width="36%">
