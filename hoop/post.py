@@ -107,12 +107,11 @@ def supply(folder, flo):
     _show("vdd_gain_db", supply_gains[worst])
     _show("psr_db", rejection)
     print(f"# worst supply gain with {worst}")
-    reference = wrdata.read_scalars(folder / "run.log", ["v(xdut.nr)"])["v(xdut.nr)"]
-    _show("reference_mv", reference * 1e3)
+    names = [f"margin_{device}_{state}" for state in ("lo_high", "lo_low") for device in ("m7", "m8")]
+    margins = wrdata.read_scalars(folder / "run.log", ["v(xdut.nr)", *names])
+    _show("reference_mv", margins["v(xdut.nr)"] * 1e3)
 
     # bbamp pair in saturation in both held states, or the .ac gains mean nothing
-    names = [f"margin_{device}_{state}" for state in ("lo_high", "lo_low") for device in ("m7", "m8")]
-    margins = wrdata.read_scalars(folder / "run.log", names)
     lowest = min(names, key=margins.get)
     _show("bbamp_margin_min_mv", margins[lowest] * 1e3)
     if margins[lowest] < 0:
@@ -243,7 +242,8 @@ def twotone(folder, flo):
 
 def headroom(folder, flo):
     path = folder / "headroom_running.txt"
-    running = margins.margins(wrdata.read(path), margins.RUNNING, path)
+    running_data = wrdata.read(path)
+    running = margins.margins(running_data, margins.RUNNING, path)
     for device, margin in running.items():
         _show(f"margin_{device}_mv", margin * 1e3)
     device, smallest = margins.smallest(running)
@@ -252,7 +252,7 @@ def headroom(folder, flo):
                          for kind, budget in (("budget", margins.BUDGET),
                                               ("budget over mismatch draws", margins.MISMATCH_BUDGET)))
     print(f"# smallest running margin at {device}, {verdicts}")
-    _show("reference_mv", margins.reference(wrdata.read(path), path) * 1e3)
+    _show("reference_mv", margins.reference(running_data, path) * 1e3)
 
     held, responses = {}, {}
     for state in ("lo_high", "lo_low"):
