@@ -5,7 +5,8 @@
 #   make convgain   conversion-gain bench at the typical corner
 #   make signoff    every check of signoff/hoop.toml
 #   make layout     GDS of the drawn cells into build/layout
-#   make crossings  shortest benches at the corners of crossings/crossings.toml, then doc/crossings.md
+#   make crossings  shortest benches and the supply bench at the corners of crossings/crossings.toml,
+#                   then doc/crossings.md
 #   make offset     offset over 50 mismatch draws by sweeps/offset.toml at tt and ss_hot, then doc/offset.md
 #   make datasheet  tables and plots of doc/datasheet.md from the sign-off runs in build/signoff
 
@@ -72,8 +73,8 @@ signoff: all layout
 # Crossings of the supply and temperature ranges, outside CI. Each run has its own --out
 # folder and log, since two signoff sim calls on one folder refuse each other.
 CROSSING_CONFIG := crossings/crossings.toml
-CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(CROSSING_CONFIG))
-CROSSING_BENCHES := match noise stability convgain startup
+CROSSING_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p;}' $(CROSSING_CONFIG))
+CROSSING_BENCHES := match noise stability convgain startup supply
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 
 crossings: all layout
@@ -87,10 +88,10 @@ crossing-runs: $(CROSSING_LOGS)
 
 # A missed row or a failed simulation is a result: the exit status goes into the log, and the
 # table records it. Each signoff sim takes one core (numpy in the post scripts too), and -j2
-# above runs two at once.
+# above runs two at once. --samples 0 runs each crossing once, without mismatch draws.
 build/crossings/%.log:
 	@mkdir -p $(@D)
-	OMP_NUM_THREADS=1 signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	OMP_NUM_THREADS=1 signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@
 
 # Offset over mismatch draws, outside CI, since no row judges it: one signoff sim run a corner

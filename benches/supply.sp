@@ -24,11 +24,15 @@ CLOP lopc lop 10p
 CLON lonc lon 10p
 
 * LO hold
-* A DC block can't hold a pin at a level, so each one has a bypass that is open (1 Tohm) for
-* the transient and altered to 1 mohm before the .ac. The LO sources then drive the pins
-* through their 50 ohm at DC, and their DC values are altered to VBLO + 0.3 V and VBLO - 0.3 V.
-RHOLDP lopc lop 1e12
-RHOLDN lonc lon 1e12
+* Each pin is held at its level by a DC feed through a 1 H choke, open at 20 MHz, so that the pin
+* still sees its 50 ohm and 10 pF as in use. The feed is cut (1 Tohm) for the transient and
+* closed before the .ac, with the source at VBLO + 0.3 V or VBLO - 0.3 V.
+VHOLDP holdp 0 dc 0
+VHOLDN holdn 0 dc 0
+RFEEDP holdp feedp 1e12
+RFEEDN holdn feedn 1e12
+LFEEDP feedp lop 1
+LFEEDN feedn lon 1
 
 * baseband loads
 CBBP bbp 0 1p
@@ -55,15 +59,14 @@ set lo_high = "$&hold_high"
 set lo_low = "$&hold_low"
 
 * conversion gain
-* A 15 ps step at reltol 1e-3, 6 ns of settling and one IF period. On the narrower core at
-* LO 4.5 GHz this reads within 0.05 dB of a 10 ps step at tt and ss_hot, and 20 ps reads
-* 0.12 dB high at ss_hot. The 6 ns leave the reading 0.11 dB (tt) and 0.16 dB (ss_hot) above the
-* steady state, and up to 0.43 dB off at other phases of the RF tone (doc/design_notes.md,
-* convergence of the supply bench on the narrower core). At reltol 1e-4 the uneven steps
-* upset the fit, so only the operating points and the .ac keep it.
+* A 15 ps step at reltol 1e-3, 26 ns of settling and one IF period. The LO's start and the bbamp's
+* input coupling take about 25 ns to settle, and an earlier window reads up to 0.2 dB off,
+* high or low with the phase of the RF tone (doc/design_notes.md, settled gain of the supply
+* bench). At reltol 1e-4 the uneven steps upset the fit, so only the operating points and the
+* .ac keep it.
 save v(rfin) v(bbp) v(bbn)
 option reltol=1e-3
-tran 15p 26n 5.9n 15p
+tran 15p 46n 25.9n 15p
 option reltol=1e-4
 wrdata supply_tran.txt v(rfin) v(bbp) v(bbn)
 delete all
@@ -71,10 +74,10 @@ delete all
 * LO held, LOP high
 * The held-state figures are read from the operating point that each .ac keeps
 * (keepopinfo, the plot just before the .ac's own), to avoid solving it twice.
-alter rholdp = 1e-3
-alter rholdn = 1e-3
-alter vlop dc = $lo_high
-alter vlon dc = $lo_low
+alter rfeedp = 1e-3
+alter rfeedn = 1e-3
+alter vholdp dc = $lo_high
+alter vholdn dc = $lo_low
 ac lin 1 20e6 20e6
 wrdata supply_ac_lo_high.txt v(bbp) v(bbn)
 setplot previous
@@ -86,8 +89,8 @@ let margin_m8_lo_high = v(bbp) - v(xdut.sn) - @n.xm8.xm.nsg13_lv_nmos[vdss]
 print imbalance_lo_high x_lo_high vblo_lo_high margin_m7_lo_high margin_m8_lo_high
 
 * LO held, LOP low
-alter vlop dc = $lo_low
-alter vlon dc = $lo_high
+alter vholdp dc = $lo_low
+alter vholdn dc = $lo_high
 ac lin 1 20e6 20e6
 wrdata supply_ac_lo_low.txt v(bbp) v(bbn)
 setplot previous

@@ -246,11 +246,11 @@ def document(runs, config, benches, commit):
         "# HOOP at the crossings of its supply and temperature ranges",
         "",
         "The sign-off holds every row at the locked corners (" + ", ".join(corner["name"] for corner in locked) + "). "
-        "The specification allows 1.08 to 1.32 V and -40 to 105 C, so each block's shortest bench is also run "
-        "once at the crossings of those ranges that the locked corners leave out: slow and cold at both supply "
-        "ends, fast and hot at 1.08 V, and slow devices with best-case passives or fast devices with worst-case "
-        "ones. The runs are made outside CI, one `signoff sim crossings/crossings.toml BENCH --corner NAME` for "
-        "each corner and bench.",
+        "The specification allows 1.08 to 1.32 V and -40 to 105 C, so each block's shortest bench and the supply "
+        "bench are also run once, without mismatch draws, at the crossings of those ranges that the locked "
+        "corners leave out: slow and cold at both supply ends, fast and hot at 1.08 V, and slow devices with "
+        "best-case passives or fast devices with worst-case ones. The runs are made outside CI, one "
+        "`signoff sim crossings/crossings.toml BENCH --corner NAME --samples 0` for each corner and bench.",
         "",
         "| corner | process | supply | temperature | passives (res, cap, hbt) |",
         "|---|---|---|---|---|",

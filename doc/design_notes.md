@@ -398,3 +398,9 @@ NR, the reference's node across RGM, is a port of the bias cell, and the bbamp a
 ## Simulation time with the drawn bbamp and bias
 
 With the bbamp and the bias block drawn, the CI run of commit cfd42cb took 74.9 minutes against 44.3 before. A supply run of the same draw (tt, LO 4.5 GHz, draw 1 of that run) was rerun by hand from its run folder with the bbamp and bias subcircuits taken from their extractions and from their schematics, side by side on the loaded machine: 43.2 s against 22.2 s of analysis time, at the same 1,743 time points and 6,125 against 6,083 Newton iterations. The run holds 525 transistor instances against 363, since Magic extracts one device a finger. Leaving out the 50 shorted dummies saved about 7 %, and the direct linear solver KLU did not help (28.9 s against 25.2 s). The time goes with the device count, so the count of fingers in the three cells is what CI time now hangs on.
+
+## Supply bench: LO held as in use, and a settled gain
+
+The supply bench held each LO pin for its .ac with a 1 mohm bypass across the 10 pF coupling capacitor, so at 20 MHz the pin sat on 50 ohm to AC ground. In use the pin sees the SoC's 10 pF and 50 ohm, about 800 ohm at 20 MHz, and VBLO's ripple reaches it through RLO. Each pin is now held by a DC source through a 1 H choke, cut (1 Tohm) for the transient and closed before the .ac. The DC levels are the same, and on the circuit of commit be99744 the supply gain at ss_hot_bcs, LO 4.5 GHz, no draws, read -12.13 dB where the bypass read -13.73 dB.
+
+The bench also read the conversion gain over one IF period after 6 ns, which leaves the LO's start and the bbamp's input coupling unsettled. On 66 ns records at ss_hot_bcs, LO 4.5 GHz, with the RF tone started at 0, 90, 180 and 270 degrees (copies of the run folder, the records not kept), the window from 6 ns read +0.199, -0.077, -0.177 and +0.082 dB against the window from 46 ns (15.02 to 15.05 dB), and the window from 26 ns read +0.049, +0.030, -0.032 and +0.007 dB. The error swings with the window's start at the IF period, so 16 ns of settling is no better than 6 ns at some phases. An exponential fitted beside the tone, an RF amplitude ramp over one IF period and a half-amplitude start were tried on the same records and left errors of 0.1 to 0.3 dB. The transient now runs to 46 ns and reads from 26 ns, which costs about half again the time of a supply run (36.6 CPU s against 23.5 s at ss_hot_bcs, the machine shared). reltol 2e-3 and 4e-3 did not shorten it (37.7 and 47.1 s).
