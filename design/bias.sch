@@ -11,12 +11,12 @@ L 3 -300 760 -300 -960 {}
 T {bias: enable inverter, IREF mirror, constant-gm reference, the VBM, VBLO and VBT copies and the cascode reference} -250 -910 0 0 0.5 0.5 {}
 T {Each branch is wired in its own column, VDD devices in the top row and VSS devices in the bottom row, and nets between branches join by label.
 The text beside each device gives the reason for its size. M3, the bleed, the VBLO copy and the bbamp tails take their current from the
-constant-gm reference (VBP), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist,
+constant-gm reference (VBP, and VBPM for the VBLO copy), so that M3's transconductance times the mixer's rppd loads is a ratio of resistors. IREF biases only the LNA assist,
 less a current that grows with VDD (RSC), so that the LNA's stage currents hold over the supply range although RD1 and RD2 pass more with VDD.} -250 -860 0 0 0.25 0.25 {}
 T {Operating point, typical: tt, 1.2 V, 27 C, schematic, from the headroom bench with the LO pins at their bias and 50 uA into IREF:
-VBN 0.36 V, VBL 0.45 V, ND 0.48 V, NG 0.40 V, PG and VBP 0.63 V, NR 0.105 V (70 uA), VBM and VMD 0.74 V, VBLO 0.85 V, VBT 0.40 V, VBPC 0.19 V, SU 12 mV.
+VBN 0.36 V, VBL 0.45 V, ND 0.48 V, NG 0.40 V, PG, VBP and VBPM 0.63 V, NR 0.105 V (70 uA), VBM and VMD 0.74 V, VBLO 0.85 V, VBT 0.40 V, VBPC 0.19 V, SU 12 mV.
 EN low: ENB rises to VDD, MSH sinks IREF, MS1 leaves the start-up idle, MDN holds NG at VSS, MUG, MUP, MUL and MUC pull PG, VBP, VBL and VBPC to VDD,
-MSE and MNS open RSC and RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
+VBPM follows PG, MSE and MNS open RSC and RC, and MDM, MDX and MDT pull VBM, VBLO and VBT to VSS. Every branch is then off.} -250 500 0 0 0.25 0.25 {layer=10}
 N 120 -270 120 70 {lab=ENB}
 N 80 -300 80 100 {lab=EN}
 N 520 100 520 70 {lab=IREF}
@@ -272,13 +272,21 @@ T {MUP  pulls VBP to VDD
 when disabled} 2940 -230 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -300 0 0 {name=MPM l=0.5u w=240u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -330 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 3180 -300 0 0 {name=l82 lab=VBP}
+C {lab_pin.sym} 3180 -300 0 0 {name=l82 lab=VBPM}
 C {lab_pin.sym} 3220 -270 0 1 {name=l83 lab=VBLO}
 C {lab_pin.sym} 3220 -300 0 1 {name=l84 lab=VDD}
 T {MPM  VBLO and M3D source, 15 x the
-reference. Saturated, as VBLO stays
-0.2 V below VDD at ss_hot, and large
-enough to charge the LO pins} 3140 -410 0 0 0.18 0.18 {}
+reference, large enough to charge
+the LO pins. VBLO leaves it 0.2 V,
+in triode at 1.08 V with best-case
+resistors} 3140 -450 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3560 -400 0 0 {name=RBPM w=1e-06 l=1.1337e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=3k}
+C {lab_pin.sym} 3560 -430 0 1 {name=l164 lab=PG}
+C {lab_pin.sym} 3560 -370 0 1 {name=l165 lab=VBPM}
+T {RBPM  feeds MPM's gate from PG apart
+from VBP. In triode, MPM puts half its
+gate charge on VBLO, which follows VDD,
+and on VBP that moved the bleed} 3600 -410 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 100 0 0 {name=M3D l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 70 0 1 {name=l85 lab=VMD}
 C {lab_pin.sym} 3180 100 0 0 {name=l86 lab=VMD}
@@ -292,10 +300,12 @@ C {lab_pin.sym} 3220 270 0 1 {name=l89 lab=SMD}
 C {lab_pin.sym} 3220 330 0 1 {name=l90 lab=VSS}
 T {RSD  2.5 x RS, RS's length
 at 1/2.5 of its width} 3260 290 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 3560 -100 0 0 {name=RBF w=1e-06 l=1.908e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=5k}
+C {sg13g2_pr/rppd.sym} 3560 -100 0 0 {name=RBF w=1e-06 l=3.842e-05 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10k}
 C {lab_pin.sym} 3560 -130 0 1 {name=l91 lab=VMD}
 C {lab_pin.sym} 3560 -70 0 1 {name=l92 lab=VBM}
-T {RBF  filter with CBM} 3600 -110 0 0 0.18 0.18 {}
+T {RBF  filter with CBM. 10 kohm, as
+VMD follows VDD where MPM is in
+triode, and VBM sets M3's current} 3600 -110 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3560 300 0 0 {name=CBM model=cap_cmim w=4.083e-05 l=8.165e-05 m=2 spiceprefix=X}
 C {lab_pin.sym} 3560 270 0 1 {name=l93 lab=VBM}
 C {lab_pin.sym} 3560 330 0 1 {name=l94 lab=VSS}

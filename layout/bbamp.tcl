@@ -6,7 +6,7 @@
 # Every device keeps the schematic's finger width, because at the tail's bias
 # (VBN 0.39 V) the current per um grows 15 % from 2 um to 4 um fingers and wider
 # fingers would move the operating point. For the same reason M9R keeps its
-# single 12 um finger, over the 10 um that rf_core keeps to.
+# single 16 um finger, over the 10 um that rf_core keeps to.
 # Resistors: ohms, width (um), units in parallel. Capacitors: pF.
 set mos {
     M7   nmos 48  8 0.26 2
@@ -14,7 +14,7 @@ set mos {
     M9   nmos 48 24 0.5  4
     M10  nmos 48 24 0.5  4
     M7R  nmos  2  1 0.26 1
-    M9R  nmos 12  1 0.5  1
+    M9R  nmos 16  1 0.5  1
     DM7  nmos 12  2 0.26 1
     DM9  nmos  4  2 0.5  1
 }

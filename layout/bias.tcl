@@ -50,8 +50,9 @@ set resistors {
     RSC  rppd 18200 1   1
     RBN  rppd 10000 1   1
     RC   rppd 10000 1   1
-    RBF  rppd  5000 1   1
+    RBF  rppd 10000 1   1
     RBP  rppd  3000 1   1
+    RBPM rppd  3000 1   1
     RSD  rppd   100 3.2 1
     ROFF rppd   125 4   1
 }
@@ -63,7 +64,7 @@ set capacitors {
 # Nets of the left capacitors come first and those of the right ones last,
 # the supplies, which both sides take, outermost.
 set tracks {
-    VSS 2  VBM 0.6  VBPC 0.6  VBT 0.6  NR 0.6  NG 0.6  PG 0.6  SU 0.6  EN 0.6  ENB 0.6
+    VSS 2  VBM 0.6  VBPC 0.6  VBT 0.6  NR 0.6  NG 0.6  PG 0.6  VBPM 0.6  SU 0.6  EN 0.6  ENB 0.6
     IREF 0.6  ND 0.6  RT 0.6  NC 0.6  SMD 0.6  VMD 0.6  VBN 0.6  VBP 0.6  VBL 0.6  VBLO 0.6  VDD 2
 }
 set ports {VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO VBT NR}
@@ -143,7 +144,7 @@ foreach unit {DMGP_1 DMGP_2} {
     dummy $unit VDD
 }
 mos MPT {{VBT 0} {VDD 1}} VBP bottom VDD
-mos MPM {{} {VDD 1} {VBLO 0}} VBP {top bottom} VDD
+mos MPM {{} {VDD 1} {VBLO 0}} VBPM {top bottom} VDD
 
 # Start-up and disable of the reference
 one_finger MS1 SU ENB top VDD
@@ -194,7 +195,8 @@ one_finger MIP ENB EN top VDD
 foreach {name x unit top bottom} {
     RGM  -3  DMGN_1 VSS  NR
     RBP  -6  MUG    VBP  PG
-    RBF  -6  ROFF   VBM  VMD
+    RBPM -6  MDX    VBPM PG
+    RBF -12  MS1    VBM  VMD
     RSC  -6  MTD    RT   ND
     RBN  -9  DM3D_1 IREF VBN
     RC  -12  MBC    NC   VBPC

@@ -12,7 +12,7 @@ CELLS = {
     "lna": ("VDD VSS ENB VBL RFI S1 D1 L2 S2 OUT", 14),
     "mixer": ("VDD VSS RF LOP LON VBM VBP VBPC VBLO IFP IFN X S3 Y", 15),
     "bbamp": ("VDD VSS INP INN VBN OUTP OUTN SP SN VBG", 14),
-    "bias": ("VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO VBT NR", 46),
+    "bias": ("VDD VSS IREF EN ENB VBL VBM VBN VBP VBPC VBLO VBT NR", 47),
 }
 
 # sheet (ohm/sq), end resistance (ohm m) and width growth (m), as the kit's symbols compute the value

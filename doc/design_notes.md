@@ -403,4 +403,30 @@ With the bbamp and the bias block drawn, the CI run of commit cfd42cb took 74.9 
 
 The supply bench held each LO pin for its .ac with a 1 mohm bypass across the 10 pF coupling capacitor, so at 20 MHz the pin sat on 50 ohm to AC ground. In use the pin sees the SoC's 10 pF and 50 ohm, about 800 ohm at 20 MHz, and VBLO's ripple reaches it through RLO. Each pin is now held by a DC source through a 1 H choke, cut (1 Tohm) for the transient and closed before the .ac. The DC levels are the same, and on the circuit of commit be99744 the supply gain at ss_hot_bcs, LO 4.5 GHz, no draws, read -12.13 dB where the bypass read -13.73 dB.
 
-The bench also read the conversion gain over one IF period after 6 ns, which leaves the LO's start and the bbamp's input coupling unsettled. On 66 ns records at ss_hot_bcs, LO 4.5 GHz, with the RF tone started at 0, 90, 180 and 270 degrees (copies of the run folder, the records not kept), the window from 6 ns read +0.199, -0.077, -0.177 and +0.082 dB against the window from 46 ns (15.02 to 15.05 dB), and the window from 26 ns read +0.049, +0.030, -0.032 and +0.007 dB. The error swings with the window's start at the IF period, so 16 ns of settling is no better than 6 ns at some phases. An exponential fitted beside the tone, an RF amplitude ramp over one IF period and a half-amplitude start were tried on the same records and left errors of 0.1 to 0.3 dB. The transient now runs to 46 ns and reads from 26 ns, which costs about half again the time of a supply run (36.6 CPU s against 23.5 s at ss_hot_bcs, the machine shared). reltol 2e-3 and 4e-3 did not shorten it (37.7 and 47.1 s).
+The bench also read the conversion gain over one IF period after 6 ns, which leaves the LO's start and the bbamp's input coupling unsettled. On 66 ns records at ss_hot_bcs, LO 4.5 GHz, with the RF tone started at 0, 90, 180 and 270 degrees (copies of the run folder, the records not kept), the window from 6 ns read +0.199, -0.077, -0.177 and +0.082 dB against the window from 46 ns (15.02 to 15.05 dB), and the window from 26 ns read +0.049, +0.030, -0.032 and +0.007 dB. The error swings with the window's start at the IF period, so 16 ns of settling is no better than 6 ns at some phases. An exponential fitted beside the tone, an RF amplitude ramp over one IF period and a half-amplitude start were tried on the same records and left errors of 0.1 to 0.3 dB. The transient now runs to 46 ns and reads from 26 ns, which costs about half again the time of a supply run (36.6 CPU s against 23.5 s at ss_hot_bcs, the machine shared). reltol 2e-3 and 4e-3 did not shorten it (37.7 and 47.1 s). On the mended circuit below at tt and ss_hot (LO 4.5 GHz, same four phases, records not kept), the window from 26 ns read within +0.028 and -0.021 dB of the window from 46 ns, where the window from 6 ns read up to +0.14 dB (ss_hot, 0 degrees) and -0.36 dB (ss_hot, 90 degrees).
+
+## Supply rejection short at the crossings: the VBLO source in triode
+
+With the LO held as in use, `signoff run signoff/crossings.toml` on the circuit of commit be99744 read psr_crossings at 27.22 dB at ss_hot_bcs and 29.91 dB at ss_cold_bcs (LO 4.5 GHz), and psr_crossings_draws at ff_hot_1v08 had no value (next section). A copy of the supply deck on the schematic at ss_hot_bcs, with zero-volt probes in the mixer's branches (not kept), split the on switch's current ripple with LOP held high, 0.28 mA per volt of VDD, into four terms of about the same size that partly cancel:
+
+| path | mA/V |
+|---|---|
+| M3's gate, VBM following VDD at 0.035 V/V | 0.28 |
+| M3's drain, node X following VDD at 0.18 V/V | 0.19 |
+| the bleed's VSG, VBP following VDD at 0.977 | 0.25 |
+| the bleed's VSD, M6 11 mV into triode | 0.13 |
+
+Best-case resistors raise the constant-gm current by about a third, and the PMOS copies on VBP run at a vdsat of 0.26 V at ss_hot_bcs. MPM, the source of the VBLO and VBM branch, has only VDD less VBLO, 0.2 V, and sits 64 mV into triode there (29 mV at ss_cold_bcs), where it keeps 37 mV at ss_hot. In triode it passes VDD's ripple to VBLO at 0.29 V/V (0.07 to 0.10 V/V at the locked corners), which reaches M3's gate through VMD and VBM, and node X through RLO and the LO pins. Half of its gate charge then sits on VBLO, so VBP, which it shared with the bleed, no longer followed VDD. MPM can't be made saturated, because its vdsat is set by VBP's VSG, which the bleed shares.
+
+Three attempts, each on the extraction at ss_hot_bcs with hand-edited copies of the run's netlist and the held-state .ac alone (not kept), against -12.13 dB of supply gain:
+
+1. RBP from 3 to 10 kohm: -12.54 dB. VBP's residual fell only from 3.1 to 2.7 %, since MPM's gate charge on VBLO, not PG, set most of it.
+2. An RC filter (2 kohm, 10 pF) between VBLO and the LO pins' resistors: -12.18 dB. The pins' ripple fell from 0.14 to 0.03 V/V, but the terms above cancel in part, and removing one alone moves the sum little. With the changes of the third attempt, the filter cost 3 to 5 dB at every corner, so it was dropped.
+3. MPM's gate on a feed of its own from PG (RBPM, 3 kohm, new net VBPM) and RBF from 5 to 10 kohm: -20.2 dB, and -20.6, -21.1, -24.7, -20.0 and -29.2 dB at ss_cold_bcs, ff_hot_1v08, tt, ff_cold and ss_hot, against -12.48, -14.33, -17.03, -13.56 and -20.88 dB before. Kept.
+
+VBP now carries the bleed and MPT alone. A capacitor on VBPM made no difference, so it has none, and RBPM keeps MPM's gate charge off PG. The DC operating point is unchanged. RBF with CBM now has a time constant of 100 ns, so VBM and node X settle later after the enable edge (start-up 558, 734, 696 and 424 ns at tt, ss_hot, ss_cold and ff_cold, `signoff sim signoff/hoop.toml startup` on the drawn bias change before the bbamp's below, against 458, 638, 552 and 382 ns). Drawn, with RBPM in the bank beside RBP, RBF moved to the outer column and VBPM a channel track of its own, the bias block passes DRC and LVS and measures 58,417 um2. `signoff run signoff/crossings.toml` on the working tree of this change then read psr_crossings at 36.01 dB (ss_hot_bcs, LO 4.5 GHz), psr_crossings_draws at 37.03 dB (ff_hot_1v08, draw 25) and gain_crossings at 15.01 dB.
+
+## bbamp pair over mismatch draws at ff_hot_1v08
+
+At ff_hot_1v08 the bbamp's loads drop 0.57 V, because the tails carry 0.33 mA against 0.23 mA at tt and RB1 (rsil) is at its hottest, and the pair kept 10.6 mV past vdsat without mismatch (headroom bench at that crossing). In 9 of the 50 draws of psr_crossings_draws the pair then left saturation with the LO held, down to -12.2 mV, and the supply post refused those runs. M9R, the replica of the tail that VBG stands on, went from 12 to 16 um, so that it runs deeper in triode and VBG and the tails' sources sit about 30 mV lower. The pair's margin at ff_hot_1v08 rose to 43.9 mV and the tails' fell from 96 to 73 mV there, to 67 mV at ss_hot_bcs and to at least 102 mV at the locked corners (headroom bench on hand-edited copies of the extraction). RBR at 7 kohm in place of 5.4 kohm gave the pair 64.6 mV but left the tails 52 mV at ss_hot_bcs, so it was not kept. Over the 50 draws at ff_hot_1v08 the pair now keeps at least 16.9 mV. The bbamp measures 14,968 um2.
+
