@@ -87,7 +87,7 @@ BY_CORNER = [
     (Figure("convgain.v_blo", "", "V"), "LO pin bias VBLO (V)"),
     (Figure("convgain.v_bb_cm", "", "V"), "baseband common mode (V)"),
     ("startup", "start-up after EN (ns)"),
-    (Figure("startup.ramp_settle_ns", "", "ns", "high"), "settling after a supply ramp with EN high (ns)"),
+    (Figure("startup.ramp_settle_ns", "", "ns", "high"), "settling after a 500 ns supply ramp with EN high, from its end (ns)"),
     ("startup.off_vdd_na", "supply current, EN low (nA)"),
     (Figure("startup.off_iref_v", "", "mV", scale=1e3), "IREF pin, EN low (mV)"),
     (Figure("startup.off_lop_v", "", "uV", scale=1e6), "LOP and LON, EN low (uV)"),
