@@ -14,7 +14,9 @@ REN vdd en 100
 VRF rfemf 0 0
 RRF rfemf rfin 50
 
-* LO through 50 ohm and its coupling capacitors, with the hold bypasses of the supply bench
+* LO through 50 ohm and its coupling capacitors, each bypassed (1 mohm) for the held states.
+* The margins are DC and the same with the supply bench's choke feed, but the held pins then sit
+* on 50 ohm to AC ground, and X's response to VDD leaves out the ripple that RLO brings to them.
 VLOP lopemf 0 dc 0 sin(0 0.3 {flo})
 VLON lonemf 0 dc 0 sin(0 -0.3 {flo})
 RLOP lopemf lopc 50

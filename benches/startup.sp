@@ -59,8 +59,8 @@ let t_enable = @ven[pwl][2]
 print t_enable
 
 * supply ramp, EN and the reference following the supply
-* The record must hold twice the slowest settling after the ramp's end, 632 ns
-* at ss_cold against the 1300 ns recorded, so it stays at 1820 ns.
+* The record must hold twice the slowest settling after the ramp's end, 610 ns
+* at ss_hot in the CI run of commit 9678faf, against the 1300 ns recorded, so it stays at 1820 ns.
 let supply = @vdd[pwl][1]
 alter @vdd[pwl] = [ 0 0 20n 0 520n $&supply ]
 alter @ven[pwl] = [ 0 0 20n 0 520n $&supply ]

@@ -59,11 +59,12 @@ set lo_high = "$&hold_high"
 set lo_low = "$&hold_low"
 
 * conversion gain
-* A 15 ps step at reltol 1e-3, 26 ns of settling and one IF period. The LO's start and the bbamp's
-* input coupling take about 25 ns to settle, and an earlier window reads up to 0.2 dB off,
-* high or low with the phase of the RF tone (doc/design_notes.md, settled gain of the supply
-* bench). At reltol 1e-4 the uneven steps upset the fit, so only the operating points and the
-* .ac keep it.
+* A 15 ps step at reltol 1e-3, 26 ns of settling and one IF period. 15 ps reads within 0.05 dB
+* of 10 ps at tt and ss_hot (doc/design_notes.md, convergence of the supply bench on the narrower
+* core). The LO's start and the bbamp's input coupling take about 25 ns to settle, and a window
+* from 6 ns read up to 0.4 dB off, high or low with the phase of the RF tone (doc/design_notes.md,
+* supply bench: LO held as in use, and a settled gain). At reltol 1e-4 the uneven steps upset
+* the fit, so only the operating points and the .ac keep it.
 save v(rfin) v(bbp) v(bbn)
 option reltol=1e-3
 tran 15p 46n 25.9n 15p

@@ -417,8 +417,30 @@ commit cfd42cb, on the extraction of the core, the bbamp and the bias block.
        draws at ss_cold (0.48 mV of sigma at M3).
      - design notes; pytest on the decks' copies
    * - H5
-     - The plan made 40 mV a row while the issue set it at 0 mV.
+     - The plan made 40 mV a row, where the locked row holds 0 mV.
      - misleading
      - The row holds 0 mV in every draw and the headroom post prints the
        40 mV budget beside it.
      - ``headroom_mismatch`` row and its printed budget
+
+Findings of the review of the crossings
+---------------------------------------
+
+A later review ran the supply bench at the crossings with the LO pins held as
+in use. The covers below hold for the CI run of commit 9678faf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - I1
+     - Held as in use and read settled, supply rejection fell to 27.2 dB at
+       ss_hot_bcs (MPM in triode).
+     - blocks psr
+     - MPM's gate fed apart from VBP, RBF 10 kohm, M9R 16 um.
+     - ``psr_crossings``, ``psr_crossings_draws`` rows

@@ -28,7 +28,7 @@ The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/m
 
 The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor. The load resistor passes more current as VDD rises, so the bias block takes a current that grows with VDD (through RSC) from the IREF diode, and the assists fall by about as much. The stage currents then hold within 3 % over 1.08 to 1.32 V and follow IREF one for one. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
 
-The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the part (about 70 % at tt) that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2 of 320 ohm. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (1.5 kohm each). The bias block's constant-gm reference, whose resistor is rppd like RL, sets the currents of M3 (through a 1:5 copy M3D), the bleed, the VBLO source and the bbamp tails, so that M3's transconductance times RL is a ratio of rppd values. VBLO is one rppd drop (ROFF) above a diode copy of M3 and RS, fed by a saturated PMOS source, so it tracks the switch and M3 (0.885 V at tt). The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, its tails from the reference (VBT), and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
+The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the part (about 70 % at tt) that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2 of 320 ohm. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (1.5 kohm each). The bias block's constant-gm reference sets the currents of M3 (through a 1:2.5 copy M3D), the bleed, the VBLO source and the bbamp tails. Its resistor RGM is rsil, whose temperature coefficient holds M3's current over temperature. VBLO is one rppd drop (ROFF) above the diode copy of M3 and RS, so it tracks the switch and M3 (0.848 V at tt), and VBM is that diode's gate voltage through the filter RBF. The branch's PMOS source MPM has only VDD less VBLO across it and leaves saturation at 1.08 V with best-case resistors, so its gate has a feed of its own from the reference (RBPM), apart from the bleed's VBP, and RBF is 10 kohm against the ripple that MPM then passes to VBM. The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, its tails from the reference (VBT), and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
 
 ### Enable and power-down
 
@@ -43,7 +43,7 @@ The power-down state of every pin is in the pin table and, as simulated, in the 
 
 ### Start-up
 
-After EN rises, the bias filters settle first (their time constants are at most 50 ns), and then the LO pins and the SoC's coupling capacitors charge from VSS to VBLO through RLO. The VBLO source MPX, 7 times the reference's PMOS, is sized to slew them, and node X, one switch gate-source voltage below the pins, settles last. The start-up time is measured from the EN edge until the supply current and every bias node are within 2 % of their final values, with the LO source idle behind 50 ohm and 22 pF of coupling on each LO pin. The charging time grows with RLO times the coupling capacitor, and 22 pF is the largest value simulated, so it is the largest that the SoC may use. A supply ramp with EN tied high is simulated as well and must end in the same state. The LNA is checked for ringing over the last windows of the start-up record.
+After EN rises, the bias filters settle (the slowest, RBF with CBM on VBM, has a time constant of 100 ns), and the LO pins and the SoC's coupling capacitors charge from VSS to VBLO through RLO. The VBLO source MPM, 15 times the reference's PMOS, is sized to slew them, and node X, one switch gate-source voltage below the pins, settles last. The start-up time is measured from the EN edge until the supply current and every bias node are within 2 % of their final values, with the LO source idle behind 50 ohm and 22 pF of coupling on each LO pin. The charging time grows with RLO times the coupling capacitor, and 22 pF is the largest value simulated, so it is the largest that the SoC may use. A supply ramp with EN tied high is simulated as well and must end in the same state. The LNA is checked for ringing over the last windows of the start-up record.
 
 ### What the SoC must provide
 
@@ -79,7 +79,7 @@ After EN rises, the bias filters settle first (their time constants are at most 
 | LO drive | 0.6 V peak differential |
 | baseband load | 1 pF on each output |
 
-The sign-off holds every row at four corners. The crossings of the supply and temperature ranges that these corners leave out are run outside CI, and their results are in doc/crossings.md. There every row holds. Conversion gain at the three crossings where it ran shortest (ss_hot_bcs, ss_cold_bcs and ff_hot_1v08) is also a locked row of its own configuration, `signoff/crossings.toml`, which CI signs off.
+The sign-off holds every row at four corners. The crossings of the supply and temperature ranges that these corners leave out are run outside CI, once each and without mismatch draws, and their results are in doc/crossings.md (`make crossings` at commit ec28ae6). There every row that their benches judge holds, and supply rejection reads at least 36.01 dB (ss_hot_bcs, LO 4.5 GHz). Conversion gain and supply rejection at the three crossings where they ran shortest (ss_hot_bcs, ss_cold_bcs and ff_hot_1v08) are also locked rows of their own configuration, `signoff/crossings.toml`, which CI signs off. In the CI run of commit 9678faf, conversion gain there reads at least 15.01 dB (ss_hot_bcs, LO 4.5 GHz), supply rejection without draws 36.01 dB at ss_hot_bcs and 38.94 dB at ss_cold_bcs, and over 50 draws at ff_hot_1v08 at least 37.03 dB.
 
 | corner | process | VDD | temperature | resistors, capacitors |
 |---|---|---|---|---|
@@ -92,42 +92,42 @@ The sign-off holds every row at four corners. The crossings of the supply and te
 
 The tables below and the plots are written by `make datasheet` (tools/datasheet.py and tools/plots.py) from one sign-off run, which the first line of each table names. Every row of the specification's limits is listed, with the project's own two-tone row, the drawn core's own S11 row and the figures that have no limit. A figure that the run did not make reads "not measured in this run".
 
-Unit to unit, conversion gain at LO 4.5 GHz spreads over the supply row's 50 mismatch draws from 19.42 to 20.44 dB at tt (sigma 0.229 dB), 16.23 to 17.42 dB at ss_hot (0.254 dB), 18.21 to 19.76 dB at ss_cold (0.341 dB) and 19.81 to 20.66 dB at ff_cold (0.185 dB), from the supply bench's gain of each draw in the CI run of commit cfd42cb on the extraction of all three cells. The constant-gm reference's current has a sigma of 1.39 % over the same draws at tt.
+Unit to unit, the settled conversion gain at LO 4.5 GHz spreads over the supply row's 50 mismatch draws from 19.46 to 20.42 dB at tt (sigma 0.218 dB), 16.30 to 17.37 dB at ss_hot (0.242 dB), 18.35 to 19.67 dB at ss_cold (0.309 dB) and 19.79 to 20.68 dB at ff_cold (0.201 dB), from the supply bench's gain of each draw in the CI run of commit 9678faf on the extraction of all three cells. The constant-gm reference's current has a sigma of 1.02 % over the same draws at tt.
 
-Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. No row judges the offset, so its 50 mismatch draws at tt and ss_hot (LO 4 GHz) run outside the sign-off, and [the offset record](offset.md) written by `make offset` gives them with the run that made them. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
+Some definitions hold for every row. S11 is taken at the RF pin with the pad. The LNA noise figure comes from .noise at OUT with a noiseless 50 ohm source, referred to 290 K at every corner. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure of the whole chain is an estimate by the model from .noise of each block, with the mixer's taken in both held LO states, and it is printed as such. Supply rejection is the settled conversion gain less the gain from VDD to the differential baseband at 20 MHz, with the LO held in each state, worst of 50 mismatch draws. Each LO pin is held at its level by a DC feed through a choke, so at 20 MHz it still sees its 10 pF and 50 ohm, as in use. The two-tone intercept puts -40 dBm per tone at LO plus 50 MHz and LO plus 70 MHz and reads 100 ns of the record from 260 ns, referred to the pin. HOOP has no trim, so the baseband offset is untrimmed, and its share from LO self-mixing is the model's LO leakage at the mixer input times the conversion gain. No row judges the offset, so its 50 mismatch draws at tt and ss_hot (LO 4 GHz) run outside the sign-off, and [the offset record](offset.md) written by `make offset` gives them with the run that made them. The power row is taken at tt with the LO running, and the power at the other corners is the supply current at the operating point (LO pins at their bias) times VDD.
 
 <!-- characteristics: written by make datasheet (tools/datasheet.py) -->
 
-Figures from the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25) (signoff verdict PASS). In the from column, extracted chain means the extraction of rf_core, bbamp and bias (capacitance only), and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
+Figures from the CI run of commit 9678faf (`.ci/run` on a clean clone, 2026-12-25) (signoff verdict PASS). In the from column, extracted chain means the extraction of rf_core, bbamp and bias (capacitance only), and model means the model bench. The typical column is the worst over the LO frequencies and draws at tt. The worst column is the worst over every corner, and the next one names its run.
 
 | parameter | row | limit | typical (tt) | worst | worst at | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
 | S11 at the RF pin, 3.1 to 4.8 GHz | s11 | at most -8 dB | -13.51 dB | -11.72 dB | ss_hot | extracted chain | match | met |
 | S11 at the RF pin, stretch | s11_stretch | at most -10 dB | -13.51 dB | -11.72 dB | ss_hot | extracted chain | match | stretch, met |
-| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 19.71 dB | 16.55 dB | ss_hot, LO 4.5 GHz | extracted chain | convgain | met |
+| conversion gain, LO 3.5, 4 and 4.5 GHz | gain | at least 14 dB | 19.71 dB | 16.57 dB | ss_hot, LO 4.5 GHz | extracted chain | convgain | met |
 | conversion gain at tt | gain_typical | at least 14 dB | 19.71 dB | 19.71 dB | tt, LO 4.5 GHz | extracted chain | convgain | met |
 | LNA noise figure, 3.1 to 4.8 GHz | nf | at most 5.5 dB | 3.957 dB | 4.831 dB | ss_hot | extracted chain | noise | met |
 | LNA noise figure at tt, stretch | nf_stretch | at most 4 dB | 3.957 dB | 3.957 dB | tt | extracted chain | noise | stretch, met |
-| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 36.27 dB | 33.42 dB | ff_cold, LO 4.5 GHz, draw 49 | extracted chain | supply | met |
-| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.38 dBm | -14.85 dBm | ss_cold | model | model | met |
+| supply rejection at 20 MHz, 50 draws | psr | at least 30 dB | 44.63 dB | 40.8 dB | ff_cold, LO 4.5 GHz, draw 1 | extracted chain | supply | met |
+| IIP3 of the chain, model | iip3 | at least -16 dBm | -12.39 dBm | -14.93 dBm | ss_cold | model | model | met |
 | supply power, LO running | power | at most 16 mW | 15.12 mW | 15.12 mW | tt | extracted chain | power | met |
-| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.04946 dB | 0.1594 dB | ff_cold, LO 3.5 GHz | model | model | met |
+| model conversion gain less the transistors' | model_gain | at most 1 dB | 0.0501 dB | 0.1621 dB | ff_cold, LO 3.5 GHz | model | model | met |
 | Rollett K of the LNA, 0.1 to 20 GHz | stability | at least 1 | 5.719 | 5.445 | ss_cold | extracted chain | stability | met |
-| start-up after EN | startup | at most 1000 ns | 458 ns | 638 ns | ss_hot | extracted chain | startup | met |
-| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -13.04 dBm | -15.34 dBm | ss_cold, LO 3.5 GHz | extracted chain | model | met |
-| smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted chain's node voltages and device currents | headroom | at least 0 mV | 63.29 mV | 50.92 mV | ss_cold | extracted chain | headroom | met |
-| smallest vds less vdsat of the headroom row's devices in each of 50 fixed-seed mismatch draws at ss_cold, from bench copies at the extracted chain's node voltages and device currents | headroom_mismatch | at least 0 mV | - | 44.41 mV | ss_cold, draw 27 | extracted chain | headroom | met |
-| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.6889 dB | 0.8084 dB | ss_hot, LO 4.5 GHz | model | model | met |
+| start-up after EN | startup | at most 1000 ns | 558 ns | 734 ns | ss_hot | extracted chain | startup | met |
+| IIP3 of the chain, two-tone transient | iip3_twotone | at least -16 dBm | -13.11 dBm | -15.48 dBm | ss_cold, LO 3.5 GHz | extracted chain | model | met |
+| smallest vds less vdsat of M3, the switches, the bleed and its cascode, and the bbamp's pair and tails, LO at its bias, from bench copies at the extracted chain's node voltages and device currents | headroom | at least 0 mV | 63.3 mV | 50.92 mV | ss_cold | extracted chain | headroom | met |
+| smallest vds less vdsat of the headroom row's devices in each of 50 fixed-seed mismatch draws at ss_cold, from bench copies at the extracted chain's node voltages and device currents | headroom_mismatch | at least 0 mV | - | 42.86 mV | ss_cold, draw 23 | extracted chain | headroom | met |
+| magnitude of the model's input intercept less the two-tone transient's, at the same LO frequency | iip3_agreement | at most 1.5 dB | 0.8257 dB | 1.196 dB | ss_hot, LO 4.5 GHz | model | model | met |
 | S11 at the RF pin, 3.1 to 4.8 GHz, rf_core sign-off | rf_core: s11 | at most -8 dB | -13.51 dB | -11.72 dB | ss_hot | extracted | match | met |
 | conversion gain, model | `model.gain_db` | none | 19.82 dB | 16.67 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 3.181 dB | 3.936 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.38 dBm | -14.85 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
+| conversion gain lost in the drawn core, model | `model.layout_loss_db` | none | 3.18 dB | 3.936 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| IIP3 of the chain, model, at each LO frequency | `model.iip3_lo_dbm` | none | -12.39 dBm | -14.93 dBm | ss_cold, LO 3.5 GHz | model | model | no limit |
 | IIP3 of the LNA alone, model from its sweep | `model.lna_iip3_dbm` | none | -9.298 dBm | -10.53 dBm | ff_cold, LO 3.5 GHz | model | model | no limit |
-| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.945 dBm | -10.22 dBm | ff_cold, LO 3.5 GHz | extracted chain | model | no limit |
-| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 12.68 dB | 15.96 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
-| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -16.67 dB | -13.58 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
-| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.01 mW | 15.85 mW | ff_cold, LO 3.5 GHz | extracted chain | convgain | no limit |
-| supply current with EN low | `startup.off_vdd_na` | none | 139.8 nA | 882.7 nA | ss_hot | extracted chain | startup | no limit |
+| IIP3 of the LNA at OUT, pin-referred, two-tone transient | `model.twotone_lna_iip3_dbm` | none | -8.948 dBm | -10.22 dBm | ff_cold, LO 3.5 GHz | extracted chain | model | no limit |
+| noise figure of the chain, estimate from .noise | `model.nf_estimate_db` | none | 12.69 dB | 15.98 dB | ss_hot, LO 4.5 GHz | model | model | no limit |
+| supply coupling to the baseband, model | `model.supply_coupling_db` | none | -20.14 dB | -17.79 dB | ff_cold, LO 3.5 GHz | model | model | no limit |
+| supply power at the operating point, LO pins at their bias | `convgain.i_vdd_ma` | none | 15.01 mW | 15.83 mW | ff_cold, LO 3.5 GHz | extracted chain | convgain | no limit |
+| supply current with EN low | `startup.off_vdd_na` | none | 144.7 nA | 908.4 nA | ss_hot | extracted chain | startup | no limit |
 
 Rows on the pending list, each with its reason:
 
@@ -139,28 +139,28 @@ Rows on the pending list, each with its reason:
 
 <!-- corners: written by make datasheet (tools/datasheet.py) -->
 
-Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25). A dash is a corner at which the figure was not run.
+Each cell is the worst over the LO frequencies and draws of that corner, from the CI run of commit 9678faf (`.ci/run` on a clean clone, 2026-12-25). A dash is a corner at which the figure was not run.
 
 | quantity | tt | ss_hot | ss_cold | ff_cold | from | bench |
 |---|---|---|---|---|---|---|
 | VDD (V) | 1.2 | 1.08 | 1.08 | 1.32 | corner | - |
-| conversion gain, worst LO (dB) | 19.71 | 16.55 | 18.85 | 20 | extracted chain | convgain |
-| conversion gain, model, worst LO (dB) | 19.82 | 16.67 | 18.97 | 20.18 | model | model |
-| IIP3, two-tone transient, worst LO (dBm) | -13.04 | -12.24 | -15.34 | -12.57 | extracted chain | model |
-| IIP3, model (dBm) | -12.38 | -11.53 | -14.85 | -12.34 | model | model |
+| conversion gain, worst LO (dB) | 19.71 | 16.57 | 18.82 | 19.98 | extracted chain | convgain |
+| conversion gain, model, worst LO (dB) | 19.82 | 16.67 | 18.94 | 20.17 | model | model |
+| IIP3, two-tone transient, worst LO (dBm) | -13.11 | -12.3 | -15.48 | -12.61 | extracted chain | model |
+| IIP3, model (dBm) | -12.39 | -11.32 | -14.93 | -12.35 | model | model |
 | LNA noise figure, worst in band (dB) | 3.957 | 4.831 | 3.245 | 3.375 | extracted chain | noise |
-| chain noise figure, estimate (dB) | 12.68 | 15.96 | 11.58 | 11.73 | model | model |
-| supply rejection, worst draw (dB) | 36.27 | 36.39 | 36.08 | 33.42 | extracted chain | supply |
+| chain noise figure, estimate (dB) | 12.69 | 15.98 | 11.59 | 11.74 | model | model |
+| supply rejection, worst draw (dB) | 44.63 | 44.45 | 42.96 | 40.8 | extracted chain | supply |
 | power, LO running (mW) | 15.12 | - | - | - | extracted chain | power |
-| power at the operating point (mW) | 15.01 | 12.45 | 11.8 | 15.85 | extracted chain | convgain |
-| supply current, EN high (mA) | 12.51 | 11.53 | 10.93 | 12 | extracted chain | convgain |
-| LO pin bias VBLO (V) | 0.8482 | 0.8134 | 0.8514 | 0.9086 | extracted chain | convgain |
-| baseband common mode (V) | 0.8001 | 0.6391 | 0.8568 | 0.939 | extracted chain | convgain |
-| start-up after EN (ns) | 458 | 638 | 552 | 382 | extracted chain | startup |
-| settling after a supply ramp with EN high (ns) | 314 | 498 | 430 | 196 | extracted chain | startup |
-| supply current, EN low (nA) | 139.8 | 882.7 | 0.4548 | 21.15 | extracted chain | startup |
+| power at the operating point (mW) | 15.01 | 12.45 | 11.8 | 15.83 | extracted chain | convgain |
+| supply current, EN high (mA) | 12.51 | 11.52 | 10.93 | 11.99 | extracted chain | convgain |
+| LO pin bias VBLO (V) | 0.8482 | 0.8133 | 0.8514 | 0.9086 | extracted chain | convgain |
+| baseband common mode (V) | 0.8116 | 0.6474 | 0.8624 | 0.9521 | extracted chain | convgain |
+| start-up after EN (ns) | 558 | 734 | 696 | 424 | extracted chain | startup |
+| settling after a 500 ns supply ramp with EN high, from its end (ns) | 398 | 610 | 570 | 234 | extracted chain | startup |
+| supply current, EN low (nA) | 144.7 | 908.4 | 0.4665 | 21.87 | extracted chain | startup |
 | IREF pin, EN low (mV) | 16.73 | 24.63 | 20.15 | 13.26 | extracted chain | startup |
-| LOP and LON, EN low (uV) | 0.7366 | 15.3 | 0.02938 | 0.5575 | extracted chain | startup |
+| LOP and LON, EN low (uV) | 0.7711 | 16.34 | 0.03055 | 0.5736 | extracted chain | startup |
 | BBP and BBN, EN low (V) | 1.2 | 1.08 | 1.08 | 1.32 | extracted chain | startup |
 
 <!-- end of corners -->
@@ -185,7 +185,7 @@ Each of the three cells is drawn by its own Magic script from the kit's device g
 
 <!-- layout: written by make datasheet (tools/datasheet.py) -->
 
-From the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25), the sign-off of the drawn core (signoff verdict PASS).
+From the CI run of commit 9678faf (`.ci/run` on a clean clone, 2026-12-25), the sign-off of the drawn core (signoff verdict PASS).
 
 | check | status | signoff reports |
 |---|---|---|
@@ -193,15 +193,15 @@ From the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25), the 
 | drc bias | pass | no violation |
 | drc rf_core | pass | no violation |
 | lvs bbamp | pass | 14 devices and 10 ports match |
-| lvs bias | pass | 46 devices and 13 ports match |
+| lvs bias | pass | 47 devices and 13 ports match |
 | lvs rf_core | pass | 29 devices and 21 ports match |
-| pex bbamp | pass | 778.6 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bbamp.spice |
-| pex bias | pass | 1299 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bias.spice |
+| pex bbamp | pass | 783.2 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bbamp.spice |
+| pex bias | pass | 1332 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/bias.spice |
 | pex rf_core | pass | 1562 fF and 0 resistors of wiring in build/signoff/rf_core/netlists/rf_core.spice |
 | faults lo_gate_swap | pass | caught by lvs:rf_core: in the layout, port LOP also has 1 sg13_lv_nmos gate; in the layout, port LON lacks 1 sg13_lv_nmos gate |
-| area of bbamp | figure bbamp.area_um2 | 14699 um2 |
+| area of bbamp | figure bbamp.area_um2 | 14968 um2 |
+| area of bias | figure bias.area_um2 | 58417 um2 |
 | area of rf_core | figure rf_core.area_um2 | 38138 um2 |
-| area of bias | figure bias.area_um2 | 58153 um2 |
 
 <!-- end of layout -->
 
@@ -217,7 +217,7 @@ From the CI run of commit cfd42cb (`.ci/run` on a clean clone, 2026-12-25), the 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `ci_time`: .ci/run took 74.9 minutes on 8 cores in the CI run of commit cfd42cb, over the 44.3 minutes of the run before it and the aim of 30: the runs sum to 29,538 CPU seconds, the supply row's 600 runs 15,342 s (24.0 s a run against 14.4 s) and the model bench's 16 runs 10,675 s (669 s a run against 387 s), because the drawn bbamp and bias add 162 extracted transistors, one a finger, and each transient's time goes with the device count; on a machine half as fast it would take about 150 minutes, over the hard limit of 120 (README, bench times)
+- `ci_time`: .ci/run took 86.8 minutes (5210 s) on 8 cores in the CI run of commit 9678faf, against the aim of 30: the runs sum to 36,900 CPU seconds, of which the supply bench's 756 runs take 25,594 s (hoop's psr row 600 runs of 33.3 s, each with a 46 ns transient for a settled gain, against 24.0 s at 26 ns, and the crossings' two supply rows 156 runs) and the model bench's 16 runs 8,278 s; the drawn bbamp and bias, extracted one device a finger, take a supply run from 363 to 525 transistor instances and each transient's time goes with the device count; on a machine half as fast it would take about 175 minutes, over the hard limit of 120 (README, bench times)
 - `hoop_iq`: the quadrature variant hoop_iq and its configuration are not built yet, so the locked rows of signoff/iq.limits.toml (gain_iq, gain_iq_typical, s11_iq, nf_iq, stability_iq, startup_iq) are not run
 - `rf_core_iq`: the drawn quadrature core rf_core_iq and its configuration are not built yet, so the S11 row of signoff/rf_core_iq.limits.toml is not run
 - `wake_correlator`: the wake-up slicers and correlator and their configuration are not built yet, so the locked rows of signoff/wake.limits.toml (wake_bench, wake_bench_cases, wake_reset, wake_setup, wake_hold, wake_routed) are not run

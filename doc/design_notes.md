@@ -424,7 +424,7 @@ Three attempts, each on the extraction at ss_hot_bcs with hand-edited copies of 
 2. An RC filter (2 kohm, 10 pF) between VBLO and the LO pins' resistors: -12.18 dB. The pins' ripple fell from 0.14 to 0.03 V/V, but the terms above cancel in part, and removing one alone moves the sum little. With the changes of the third attempt, the filter cost 3 to 5 dB at every corner, so it was dropped.
 3. MPM's gate on a feed of its own from PG (RBPM, 3 kohm, new net VBPM) and RBF from 5 to 10 kohm: -20.2 dB, and -20.6, -21.1, -24.7, -20.0 and -29.2 dB at ss_cold_bcs, ff_hot_1v08, tt, ff_cold and ss_hot, against -12.48, -14.33, -17.03, -13.56 and -20.88 dB before. Kept.
 
-VBP now carries the bleed and MPT alone. A capacitor on VBPM made no difference, so it has none, and RBPM keeps MPM's gate charge off PG. The DC operating point is unchanged. RBF with CBM now has a time constant of 100 ns, so VBM and node X settle later after the enable edge (start-up 558, 734, 696 and 424 ns at tt, ss_hot, ss_cold and ff_cold, `signoff sim signoff/hoop.toml startup` on the drawn bias change before the bbamp's below, against 458, 638, 552 and 382 ns). Drawn, with RBPM in the bank beside RBP, RBF moved to the outer column and VBPM a channel track of its own, the bias block passes DRC and LVS and measures 58,417 um2. `signoff run signoff/crossings.toml` on the working tree of this change then read psr_crossings at 36.01 dB (ss_hot_bcs, LO 4.5 GHz), psr_crossings_draws at 37.03 dB (ff_hot_1v08, draw 25) and gain_crossings at 15.01 dB.
+VBP now carries the bleed and MPT alone. A capacitor on VBPM made no difference, so it has none, and RBPM keeps MPM's gate charge off PG. The DC operating point is unchanged. RBF with CBM now has a time constant of 100 ns, so VBM and node X settle later after the enable edge (start-up 558, 734, 696 and 424 ns at tt, ss_hot, ss_cold and ff_cold, `signoff sim signoff/hoop.toml startup` on the drawn bias change before the bbamp's below, against 458, 638, 552 and 382 ns). Drawn, with RBPM in the bank beside RBP, RBF moved to the outer column and VBPM a channel track of its own, the bias block passes DRC and LVS and measures 58,417 um2. `signoff run signoff/crossings.toml` on the working tree of this change then read psr_crossings at 36.01 dB (ss_hot_bcs, LO 4.5 GHz), psr_crossings_draws at 37.03 dB (ff_hot_1v08, draw 25) and gain_crossings at 15.01 dB. The CI run of commit 9678faf read the same three figures, and the psr row's worst draw at 40.80 dB (ff_cold) where the CI run of commit cfd42cb read 33.42 dB with the pins bypassed and an unsettled gain. In that run iip3_agreement rose from 0.81 to 1.20 dB at ss_hot, LO 4.5 GHz, while the model's intercept at ss_hot rose by 0.21 dB (to -11.32 dBm) and the two-tone transient's lowest there moved by 0.06 dB (to -12.30 dBm); which of the changes moved the model's block runs was not run apart. headroom_mismatch read 42.86 mV (draw 23) against 44.41 mV, and the reference's sigma over the psr row's draws at tt 1.02 % against 1.39 % with the reference unchanged, so the fixed seeds now fall on other values, the bias block holding one instance more.
 
 ## bbamp pair over mismatch draws at ff_hot_1v08
 
