@@ -427,7 +427,8 @@ Findings of the review of the crossings
 ---------------------------------------
 
 A later review ran the supply bench at the crossings with the LO pins held as
-in use. The covers below hold for the CI run of commit 9678faf.
+in use, and read the documents against the project's runs. The covers below
+hold for the CI run of commit 9678faf.
 
 .. list-table::
    :header-rows: 1
@@ -444,3 +445,9 @@ in use. The covers below hold for the CI run of commit 9678faf.
      - blocks psr
      - MPM's gate fed apart from VBP, RBF 10 kohm, M9R 16 um.
      - ``psr_crossings``, ``psr_crossings_draws`` rows
+   * - I2
+     - The documents had the LNA's currents follow IREF one for one and hold
+       within 3 % over the supply, and named no supply ramp.
+     - misleading
+     - Both statements withdrawn, the ramp named.
+     - README pin table; datasheet operation and tables

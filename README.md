@@ -72,7 +72,7 @@ The bias block's constant-gm reference is sized for matching: its pair and PMOS 
 | conversion gain's sigma under 0.25 dB over the supply row's draws at tt, LO 4.5 GHz | 0.218 dB | supply bench, `gain_db` over the same draws |
 | M3's margin at least 40 mV in the worst of 50 draws at ss_cold | 42.86 mV | row headroom_mismatch |
 
-Over the supply row's 50 draws at LO 4.5 GHz, the settled conversion gain spreads from 19.46 to 20.42 dB at tt (sigma 0.218 dB), 16.30 to 17.37 dB at ss_hot (0.242 dB), 18.35 to 19.67 dB at ss_cold (0.309 dB) and 19.79 to 20.68 dB at ff_cold (0.201 dB). These come from the supply bench's `gain_db` of each draw in that run, read from its run folders. The spread over the draws was 0.91 dB of sigma at tt before the reference was matched. Across the four corners and the three crossings, gain at LO 4.5 GHz spreads 4.97 dB, from 15.01 dB at ss_hot_bcs to 19.98 dB at ff_cold (tt 19.71 dB), against a budget of 6 dB. The bias block takes a current that grows with VDD from the IREF diode, so the LNA assists fall by about as much as each stage's load resistor passes more, and the stage currents hold within 3 % over 1.08 to 1.32 V.
+Over the supply row's 50 draws at LO 4.5 GHz, the settled conversion gain spreads from 19.46 to 20.42 dB at tt (sigma 0.218 dB), 16.30 to 17.37 dB at ss_hot (0.242 dB), 18.35 to 19.67 dB at ss_cold (0.309 dB) and 19.79 to 20.68 dB at ff_cold (0.201 dB). These come from the supply bench's `gain_db` of each draw in that run, read from its run folders. The spread over the draws was 0.91 dB of sigma at tt before the reference was matched. Across the four corners and the three crossings, gain at LO 4.5 GHz spreads 4.97 dB, from 15.01 dB at ss_hot_bcs to 19.98 dB at ff_cold (tt 19.71 dB), against a budget of 6 dB. The bias block takes a current that grows with VDD from the IREF diode, so the LNA assists fall as each stage's load resistor passes more with VDD. The stage currents still move with the supply, further at the slow and fast corners than at tt.
 
 The noise figure of the extraction stands beside the schematic's below, worst over the band. The schematic figures come from `signoff sim signoff/hoop.toml noise --schematic` on the circuit of commit cfd42cb.
 
@@ -113,7 +113,7 @@ The datasheet for the SoC team, with its porting note from the 0.18 um original,
 | RFIN | in | 50 ohm source, DC blocked on chip, 150 fF pad | 0 V, held by the source |
 | LOP, LON | in | 0.6 V peak differential sine, self-biased to VBLO (0.848 V at tt) through RLO = 1.5 kohm each, so the LO must be AC coupled, with at most 22 pF per pin | pulled to 0 V through RLO |
 | BBP, BBN | out | differential baseband, about 0.80 V common mode at tt (0.64 V at ss_hot), 1 pF load each | at VDD through the loads |
-| IREF | in | 50 uA into the pin. It sets the LNA's stage currents one for one, and the mixer and bbamp run from the bias block's constant-gm reference. | the current is sunk to VSS (about 17 mV) |
+| IREF | in | 50 uA into the pin. It sets the LNA's stage currents, which move by more than IREF does, so an error of the SoC's reference reaches the LNA's current enlarged. The mixer and bbamp run from the bias block's constant-gm reference. | the current is sunk to VSS (about 17 mV) |
 | EN | in | CMOS level in the VDD domain, high runs the front end | low powers every block down |
 
 The figures in this table come from the extraction of all three cells, from the operating points that the convgain bench (EN high) and the startup bench (EN low) print, in the CI run of commit 9678faf at tt and ss_hot. The EN-low leakage at ss_hot was 330 nA in the CI run of commit 5f96022 and rose as the bias block's mirrors were widened for matching (doc/design_notes.md). The start-up figure holds with 22 pF of LO coupling per pin. The pins charge through RLO after EN rises, so a larger capacitor lengthens the start-up.

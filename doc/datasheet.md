@@ -26,7 +26,7 @@ The leaf schematics are drawn in [LNA](schematics/lna.svg), [mixer](schematics/m
 
 ## Operation
 
-The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor. The load resistor passes more current as VDD rises, so the bias block takes a current that grows with VDD (through RSC) from the IREF diode, and the assists fall by about as much. The stage currents then hold within 3 % over 1.08 to 1.32 V and follow IREF one for one. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
+The RF signal enters through the pad and Lg1 and is blocked for DC by CIN, so the antenna side may sit at 0 V. M1 is self-biased through its feedback resistor RF1, and RF1 together with Ls1 holds the input resistance near 50 ohm across the band. Each LNA stage carries about half of its current in a PMOS assist (MA1, MA2) from VBL beside its load resistor. The load resistor passes more current as VDD rises, so the bias block takes a current that grows with VDD (through RSC) from the IREF diode, and the assists fall as the load passes more. The stage currents still move with the supply, further at the slow and fast corners than at tt. The assists copy what the IREF diode keeps after that compensation, so the stage currents move by more than IREF does, and an error of the SoC's reference reaches the LNA's current enlarged. Lg2 lifts the gain at the top of the band. The second stage has an AC load (RLD with CLD) at OUT that takes its excess gain away without a DC drop, because the mixer sets the chain's intercept and must not see more signal than it can take.
 
 The mixer takes OUT through CC onto M3's gate, which is biased at VBM through RB. RS degenerates M3. The switching pair M4 and M5 steers M3's current, less the part (about 70 % at tt) that the bleed M6 with its cascode M6C supplies into node X, into the loads RL1 and RL2 of 320 ohm. CIF across the loads removes the LO feedthrough of the single-balanced mixer. The LO pins are self-biased to VBLO through RLO (1.5 kohm each). The bias block's constant-gm reference sets the currents of M3 (through a 1:2.5 copy M3D), the bleed, the VBLO source and the bbamp tails. Its resistor RGM is rsil, whose temperature coefficient holds M3's current over temperature. VBLO is one rppd drop (ROFF) above the diode copy of M3 and RS, so it tracks the switch and M3 (0.848 V at tt), and VBM is that diode's gate voltage through the filter RBF. The branch's PMOS source MPM has only VDD less VBLO across it and leaves saturation at 1.08 V with best-case resistors, so its gate has a feed of its own from the reference (RBPM), apart from the bleed's VBP, and RBF is 10 kohm against the ripple that MPM then passes to VBM. The bbamp is AC coupled to the mixer with an 8 MHz corner, its gates are biased from a replica, its tails from the reference (VBT), and its rsil loads give back gain after the IF filter. Conversion gain is the differential baseband amplitude over the RF amplitude at the pin, with RF at LO plus 50 MHz.
 
@@ -50,7 +50,7 @@ After EN rises, the bias filters settle (the slowest, RBF with CBM on VBM, has a
 | signal | requirement |
 |---|---|
 | VDD, VSS | 1.08 to 1.32 V. Ripple at 20 MHz reaches the baseband as the supply-rejection row says. |
-| IREF | 50 uA into the pin, sourced from VDD. It sets the LNA's stage currents, which follow it one for one, while the mixer and the bbamp run from the bias block's own constant-gm reference. |
+| IREF | 50 uA into the pin, sourced from VDD. It sets the LNA's stage currents, which move by more than IREF does, so its error reaches the LNA's current enlarged, while the mixer and the bbamp run from the bias block's own constant-gm reference. |
 | EN | CMOS level in the VDD domain, full swing |
 | LOP, LON | a 0.6 V peak differential sine (0.3 V peak on each pin, in antiphase) from 50 ohm, AC coupled with at most 22 pF per pin. The figures use 10 pF for the gain, two-tone and supply runs and 22 pF for the start-up. |
 | RFIN | 50 ohm source, DC level free (blocked on chip) |

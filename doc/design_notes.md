@@ -252,7 +252,7 @@ Two attempts were made, both on trial netlists of the bias block in a scratch co
 
 With attempt 2, the seven corners read 20.50 dB at tt, 17.97 at ss_hot, 18.45 at ss_cold, 20.80 at ff_cold, 15.72 at ss_hot_bcs, 16.23 at ss_cold_bcs and 17.40 dB at ff_hot_1v08 (LO 4.5 GHz, extracted core), a spread of 5.08 dB. The LNA now carries more current at 1.08 V than before and less at 1.32 V, which moves three thin rows in opposite directions. The noise figure at ss_hot improves from 5.05 to 4.81 dB and S11 there from -11.11 to -11.76 dB, while the model's intercept at ss_cold falls from -14.8 to -15.39 dBm (limit -16 dBm), because the LNA has 0.9 dB more gain there. We kept the full compensation, which leaves 0.6 to 0.9 dB on each of the three, and any later gain that the core's wiring gives back must not go into the LNA.
 
-The assist is now the difference of two currents. MREF keeps about 16 uA of the 50 uA, so the LNA's stage current follows IREF one for one (±10 % for ±10 % of IREF at tt, against ±4 % before), which the pin table states. Power at tt is 15.19 mW, start-up at ss_cold 794 ns and the EN-low supply current 18.4 nA at ss_cold, as before, and the planted VBL diode fault still fails the power row (27.49 mW at tt).
+The assist is now the difference of two currents. MREF keeps about 16 uA of the 50 uA, so with the bias block of that commit the LNA's stage current moved ±10 % for ±10 % of IREF at tt, against ±4 % before. The bias block has changed since, and the pin table no longer quotes a ratio. Power at tt is 15.19 mW, start-up at ss_cold 794 ns and the EN-low supply current 18.4 nA at ss_cold, as before, and the planted VBL diode fault still fails the power row (27.49 mW at tt).
 
 The compensation's own devices also draw mismatch. Operating points over seeds 1 to 20 of the kit's mismatch sections (extracted core, commit 5f96022, hand-written decks, not kept) give stage 1's current a sigma of 2.5 % at tt and 2.7 % at ss_cold, against 1.6 % and 2.1 % with the bias of commit eacf34d, because MSC1 and MSC2 are small (2 by 0.5 um) and MREF now runs at 16 uA. M3's current varies far more in both, by 8 to 14 % (sigma over the same draws at tt), through the constant-gm reference. That sets the conversion gain's spread over the supply row's draws (sigma 0.91 dB at tt and 1.83 dB at ss_cold at LO 4.5 GHz in the CI run of commit 5f96022), so the compensation devices are to be sized for matching together with the reference, before the bias block is drawn.
 
