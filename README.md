@@ -193,5 +193,5 @@ Run times from the same CI run on 8 cores, printed by `tools/bench_times.py` (wa
 | supply (hoop) | 600 | 33.3 | 64.7 | 20057 |
 | supply (crossings) | 156 | 34.3 | 53.8 | 5537 |
 
-The count: the runs sum to 36,900 s, which on 8 cores is 77 minutes before the build, the tests and the faults (29,538 s in the CI run of commit cfd42cb). The supply bench is the largest item, 756 runs of about 33 s (25,594 s, 53 minutes on 8 cores). Its transient runs to 46 ns so that the gain is read settled, which makes each run about two fifths longer than at 26 ns, and the crossings' rows psr_crossings and psr_crossings_draws add 156 runs (6 without draws and 150 at ff_hot_1v08). The model bench is 16 runs of about 9 minutes (8,278 s). Both take their time from the drawn bbamp and bias, extracted one device a finger, which take a supply run from 363 to 525 transistor instances; each transient's time goes with the device count (doc/design_notes.md). The run times differ between CI runs on the shared machine: the model's runs took 669 s a run in the CI run of commit cfd42cb and 524 s in this one, with the same decks. Every step and record length is the one its recorded convergence check chose. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 502 s of wall time after the spec runs. On a machine half as fast the same run would take about 175 minutes, over the hard limit of 120, so the count is open in `signoff/pending` until the device count falls.
+The count: the runs sum to 36,900 s, which on 8 cores is 77 minutes before the build, the tests and the faults (29,538 s in the CI run of commit cfd42cb). The supply bench is the largest item, 756 runs of about 33 s (25,594 s, 53 minutes on 8 cores). Its transient runs to 46 ns so that the gain is read settled, which makes each run about two fifths longer than at 26 ns, and the crossings' rows psr_crossings and psr_crossings_draws add 156 runs (6 without draws and 150 at ff_hot_1v08). The model bench is 16 runs of about 9 minutes (8,278 s). Both take their time from the drawn bbamp and bias, extracted one device a finger, which take a supply run from 363 to 525 transistor instances; each transient's time goes with the device count (doc/design_notes.md). The run times differ between CI runs on the shared machine: the model's runs took 669 s a run in the CI run of commit cfd42cb and 524 s in this one, with the same decks. Every step and record length is the one its recorded convergence check chose. The faults rerun the power row (one run) and the model's intercept row (four runs without an LO frequency), 502 s of wall time after the spec runs. A second `.ci/run` on a clean clone of commit 28604e2, which changes only documents and deck comments after commit 9678faf, gave the same figures on the same machine but took 109.4 minutes (6565 s), its supply runs 43.4 s at the median against 33.3 s, so the spread of run times alone brings CI within 11 minutes of the hard limit of 120. On a machine half as fast the run would take about 175 to 220 minutes, so the count is open in `signoff/pending` until the device count falls.
 

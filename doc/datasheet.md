@@ -217,7 +217,7 @@ From the CI run of commit 9678faf (`.ci/run` on a clean clone, 2026-12-25), the 
 <!-- open items: written by make datasheet (tools/datasheet.py) -->
 
 - `kit_rule_scripts`: the substrate-tie distance (LU.b) and the wide-line spacing rules are rules of the kit's KLayout deck, which signoff's drc check runs on the drawn core; the project writes no copy of a check that signoff makes, so these scripts are not written
-- `ci_time`: .ci/run took 86.8 minutes (5210 s) on 8 cores in the CI run of commit 9678faf, against the aim of 30: the runs sum to 36,900 CPU seconds, of which the supply bench's 756 runs take 25,594 s (hoop's psr row 600 runs of 33.3 s, each with a 46 ns transient for a settled gain, against 24.0 s at 26 ns, and the crossings' two supply rows 156 runs) and the model bench's 16 runs 8,278 s; the drawn bbamp and bias, extracted one device a finger, take a supply run from 363 to 525 transistor instances and each transient's time goes with the device count; on a machine half as fast it would take about 175 minutes, over the hard limit of 120 (README, bench times)
+- `ci_time`: .ci/run took 86.8 minutes (5210 s) on 8 cores in the CI run of commit 9678faf, against the aim of 30: the runs sum to 36,900 CPU seconds, of which the supply bench's 756 runs take 25,594 s (hoop's psr row 600 runs of 33.3 s, each with a 46 ns transient for a settled gain, against 24.0 s at 26 ns, and the crossings' two supply rows 156 runs) and the model bench's 16 runs 8,278 s; the drawn bbamp and bias, extracted one device a finger, take a supply run from 363 to 525 transistor instances and each transient's time goes with the device count; a second run, of commit 28604e2 on the same machine with identical figures, took 109.4 minutes (6565 s), its supply runs 43.4 s at the median, so run-time spread alone brings CI within 11 minutes of the hard limit of 120, and a machine half as fast would take about 175 to 220 minutes (README, bench times)
 - `hoop_iq`: the quadrature variant hoop_iq and its configuration are not built yet, so the locked rows of signoff/iq.limits.toml (gain_iq, gain_iq_typical, s11_iq, nf_iq, stability_iq, startup_iq) are not run
 - `rf_core_iq`: the drawn quadrature core rf_core_iq and its configuration are not built yet, so the S11 row of signoff/rf_core_iq.limits.toml is not run
 - `wake_correlator`: the wake-up slicers and correlator and their configuration are not built yet, so the locked rows of signoff/wake.limits.toml (wake_bench, wake_bench_cases, wake_reset, wake_setup, wake_hold, wake_routed) are not run
